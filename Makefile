@@ -1,0 +1,35 @@
+# Cavrix: power-gated 16x16 SRAM start-up fingerprint macro on IHP SG13G2.
+#   make sim       the startup bench at tt: the 256-bit fingerprint in hex and the figures
+#   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
+#   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (docs/skew_sweep.md)
+#   make blocks    the block benches under benches/blocks (design runs, not sign-off)
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim test tb-sweep blocks clean
+
+all: build
+
+# The generated netlists and stimulus are committed; rebuilding them from their generators is the build.
+build:
+	$(PYTHON) ip/generate.py
+	$(PYTHON) benches/stimulus.py
+
+sim: build
+	$(SIGNOFF) sim signoff/cavrix.toml startup --corner tt
+	@grep -h '^fingerprint:' build/signoff/cavrix.sim.startup/spec/startup/tt/post.log
+
+test: build
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+	$(PYTHON) -m pytest -q tests
+
+tb-sweep: build
+	$(PYTHON) benches/tb_sweep.py
+
+blocks:
+	$(PYTHON) benches/blocks/run.py
+
+clean:
+	rm -rf build

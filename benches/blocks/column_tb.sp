@@ -1,0 +1,265 @@
+* column_tb: one Cavrix column (16 cells, cavrix_column, cavrix_sa) through reads and writes at 50 MHz
+*
+* Proves: the precharge restores the bitlines within 50 mV of VDDP 8 ns after it restarts (before the next
+* fall); the write driver flips the addressed cell (both bitlines driven, R4) and the held bitline leaves the
+* other cells undisturbed; the sense amplifier reads both values right with Q valid <= 3 ns after the rise;
+* Q is 0 while PRST is high, and the isolation gate's leakage on VDD in power-down.
+* Feeds: the block budgets of cavrix_column and cavrix_sa (architecture, Blocks); no signoff row directly.
+* Stimulus in words (CLK itself is absent; every edge is derived from rise n*20 ns and fall n*20 + 10 ns, with
+* 100 ps edges): PRST high for the first 3 ns (reset, Q held at 0). Access k is captured at the fall of cycle
+* c: PREB rises at the fall, WEN (writes) and D at the fall + 0.3 ns (clock-to-Q), the wordline at the fall
+* + 2 ns (decode, the decoder's budget at ss_cold) until the next rise + 0.05 ns; after a read SAE rises at
+* the next rise + 0.4 ns and falls at the next fall; PREB falls (precharge restarts) at the next rise + 2 ns.
+*   cycle 1: read row 0 (holds 1)     cycle 3: read row 1 (holds 0)     cycle 5: write 0 into row 2 (holds 1)
+*   cycle 7: read row 2               cycle 9: write 1 into row 3 (holds 0)   cycle 11: read row 3
+* with one idle cycle between. At 252 ns PRST rises again (Q to 0, latch reset); at 256 ns VDDP switches off
+* and the current of the sense amplifier's VDD pin (the isolation gate) is averaged over 390-400 ns.
+* VVDD, VDDP and VDD come from ideal {vdd} sources. Each bitline carries about 10 fF of wire; Q drives 10 fF
+* (a pin and the next input, an estimate). Cells start from .ic (rows 0..15: 1 0 1 0 1 0 1 0 0 1 0 1 1 1 0 0).
+* Corner: `python3 benches/blocks/run.py column_tb --corner CORNER` adds the kit header (the block runs used tt,
+* ss_cold, ff_hot, sf_cold, fs_hot).
+.csparam vddc={vdd}
+.option method=gear reltol=1e-4
+
+* ---- the column: 16 cells first (mismatch draws in netlist order), then the periphery ----
+XC0  BL BLB WL0  VVDD 0 cavrix_bitcell
+XC1  BL BLB WL1  VVDD 0 cavrix_bitcell
+XC2  BL BLB WL2  VVDD 0 cavrix_bitcell
+XC3  BL BLB WL3  VVDD 0 cavrix_bitcell
+XC4  BL BLB 0    VVDD 0 cavrix_bitcell
+XC5  BL BLB 0    VVDD 0 cavrix_bitcell
+XC6  BL BLB 0    VVDD 0 cavrix_bitcell
+XC7  BL BLB 0    VVDD 0 cavrix_bitcell
+XC8  BL BLB 0    VVDD 0 cavrix_bitcell
+XC9  BL BLB 0    VVDD 0 cavrix_bitcell
+XC10 BL BLB 0    VVDD 0 cavrix_bitcell
+XC11 BL BLB 0    VVDD 0 cavrix_bitcell
+XC12 BL BLB 0    VVDD 0 cavrix_bitcell
+XC13 BL BLB 0    VVDD 0 cavrix_bitcell
+XC14 BL BLB 0    VVDD 0 cavrix_bitcell
+XC15 BL BLB 0    VVDD 0 cavrix_bitcell
+CW_BL  BL  0 10f   ; bitline wire, estimate
+CW_BLB BLB 0 10f   ; bitline wire, estimate
+XCOL BL BLB PREB WEN D VDDP 0 cavrix_column
+XSA  BL BLB SAE PRST Q VDDP VAON 0 cavrix_sa
+CQ   Q 0 10f       ; Q pin and the next input, estimate
+
+* ---- supplies ----
+VVVDD VVDD 0 {vdd}
+VAON  VAON 0 {vdd}                                  ; VDD pin of the sense amplifier (isolation gate only)
+VVDDP VDDP 0 PWL(0 {vdd} 256n {vdd} 258n 0)          ; VDDP switched off at the end
+
+* ---- timing (VDDP levels; PRST at VDD levels) ----
+VPRST PRST 0 PWL(0 {vdd} 3n {vdd} 3.1n 0 252n 0 252.1n {vdd})
+VPREB PREB 0 PWL(0 0
++ 30n 0 30.1n {vdd} 42n {vdd} 42.1n 0
++ 70n 0 70.1n {vdd} 82n {vdd} 82.1n 0
++ 110n 0 110.1n {vdd} 122n {vdd} 122.1n 0
++ 150n 0 150.1n {vdd} 162n {vdd} 162.1n 0
++ 190n 0 190.1n {vdd} 202n {vdd} 202.1n 0
++ 230n 0 230.1n {vdd} 242n {vdd} 242.1n 0)
+VWEN WEN 0 PWL(0 0 110.3n 0 110.4n {vdd} 120.05n {vdd} 120.15n 0 190.3n 0 190.4n {vdd} 200.05n {vdd} 200.15n 0)
+VD   D   0 PWL(0 0 190.3n 0 190.4n {vdd} 255n {vdd} 255.1n 0)
+VSAE SAE 0 PWL(0 0
++ 40.4n 0 40.5n {vdd} 50n {vdd} 50.1n 0
++ 80.4n 0 80.5n {vdd} 90n {vdd} 90.1n 0
++ 160.4n 0 160.5n {vdd} 170n {vdd} 170.1n 0
++ 240.4n 0 240.5n {vdd} 250n {vdd} 250.1n 0)
+VWL0 WL0 0 PWL(0 0 32n 0 32.1n {vdd} 40.05n {vdd} 40.15n 0)
+VWL1 WL1 0 PWL(0 0 72n 0 72.1n {vdd} 80.05n {vdd} 80.15n 0)
+VWL2 WL2 0 PWL(0 0 112n 0 112.1n {vdd} 120.05n {vdd} 120.15n 0 152n 0 152.1n {vdd} 160.05n {vdd} 160.15n 0)
+VWL3 WL3 0 PWL(0 0 192n 0 192.1n {vdd} 200.05n {vdd} 200.15n 0 232n 0 232.1n {vdd} 240.05n {vdd} 240.15n 0)
+
+* ---- defined start: cells, bitlines, latches ----
+.ic v(xc0.q)={vdd}  v(xc0.qb)=0   v(xc1.q)=0     v(xc1.qb)={vdd} v(xc2.q)={vdd}  v(xc2.qb)=0
+.ic v(xc3.q)=0      v(xc3.qb)={vdd} v(xc4.q)={vdd} v(xc4.qb)=0   v(xc5.q)=0      v(xc5.qb)={vdd}
+.ic v(xc6.q)={vdd}  v(xc6.qb)=0   v(xc7.q)=0     v(xc7.qb)={vdd} v(xc8.q)=0      v(xc8.qb)={vdd}
+.ic v(xc9.q)={vdd}  v(xc9.qb)=0   v(xc10.q)=0    v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0
+.ic v(xc12.q)={vdd} v(xc12.qb)=0  v(xc13.q)={vdd} v(xc13.qb)=0  v(xc14.q)=0     v(xc14.qb)={vdd}
+.ic v(xc15.q)=0     v(xc15.qb)={vdd}
+.ic v(bl)={vdd} v(blb)={vdd} v(q)=0
+.ic v(xsa.ob)={vdd} v(xsa.o)={vdd} v(xsa.dl)={vdd} v(xsa.dr)={vdd} v(xsa.qi)=0 v(xsa.qib)={vdd}
+.ic v(xcol.db)={vdd} v(xcol.gp_bl)={vdd} v(xcol.gp_blb)={vdd} v(xcol.gn_bl)=0 v(xcol.gn_blb)=0
+
+.save v(bl) v(blb) v(q) v(preb) v(wl2) v(wl3) v(xsa.qi) i(vaon) i(vprst) i(vvddp)
+.save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
+.save v(xc4.q) v(xc5.qb) v(xc6.q) v(xc7.qb) v(xc8.qb) v(xc9.q) v(xc10.qb) v(xc11.q)
+.save v(xc12.q) v(xc13.q) v(xc14.qb) v(xc15.qb)
+
+.control
+tran 10p 400n 0 50p uic
+
+let vh  = 0.5*vddc
+let v90 = 0.9*vddc
+let v10 = 0.1*vddc
+let v50 = vddc - 0.05
+* every measure starts at a sentinel: one that fails leaves -999, counted in meas_missing (a failed
+* meas keeps its old value)
+foreach m q_r0 q_r1 q_r2 q_r3 tq_r0 tq_r1 tq_r3 qmax_r2 blb_p0 bl_p1
+  let $m = -999
+end
+foreach m bl_p2 bl_p3 blb_p4 blb_p5 trc_p0 trc_p1 trc_p2 trc_p4 tf_w0 tf_w1
+  let $m = -999
+end
+foreach m q2_w0 q3_w1 bl_lo_w0 blb_lo_w1 blb_hi_w0 bl_hi_w1 hi_c4 hi_c5 hi_c6 hi_c7
+  let $m = -999
+end
+foreach m hi_c8 hi_c9 hi_c10 hi_c11 hi_c12 hi_c13 hi_c14 hi_c15 hi_c0 hi_c1
+  let $m = -999
+end
+foreach m bump_r0 bump_r1 kb_hi0 kb_lo0 kb_hi1 kb_lo1 q_rst0 q_rst1 qi_rst i_aon
+  let $m = -999
+end
+foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre
+  let $m = -999
+end
+
+* -- reads: Q at rise + 3 ns against the stored value (row 0: 1, row 1: 0, row 2 after write: 0, row 3: 1) --
+meas tran q_r0 find v(q) at=43n
+meas tran q_r1 find v(q) at=83n
+meas tran q_r2 find v(q) at=163n
+meas tran q_r3 find v(q) at=243n
+let read_errors = (q_r0 lt vh) + (q_r1 gt vh) + (q_r2 gt vh) + (q_r3 lt vh)
+* -- Q valid: within 10% of its final level, from the rise --
+meas tran tq_r0 trig at=40n  targ v(q) val=$&v90 rise=1 td=40n
+meas tran tq_r1 trig at=80n  targ v(q) val=$&v10 fall=1 td=80n
+meas tran tq_r3 trig at=240n targ v(q) val=$&v90 rise=1 td=240n
+meas tran qmax_r2 max v(q) from=160n to=170n
+* Q held: at 1 from the read of row 0 until the next read evaluates, at 0 through the writes and the read of 0
+meas tran q_hold1 min v(q) from=43n to=80.4n
+meas tran q_hold0 max v(q) from=83n to=240.4n
+let hold_errors = (q_hold1 lt v90) + (q_hold0 gt v10)
+let tq_max_ns = 1e9*max(max(tq_r0, tq_r1), tq_r3)
+echo "q_read = $&q_r0 $&q_r1 $&q_r2 $&q_r3  (expected 1 0 0 1 x VDDP)"
+echo "read_errors = $&read_errors"
+let tq_r0_ns = 1e9*tq_r0
+let tq_r1_ns = 1e9*tq_r1
+let tq_r3_ns = 1e9*tq_r3
+echo "tq_r0_ns = $&tq_r0_ns  (read of 1 after reset)"
+echo "tq_r1_ns = $&tq_r1_ns  (read of 0 after a 1)"
+echo "tq_r3_ns = $&tq_r3_ns  (read of 1 after a 0, the written row)"
+echo "tq_max_ns = $&tq_max_ns"
+echo "qmax_r2_v = $&qmax_r2  (read of 0 after a 0: Q must stay below 10%)"
+echo "hold_errors = $&hold_errors  (Q min while holding 1: $&q_hold1, Q max while holding 0: $&q_hold0)"
+
+* -- precharge: the bitline that was low, 8 ns after PREB falls (rise + 2 ns), i.e. at the next fall --
+meas tran blb_p0 find v(blb) at=50n
+meas tran bl_p1  find v(bl)  at=90n
+meas tran bl_p2  find v(bl)  at=130n
+meas tran bl_p3  find v(bl)  at=170n
+meas tran blb_p4 find v(blb) at=210n
+meas tran blb_p5 find v(blb) at=250n
+let bl_def_mv = 1000*(vddc - min(min(min(blb_p0, bl_p1), min(bl_p2, bl_p3)), min(blb_p4, blb_p5)))
+echo "bl_def_mv = $&bl_def_mv  (VDDP minus the lowest restored bitline; budget 50)"
+* recovery time of the low bitline to VDDP - 50 mV after precharge restarts
+meas tran trc_p0 trig v(preb) val=$&vh fall=1 td=41n  targ v(blb) val=$&v50 rise=1 td=42n
+meas tran trc_p1 trig v(preb) val=$&vh fall=1 td=81n  targ v(bl)  val=$&v50 rise=1 td=82n
+meas tran trc_p2 trig v(preb) val=$&vh fall=1 td=121n targ v(bl)  val=$&v50 rise=1 td=122n
+meas tran trc_p4 trig v(preb) val=$&vh fall=1 td=201n targ v(blb) val=$&v50 rise=1 td=202n
+let trc_max_ns = 1e9*max(max(trc_p0, trc_p1), max(trc_p2, trc_p4))
+echo "trc_max_ns = $&trc_max_ns  (precharge restart to VDDP - 50 mV, 8 ns allowed)"
+* current and charge one column and its sense amplifier draw from VDDP when precharge restarts (for cavrix_psw)
+let ivddp = -i(vvddp)
+meas tran i_pre_pk max ivddp from=41.5n to=50n
+meas tran q_pre integ ivddp from=41.5n to=50n
+let i_pre_pk_ua = 1e6*i_pre_pk
+let q_pre_fc = 1e15*q_pre
+echo "i_pre_pk_ua = $&i_pre_pk_ua  (peak current from VDDP at a precharge restart after a read, one column)"
+echo "q_pre_fc = $&q_pre_fc  (charge drawn from VDDP by that restart, one column)"
+
+* -- writes: success, flip time from the wordline's 50% to the crossing of q and qb --
+let dq2 = v(xc2.q) - v(xc2.qb)
+let dq3 = v(xc3.q) - v(xc3.qb)
+meas tran tf_w0 trig v(wl2) val=$&vh rise=1 td=100n targ dq2 val=0 fall=1 td=100n
+meas tran tf_w1 trig v(wl3) val=$&vh rise=1 td=180n targ dq3 val=0 rise=1 td=180n
+meas tran q2_w0 find dq2 at=125n
+meas tran q3_w1 find dq3 at=205n
+let write_errors = (q2_w0 gt -v90) + (q3_w1 lt v90)
+echo "write_errors = $&write_errors  (q - qb after the write: $&q2_w0 $&q3_w1)"
+let tf_w0_ns = 1e9*tf_w0
+let tf_w1_ns = 1e9*tf_w1
+echo "t_flip_w0_ns = $&tf_w0_ns  (wordline 50% to q = qb, write 0 over 1)"
+echo "t_flip_w1_ns = $&tf_w1_ns  (write 1 over 0)"
+* driven bitline level and held-bitline dip while the wordline is high
+meas tran bl_lo_w0  max v(bl)  from=112n to=120n
+meas tran blb_lo_w1 max v(blb) from=192n to=200n
+meas tran blb_hi_w0 min v(blb) from=110.5n to=120n
+meas tran bl_hi_w1  min v(bl)  from=190.5n to=200n
+let drv_lo_mv = 1000*max(bl_lo_w0, blb_lo_w1)
+let hold_dip_mv = 1000*(vddc - min(blb_hi_w0, bl_hi_w1))
+echo "drv_lo_mv = $&drv_lo_mv  (driven bitline, highest while the wordline is high)"
+echo "hold_dip_mv = $&hold_dip_mv  (held bitline, largest dip during the write)"
+
+* -- disturbance: largest dip of a high node of a cell not being accessed --
+* (from 5 ns, after the uic start has settled, to 250 ns, before VDDP is switched off)
+meas tran hi_c4  min v(xc4.q)   from=5n to=250n
+meas tran hi_c5  min v(xc5.qb)  from=5n to=250n
+meas tran hi_c6  min v(xc6.q)   from=5n to=250n
+meas tran hi_c7  min v(xc7.qb)  from=5n to=250n
+meas tran hi_c8  min v(xc8.qb)  from=5n to=250n
+meas tran hi_c9  min v(xc9.q)   from=5n to=250n
+meas tran hi_c10 min v(xc10.qb) from=5n to=250n
+meas tran hi_c11 min v(xc11.q)  from=5n to=250n
+meas tran hi_c12 min v(xc12.q)  from=5n to=250n
+meas tran hi_c13 min v(xc13.q)  from=5n to=250n
+meas tran hi_c14 min v(xc14.qb) from=5n to=250n
+meas tran hi_c15 min v(xc15.qb) from=5n to=250n
+let hi_u = min(min(min(hi_c4, hi_c5), min(hi_c6, hi_c7)), min(min(hi_c8, hi_c9), min(hi_c10, hi_c11)))
+let hi_u = min(hi_u, min(min(hi_c12, hi_c13), min(hi_c14, hi_c15)))
+* rows 0 and 1 (read earlier) while rows 2 and 3 are written and read
+meas tran hi_c0 min v(xc0.q)  from=100n to=250n
+meas tran hi_c1 min v(xc1.qb) from=100n to=250n
+let dip_mv = 1000*(vddc - min(hi_u, min(hi_c0, hi_c1)))
+echo "dip_mv = $&dip_mv  (largest dip of a high node of an unaccessed cell on the column)"
+* read bump of the accessed cell's low node (the bitcell's read stability, for information)
+meas tran bump_r0 max v(xc0.qb) from=32n to=40.2n
+meas tran bump_r1 max v(xc1.q)  from=72n to=80.2n
+let bump_mv = 1000*max(bump_r0, bump_r1)
+echo "read_bump_mv = $&bump_mv"
+
+* -- sense amplifier kickback on the bitlines at the SAE rise (precharge still off) --
+meas tran kb_hi0 min v(bl)  from=40.3n to=41.9n
+meas tran kb_lo0 max v(blb) from=40.3n to=41.9n
+meas tran kb_hi1 min v(blb) from=80.3n to=81.9n
+meas tran kb_lo1 max v(bl)  from=80.3n to=81.9n
+let kick_mv = 1000*max(vddc - min(kb_hi0, kb_hi1), max(kb_lo0, kb_lo1))
+echo "kick_mv = $&kick_mv  (largest bitline move at the SAE rise)"
+
+* -- reset and isolation --
+meas tran q_rst0 max v(q) from=0 to=3n
+meas tran q_rst1 find v(q) at=254n
+meas tran qi_rst find v(xsa.qi) at=255n
+let iso_errors = (q_rst0 gt v10) + (q_rst1 gt v10) + (qi_rst gt v10)
+echo "iso_errors = $&iso_errors  (Q max in the first reset $&q_rst0, Q and QI after PRST: $&q_rst1 $&qi_rst)"
+meas tran i_aon avg i(vaon)  from=390n to=400n
+meas tran i_prst avg i(vprst) from=390n to=400n
+let i_iso_na = -1e9*i_aon
+let i_prst_na = -1e9*i_prst
+echo "i_iso_na = $&i_iso_na  (one isolation gate on VDD, VDDP off, PRST high; x16 in the macro)"
+echo "i_prst_na = $&i_prst_na  (drawn from the PRST driver by one sense amplifier)"
+
+let meas_missing = 0
+foreach m q_r0 q_r1 q_r2 q_r3 tq_r0 tq_r1 tq_r3 qmax_r2 blb_p0 bl_p1
+  let meas_missing = meas_missing + ($m eq -999)
+end
+foreach m bl_p2 bl_p3 blb_p4 blb_p5 trc_p0 trc_p1 trc_p2 trc_p4 tf_w0 tf_w1
+  let meas_missing = meas_missing + ($m eq -999)
+end
+foreach m q2_w0 q3_w1 bl_lo_w0 blb_lo_w1 blb_hi_w0 bl_hi_w1 hi_c4 hi_c5 hi_c6 hi_c7
+  let meas_missing = meas_missing + ($m eq -999)
+end
+foreach m hi_c8 hi_c9 hi_c10 hi_c11 hi_c12 hi_c13 hi_c14 hi_c15 hi_c0 hi_c1
+  let meas_missing = meas_missing + ($m eq -999)
+end
+foreach m bump_r0 bump_r1 kb_hi0 kb_lo0 kb_hi1 kb_lo1 q_rst0 q_rst1 qi_rst i_aon
+  let meas_missing = meas_missing + ($m eq -999)
+end
+foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre
+  let meas_missing = meas_missing + ($m eq -999)
+end
+echo "meas_missing = $&meas_missing"
+let fails = meas_missing + read_errors + hold_errors + write_errors + iso_errors + (bl_def_mv gt 50) + (tq_max_ns gt 3)
+echo "column_tb_fails = $&fails"
+quit
+.endc
+.end

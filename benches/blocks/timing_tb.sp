@@ -1,0 +1,655 @@
+* timing_tb: block bench of cavrix_timing and cavrix_decoder (capture, clock gating, phases, wordlines)
+*
+* Proves: inputs captured at the CLK fall (setup 2 ns, hold 1 ns) and held a whole cycle; a cycle with
+* neither RE nor WE clocks no flip-flop (R12), the cycle after an access clocks only the RE/WE pair; the
+* addressed wordline high within 2 ns of the fall and low within about 0.3 ns of the rise; no glitch above
+* 10% of VDD on any unaddressed wordline (also across address changes between accesses); SAE rises after
+* the wordline has fallen and gives a full pulse after a read followed by an idle cycle (R5); PREB high
+* from the capturing fall until >= 1 ns after SAE has risen, low otherwise and in reset; energy from VDDP.
+* Feeds: architecture rows cavrix_timing and cavrix_decoder (first cut), energy breakdown "decode and clocks".
+* Stimulus: VDDP an ideal {vdd} source, off for the first 30 ns and ramped over 30 ns inside reset as at a
+* wake (the clamps alone hold the wordlines until then; the glitch figure covers it); CLK 50 MHz, 50% duty,
+* from an sg13g2_buf_4 on the bench's own supply, its input a PULSE with 100 ps edges (a cycle starts at
+* the rise at 20k ns); PRST high (PRSTB low) for the first 100 ns; RE, WE, A, D from PWL sources with 100 ps
+* edges. Cycle k (rise at 20k ns) and what it carries (inputs change 1 ns after the rise unless noted):
+*   0-4  reset (RE = 1 with row 9 in cycle 3: must do nothing)   5, 6  idle (A and D change)
+*   7, 8, 9  read rows 0, 5, 15          10  idle after a read (R5: full SAE for row 15), 11 idle
+*   12  write row 3, D = A5C3            13  write row 12, D = 5A3C, inputs change 2 ns before the fall
+*   14  idle after a write               15  read row 3, inputs change 2 ns before the fall (setup)
+*   16  read row 12 (all address bits change)   17  read row 6, then at fall + 1 ns (hold) the inputs
+*   change to those of 18  write row 9, D = FFFF             19  read row 10 (write then read)
+*   20  idle after a read                21-23  idle, inputs quiet (idle energy without input activity)
+* Loads: each wordline 10 fF; WL0 and WL15 also the gates of 32 pass gates sg13_lv_nmos 0.15u/0.13u
+* (source, drain and bulk at VSS: full channel capacitance when on, the heaviest case). Estimates until
+* cavrix_column and cavrix_sa exist: SAE 40 fF (16 sense amplifiers), PREB 60 fF (16 precharge and
+* equaliser PMOS sets), WEN 30 fF (16 write drivers), DQ 3 fF each.
+* Corners: this deck is tt; for another corner change the .lib section, .temp and vdd (ss_cold: mos_ss,
+* -20, 1.08; ff_hot: mos_ff, 85, 1.32; sf_cold: mos_sf, -20, 1.08; fs_hot: mos_fs, 85, 1.32).
+* Figures (name = value; ns from the 50% point of CLK at the macro pin; worst over the accesses):
+*   wl_rise_ns, wl_rise50_ns     addressed wordline at 90%, 50% of VDD after the fall (2 ns at ss_cold)
+*   wl_fall_ns, wl_fall10_ns     addressed wordline at 50%, 10% after the rise (about 0.3 ns)
+*   wlen_fall_ns                 WLEN at 50% after the rise
+*   sae_rise_min_ns, _max_ns     SAE at 50% after the rise (reads)
+*   sae_after_wl_ns              SAE rising through 10% minus the wordline falling through 10% (> 0)
+*   sae_width_ns                 SAE 50% to 50%, to the next fall (also for row 15 followed by idle, R5)
+*   preb_rise_ns, preb_to_wl_ns  PREB at 50% after the capturing fall; wordline 50% after PREB 50%
+*   preb_after_sae_ns            PREB falling 50% minus SAE rising 50% (>= 1 ns)
+*   precharge_ns                 PREB low (50%) until the next fall
+*   decode_margin_ns             WLEN at 10% after the last falling predecode line at 50%
+*   wen_rise_ns                  WEN at 50% after the fall (writes)
+*   clk_to_gck_ns                clock pins of the address and data flip-flops at 50% after the fall;
+*   hold_margin_ns               1 ns (hold) minus that
+*   glitch_max_mv, glitch_where  largest voltage on a wordline outside its own access (< 10% of VDD)
+*   idle_clock_edges             flip-flop clock-pin edges (RE/WE, A, D) in a cycle with no access in it or
+*                                the one before (0 expected)
+*   after_clock_edges_ad, _rw    the same in the cycle after an access: A and D pins (0), RE/WE pins (2)
+*   read_clock_edges_d           data flip-flop clock-pin edges in a read cycle (0 expected)
+*   e_idle_fj, e_idle_quiet_fj   energy from VDDP per idle cycle (window: 1 ns before a fall to 1 ns before
+*                                the next) with the bench's A and D changes, and with quiet inputs
+*   e_after_max_fj               the same for the cycle after an access
+*   e_read_fj, e_write_fj        per access, same window (mean; _max_fj the largest)
+*   capture_errors, wl_miss, sae_errors, wen_errors, preb_errors, meas_failures   0 expected
+.csparam vdd={vdd}
+.option method=gear reltol=1e-4
+
+* The 32 pass-gate gates of one wordline (16 cells, two pass gates each), as load.
+.subckt tb_wl_cells WL
+XPG00 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG01 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG02 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG03 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG04 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG05 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG06 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG07 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG08 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG09 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG10 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG11 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG12 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG13 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG14 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG15 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG16 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG17 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG18 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG19 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG20 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG21 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG22 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG23 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG24 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG25 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG26 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG27 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG28 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG29 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG30 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG31 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+.ends tb_wl_cells
+
+* Supplies
+VDDP VDDP 0 PWL(0 0 30n 0 60n {vdd})
+VCK  VCK  0 {vdd}
+* Clock: bench-side buffer on its own supply
+VCKIN CKIN 0 PULSE(0 {vdd} 0 100p 100p 9.9n 20n)
+XCKBUF CLK CKIN VCK 0 sg13g2_buf_4
+* Reset (always-on, VDD levels)
+VPRST  PRST  0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
+VPRSTB PRSTB 0 PWL(0 0 100n 0 100.1n {vdd})
+* Inputs (generated from the cycle table above)
+VRE RE 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 141n 0 141.1n {vdd} 201n {vdd} 201.1n 0 308n 0 308.1n
++ {vdd} 351n {vdd} 351.1n 0 381n 0 381.1n {vdd} 401n {vdd} 401.1n 0)
+VWE WE 0 PWL(0n 0 241n 0 241.1n {vdd} 281n {vdd} 281.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0)
+VA0 A0 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n
++ {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 351n
++ 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VA1 A1 0 PWL(0n 0 101n 0 101.1n {vdd} 141n {vdd} 141.1n 0 181n 0 181.1n {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n
++ {vdd} 268n {vdd} 268.1n 0 308n 0 308.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 351n {vdd} 351.1n 0 381n
++ 0 381.1n {vdd} 401n {vdd} 401.1n 0)
+VA2 A2 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n
++ {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 351n {vdd} 351.1n 0 401n 0 401.1n {vdd})
+VA3 A3 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 181n 0 181.1n
++ {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
++ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 401n {vdd} 401.1n 0)
+VD0 D0 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
++ {vdd} 201n {vdd} 201.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 341n
++ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD1 D1 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
++ {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n
++ 0 401.1n {vdd})
+VD2 D2 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n
++ {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
++ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD3 D3 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 268n 0 268.1n
++ {vdd} 308n {vdd} 308.1n 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n
++ 0 401.1n {vdd})
+VD4 D4 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n
++ {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n
++ 0 401.1n {vdd})
+VD5 D5 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n
++ {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n
++ 0 401.1n {vdd})
+VD6 D6 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n
++ {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD7 D7 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n
++ {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 308n {vdd} 308.1n 0 321n
++ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD8 D8 0 PWL(0n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n {vdd} 201n {vdd} 201.1n 0 241n 0 241.1n
++ {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n
++ 0 401.1n {vdd})
+VD9 D9 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
++ {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
++ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD10 D10 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 221n 0
++ 221.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD11 D11 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 268n 0
++ 268.1n {vdd} 308n {vdd} 308.1n 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n
++ 0 401n 0 401.1n {vdd})
+VD12 D12 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n
++ {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n {vdd} 321n {vdd} 321.1n 0 341n
++ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD13 D13 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 201n 0
++ 201.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+VD14 D14 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0
++ 201.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n
++ 0 401n 0 401.1n {vdd})
+VD15 D15 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0
++ 201.1n {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 308n {vdd} 308.1n
++ 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
+
+* The blocks
+XT CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PRSTB
++ AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ WLEN PREB WEN SAE VDDP 0 cavrix_timing
+XD AQ0 AQ1 AQ2 AQ3 WLEN PRST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDDP 0 cavrix_decoder
+* Loads
+XL0  WL0  tb_wl_cells
+XL15 WL15 tb_wl_cells
+CWL0 WL0 0 10f
+CWL1 WL1 0 10f
+CWL2 WL2 0 10f
+CWL3 WL3 0 10f
+CWL4 WL4 0 10f
+CWL5 WL5 0 10f
+CWL6 WL6 0 10f
+CWL7 WL7 0 10f
+CWL8 WL8 0 10f
+CWL9 WL9 0 10f
+CWL10 WL10 0 10f
+CWL11 WL11 0 10f
+CWL12 WL12 0 10f
+CWL13 WL13 0 10f
+CWL14 WL14 0 10f
+CWL15 WL15 0 10f
+CSAE SAE 0 40f
+CPREB PREB 0 60f
+CWEN WEN 0 30f
+CDQ0 DQ0 0 3f
+CDQ1 DQ1 0 3f
+CDQ2 DQ2 0 3f
+CDQ3 DQ3 0 3f
+CDQ4 DQ4 0 3f
+CDQ5 DQ5 0 3f
+CDQ6 DQ6 0 3f
+CDQ7 DQ7 0 3f
+CDQ8 DQ8 0 3f
+CDQ9 DQ9 0 3f
+CDQ10 DQ10 0 3f
+CDQ11 DQ11 0 3f
+CDQ12 DQ12 0 3f
+CDQ13 DQ13 0 3f
+CDQ14 DQ14 0 3f
+CDQ15 DQ15 0 3f
+
+.save v(clk) v(wlen) v(sae) v(preb) v(wen) v(aq0) v(aq1) v(aq2) v(aq3)
+.save v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(dq9) v(dq10) v(dq11) v(dq12)
+.save v(dq13) v(dq14) v(dq15)
+.save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12)
+.save v(wl13) v(wl14) v(wl15)
+.save v(xd.pl0) v(xd.pl1) v(xd.pl2) v(xd.pl3) v(xd.ph0) v(xd.ph1) v(xd.ph2) v(xd.ph3)
+.save v(xt.req) v(xt.weq) v(xt.gckrw) v(xt.gcka) v(xt.gckd) i(vddp)
+
+.control
+tran 20p 480n 0 100p uic
+let vh = 0.5*vdd
+let vlo = 0.1*vdd
+let vhi = 0.9*vdd
+let tstop = 480e-9
+let ncyc = 24
+* What the macro captures at the fall of cycle c: kind 0 idle, 1 read, 2 write (cycles 0-4 in reset);
+* the address and data held after that fall; dq as an integer (bit i = DQi).
+compose kind values 0 0 0 0 0 0 0 1 1 1 0 0 2 2 0 1 1 1 2 1 0 0 0 0
+compose row  values 0 0 0 0 0 0 0 0 5 15 15 15 3 12 12 3 12 6 9 10 10 10 10 10
+compose edq  values 0 0 0 0 0 0 0 0 0 0 0 0 42435 23100 23100 23100 23100 23100 65535 65535 65535 65535 65535 65535
+let nmeas_fail = 0
+* Edge detectors on the flip-flops' clock pins (RE/WE pair, address, data)
+let nt = length(time)
+let tmid = time[1,nt-1]
+let erw = abs((v(xt.gckrw)[1,nt-1] gt vh) - (v(xt.gckrw)[0,nt-2] gt vh))
+let ea  = abs((v(xt.gcka)[1,nt-1] gt vh) - (v(xt.gcka)[0,nt-2] gt vh))
+let ed  = abs((v(xt.gckd)[1,nt-1] gt vh) - (v(xt.gckd)[0,nt-2] gt vh))
+* Figures, worst over the accesses
+let wl_rise_ns = 0
+let wl_rise50_ns = 0
+let wl_fall_ns = 0
+let wl_fall10_ns = 0
+let wlen_fall_ns = 0
+let sae_rise_min_ns = 1e3
+let sae_rise_max_ns = 0
+let sae_after_wl_ns = 1e3
+let sae_width_ns = 1e3
+let preb_rise_ns = 0
+let preb_to_wl_ns = 1e3
+let preb_after_sae_ns = 1e3
+let precharge_ns = 1e3
+let decode_margin_ns = 1e3
+let clk_to_gck_ns = 0
+let wen_rise_ns = 0
+let glitch_max_mv = 0
+let glitch_row = -1
+let glitch_cycle = -1
+let wl_miss = 0
+let capture_errors = 0
+let sae_errors = 0
+let wen_errors = 0
+let preb_errors = 0
+let idle_clock_edges = 0
+let after_clock_edges_ad = 0
+let after_clock_edges_rw = 0
+let read_clock_edges_d = 0
+let n_idle = 0
+let n_quiet = 0
+let e_quiet_sum = 0
+let n_after = 0
+let n_read = 0
+let n_write = 0
+let e_idle_sum = 0
+let e_idle_max = 0
+let e_after_max = 0
+let e_read_sum = 0
+let e_read_max = 0
+let e_write_sum = 0
+let e_write_max = 0
+echo "cycle kind row: wl_rise50 wl_rise90 wl_fall50 wl_fall10 sae_rise sae_width preb_rise preb_fall (ns)"
+let c = 0
+while c < ncyc
+  let k = kind[c]
+  let r = row[c]
+  let kprev = 0
+  if c > 0
+    let kprev = kind[c-1]
+  end
+  let knext = 0
+  if c < ncyc - 1
+    let knext = kind[c+1]
+  end
+  * capture check, 5 ns after the fall
+  let ts = 20e-9*c + 15e-9
+  let aqv = 0
+  let i = 0
+  while i < 4
+    let x = -1
+    meas tran x find v(aq$&i) at=$&ts
+    let aqv = aqv + (x gt vh)*(2^i)
+    let i = i + 1
+  end
+  let dqv = 0
+  let i = 0
+  while i < 16
+    let x = -1
+    meas tran x find v(dq$&i) at=$&ts
+    let dqv = dqv + (x gt vh)*(2^i)
+    let i = i + 1
+  end
+  meas tran xre find v(xt.req) at=$&ts
+  meas tran xwe find v(xt.weq) at=$&ts
+  if (aqv <> r) | (dqv <> edq[c]) | ((xre gt vh) <> (k = 1)) | ((xwe gt vh) <> (k = 2))
+    let capture_errors = capture_errors + 1
+    echo "capture error in cycle $&c: aq $&aqv dq $&dqv"
+  end
+  * glitch: every wordline but the addressed one stays low from 5 ns after this rise to 5 ns after the next
+  let wa = 20e-9*c + 5e-9
+  let wb = wa + 20e-9
+  if wb > tstop
+    let wb = tstop
+  end
+  let i = 0
+  while i < 16
+    if (k = 0) | (i <> r)
+      let x = -1
+      meas tran x max v(wl$&i) from=$&wa to=$&wb
+      if x*1e3 > glitch_max_mv
+        let glitch_max_mv = x*1e3
+        let glitch_row = i
+        let glitch_cycle = c
+      end
+    end
+    let i = i + 1
+  end
+  * clock-pin edges in the same window
+  let w = (tmid ge wa) and (tmid lt wb)
+  let nrw = mean(erw*w)*length(w)
+  let na  = mean(ea*w)*length(w)
+  let nd  = mean(ed*w)*length(w)
+  if (k = 0) & (kprev = 0) & (c > 4)
+    if na + nd + nrw > 0
+      echo "clock edges in idle cycle $&c: rw $&nrw a $&na d $&nd"
+    end
+    if na + nd > idle_clock_edges
+      let idle_clock_edges = na + nd
+    end
+    if nrw > idle_clock_edges
+      let idle_clock_edges = nrw
+    end
+  end
+  if (k = 0) & (kprev > 0)
+    if na + nd > after_clock_edges_ad
+      let after_clock_edges_ad = na + nd
+    end
+    if nrw > after_clock_edges_rw
+      let after_clock_edges_rw = nrw
+    end
+  end
+  if k = 1
+    if nd > read_clock_edges_d
+      let read_clock_edges_d = nd
+    end
+  end
+  * SAE in this cycle's high phase only after a read captured in the cycle before
+  let ha = 20e-9*c + 0.5e-9
+  let hb = 20e-9*c + 9.5e-9
+  meas tran x max v(sae) from=$&ha to=$&hb
+  if kprev = 1
+    if x < vhi
+      let sae_errors = sae_errors + 1
+      echo "SAE missing in cycle $&c"
+    end
+  else
+    if x > vlo
+      let sae_errors = sae_errors + 1
+      echo "SAE spurious in cycle $&c"
+    end
+  end
+  * WEN in this cycle's low phase only on a write
+  let la = 20e-9*c + 10e-9
+  let lb = 20e-9*c + 20e-9
+  meas tran x max v(wen) from=$&la to=$&lb
+  if k = 2
+    if x < vhi
+      let wen_errors = wen_errors + 1
+      echo "WEN missing in cycle $&c"
+    end
+  else
+    if x > vlo
+      let wen_errors = wen_errors + 1
+      echo "WEN spurious in cycle $&c"
+    end
+  end
+  * PREB: precharging from 5 ns after every rise to the fall; high from 2 ns after an access's fall to
+  * the rise (its rise against the wordline is the figure preb_to_wl_ns), low through an idle low phase.
+  * Not checked before cycle 3: VDDP is still ramping (cells undefined below about 0.7 V; the wordlines
+  * are held by the clamps there, which the glitch figure checks)
+  let pa = 20e-9*c + 5e-9
+  let pb = 20e-9*c + 9.5e-9
+  meas tran x max v(preb) from=$&pa to=$&pb
+  if (x > vlo) & (c > 2)
+    let preb_errors = preb_errors + 1
+    echo "PREB not precharging late in the high phase of cycle $&c"
+  end
+  let pa = 20e-9*c + 12e-9
+  let pb = 20e-9*c + 20e-9
+  if k > 0
+    meas tran x min v(preb) from=$&pa to=$&pb
+    if x < vhi
+      let preb_errors = preb_errors + 1
+      echo "PREB low in the access low phase of cycle $&c"
+    end
+  else
+    let pa = 20e-9*c + 10e-9
+    meas tran x max v(preb) from=$&pa to=$&pb
+    if (x > vlo) & (c > 2)
+      let preb_errors = preb_errors + 1
+      echo "PREB high in the idle low phase of cycle $&c"
+    end
+  end
+  * energy from VDDP, 1 ns before this fall to 1 ns before the next
+  if c > 4
+    let ea0 = 20e-9*c + 9e-9
+    let eb0 = ea0 + 20e-9
+    if eb0 > tstop
+      let eb0 = tstop
+    end
+    meas tran q integ i(vddp) from=$&ea0 to=$&eb0
+    let efj = -q*vdd*1e15
+    if (k = 0) & (kprev = 0) & (knext = 0) & (c > 20)
+      let n_quiet = n_quiet + 1
+      let e_quiet_sum = e_quiet_sum + efj
+    end
+    if (k = 0) & (kprev = 0) & (knext = 0)
+      let n_idle = n_idle + 1
+      let e_idle_sum = e_idle_sum + efj
+      if efj > e_idle_max
+        let e_idle_max = efj
+      end
+    end
+    if (k = 0) & (kprev > 0)
+      let n_after = n_after + 1
+      if efj > e_after_max
+        let e_after_max = efj
+      end
+    end
+    if k = 1
+      let n_read = n_read + 1
+      let e_read_sum = e_read_sum + efj
+      if efj > e_read_max
+        let e_read_max = efj
+      end
+    end
+    if k = 2
+      let n_write = n_write + 1
+      let e_write_sum = e_write_sum + efj
+      if efj > e_write_max
+        let e_write_max = efj
+      end
+    end
+  end
+  * timing of an access
+  if k > 0
+    let t0 = 20e-9*c + 5e-9
+    let t1 = 20e-9*c + 15e-9
+    let t2 = 20e-9*c + 25e-9
+    let tcf = -1
+    let tcr = -1
+    let tcf2 = -1
+    meas tran tcf when v(clk)=$&vh fall=1 from=$&t0
+    meas tran tcr when v(clk)=$&vh rise=1 from=$&t1
+    meas tran tcf2 when v(clk)=$&vh fall=1 from=$&t2
+    let twr5 = -1
+    let twr9 = -1
+    let twf5 = -1
+    let twf1 = -1
+    let tpr = -1
+    let tpf = -1
+    let tlf = -1
+    let tgk = -1
+    meas tran twr5 when v(wl$&r)=$&vh rise=1 from=$&tcf
+    meas tran twr9 when v(wl$&r)=$&vhi rise=1 from=$&tcf
+    meas tran twf5 when v(wl$&r)=$&vh fall=1 from=$&tcr
+    meas tran twf1 when v(wl$&r)=$&vlo fall=1 from=$&tcr
+    meas tran tpr when v(preb)=$&vh rise=1 from=$&tcf
+    meas tran tpf when v(preb)=$&vh fall=1 from=$&tcr
+    meas tran tlf when v(wlen)=$&vh fall=1 from=$&tcr
+    meas tran tgk when v(xt.gcka)=$&vh rise=1 from=$&tcf
+    if (tcf < 0) | (tcr < 0) | (tcf2 < 0) | (twr5 < 0) | (twf5 < 0) | (tpr < 0) | (tpf < 0) | (tlf < 0) | (tgk < 0)
+      let nmeas_fail = nmeas_fail + 1
+    end
+    if (twr9 < 0) | (twf1 < 0)
+      let wl_miss = wl_miss + 1
+      echo "wordline $&r missed in cycle $&c"
+    end
+    let x = (twr9 - tcf)*1e9
+    if x > wl_rise_ns
+      let wl_rise_ns = x
+    end
+    let x = (twr5 - tcf)*1e9
+    if x > wl_rise50_ns
+      let wl_rise50_ns = x
+    end
+    let x = (twf5 - tcr)*1e9
+    if x > wl_fall_ns
+      let wl_fall_ns = x
+    end
+    let x = (twf1 - tcr)*1e9
+    if x > wl_fall10_ns
+      let wl_fall10_ns = x
+    end
+    let x = (tlf - tcr)*1e9
+    if x > wlen_fall_ns
+      let wlen_fall_ns = x
+    end
+    let x = (tpr - tcf)*1e9
+    if x > preb_rise_ns
+      let preb_rise_ns = x
+    end
+    let x = (twr5 - tpr)*1e9
+    if x < preb_to_wl_ns
+      let preb_to_wl_ns = x
+    end
+    let x = (tcf2 - tpf)*1e9
+    if x < precharge_ns
+      let precharge_ns = x
+    end
+    * decode margin: WLEN leaves 10% after the last falling predecode line has crossed 50% (a line that
+    * falls late would open the old row; one that rises late only delays the new row, seen in wl_rise_ns)
+    let tpd = 0
+    let t3 = tcf + 5e-9
+    foreach pd pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3
+      let y = -1
+      meas tran y when v(xd.$pd)=$&vh fall=LAST from=$&tcf to=$&t3
+      if y > tpd
+        let tpd = y
+      end
+    end
+    let tlr = -1
+    meas tran tlr when v(wlen)=$&vlo rise=1 from=$&tcf
+    if (tpd > 0) & (tlr > 0)
+      let x = (tlr - tpd)*1e9
+      if x < decode_margin_ns
+        let decode_margin_ns = x
+      end
+    end
+    let x = (tgk - tcf)*1e9
+    if x > clk_to_gck_ns
+      let clk_to_gck_ns = x
+    end
+    if k = 2
+      let tgd = -1
+      meas tran tgd when v(xt.gckd)=$&vh rise=1 from=$&tcf
+      if tgd < 0
+        let nmeas_fail = nmeas_fail + 1
+      end
+      let x = (tgd - tcf)*1e9
+      if x > clk_to_gck_ns
+        let clk_to_gck_ns = x
+      end
+    end
+    let tsr5 = -1
+    let tsf5 = -1
+    if k = 1
+      let tsr1 = -1
+      meas tran tsr5 when v(sae)=$&vh rise=1 from=$&tcr
+      meas tran tsr1 when v(sae)=$&vlo rise=1 from=$&tcr
+      meas tran tsf5 when v(sae)=$&vh fall=1 from=$&tsr5
+      if (tsr5 < 0) | (tsr1 < 0) | (tsf5 < 0)
+        let nmeas_fail = nmeas_fail + 1
+      end
+      let x = (tsr5 - tcr)*1e9
+      if x < sae_rise_min_ns
+        let sae_rise_min_ns = x
+      end
+      if x > sae_rise_max_ns
+        let sae_rise_max_ns = x
+      end
+      let x = (tsr1 - twf1)*1e9
+      if x < sae_after_wl_ns
+        let sae_after_wl_ns = x
+      end
+      let x = (tsf5 - tsr5)*1e9
+      if x < sae_width_ns
+        let sae_width_ns = x
+      end
+      let x = (tpf - tsr5)*1e9
+      if x < preb_after_sae_ns
+        let preb_after_sae_ns = x
+      end
+    end
+    if k = 2
+      let twe = -1
+      meas tran twe when v(wen)=$&vh rise=1 from=$&tcf
+      if twe < 0
+        let nmeas_fail = nmeas_fail + 1
+      end
+      let x = (twe - tcf)*1e9
+      if x > wen_rise_ns
+        let wen_rise_ns = x
+      end
+    end
+    let p1 = (twr5 - tcf)*1e9
+    let p2 = (twr9 - tcf)*1e9
+    let p3 = (twf5 - tcr)*1e9
+    let p4 = (twf1 - tcr)*1e9
+    let p5 = (tsr5 - tcr)*1e9
+    let p6 = (tsf5 - tsr5)*1e9
+    let p7 = (tpr - tcf)*1e9
+    let p8 = (tpf - tcr)*1e9
+    echo "cycle $&c kind $&k row $&r: $&p1 $&p2 $&p3 $&p4 $&p5 $&p6 $&p7 $&p8"
+  end
+  let c = c + 1
+end
+let e_idle_fj = e_idle_sum/n_idle
+let e_idle_quiet_fj = e_quiet_sum/n_quiet
+let e_read_fj = e_read_sum/n_read
+let e_write_fj = e_write_sum/n_write
+let hold_margin_ns = 1 - clk_to_gck_ns
+echo "--- figures"
+echo "wl_rise_ns = $&wl_rise_ns"
+echo "wl_rise50_ns = $&wl_rise50_ns"
+echo "wl_fall_ns = $&wl_fall_ns"
+echo "wl_fall10_ns = $&wl_fall10_ns"
+echo "wlen_fall_ns = $&wlen_fall_ns"
+echo "sae_rise_min_ns = $&sae_rise_min_ns"
+echo "sae_rise_max_ns = $&sae_rise_max_ns"
+echo "sae_after_wl_ns = $&sae_after_wl_ns"
+echo "sae_width_ns = $&sae_width_ns"
+echo "preb_rise_ns = $&preb_rise_ns"
+echo "preb_to_wl_ns = $&preb_to_wl_ns"
+echo "preb_after_sae_ns = $&preb_after_sae_ns"
+echo "precharge_ns = $&precharge_ns"
+echo "decode_margin_ns = $&decode_margin_ns"
+echo "wen_rise_ns = $&wen_rise_ns"
+echo "clk_to_gck_ns = $&clk_to_gck_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
+echo "glitch_max_mv = $&glitch_max_mv"
+echo "glitch_where = row $&glitch_row cycle $&glitch_cycle"
+echo "idle_clock_edges = $&idle_clock_edges"
+echo "after_clock_edges_ad = $&after_clock_edges_ad"
+echo "after_clock_edges_rw = $&after_clock_edges_rw"
+echo "read_clock_edges_d = $&read_clock_edges_d"
+echo "e_idle_fj = $&e_idle_fj"
+echo "e_idle_quiet_fj = $&e_idle_quiet_fj"
+echo "e_idle_max_fj = $&e_idle_max"
+echo "e_after_max_fj = $&e_after_max"
+echo "e_read_fj = $&e_read_fj"
+echo "e_read_max_fj = $&e_read_max"
+echo "e_write_fj = $&e_write_fj"
+echo "e_write_max_fj = $&e_write_max"
+echo "capture_errors = $&capture_errors"
+echo "wl_miss = $&wl_miss"
+echo "sae_errors = $&sae_errors"
+echo "wen_errors = $&wen_errors"
+echo "preb_errors = $&preb_errors"
+echo "meas_failures = $&nmeas_fail"
+.endc
+.end

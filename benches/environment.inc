@@ -1,0 +1,54 @@
+* The Cavrix benches' environment: the system around cavrix_macro, as the architecture's Ports table sets it.
+* Included by every deck after its XDUT line (so the macro draws its mismatch first); the deck itself names its
+* stimulus file in `.model stim d_source(...)`.
+*
+* Supply: VDD from the system's regulator through 1 ohm and 1 nH; the monitor VSUP gives the VDD pin current.
+VSUP vsup 0 {vdd}
+RSUP vsup vsup_l 1
+LSUP vsup_l vdd 1n
+* The bench's own supply for the clock buffer and the bias mirror (not counted in the macro's energy).
+VBENCH vb 0 {vdd}
+* CLK: a 50 MHz clock from an sg13g2_buf_4 on the bench's supply; its input CLKI is the deck's PWL source
+* (benches/stim/NAME_clk.inc, 100 ps edges).
+XCLKBUF clk clki vb 0 sg13g2_buf_4
+* IBIAS: 1 uA from a bench-side PMOS mirror, L = 1 um, 1:1; VMIB monitors the IBIAS pin current.
+IREF nref 0 1u
+XMP_REF nref nref vb vb sg13_lv_pmos w=2u l=1u
+XMP_OUT nib nref vb vb sg13_lv_pmos w=2u l=1u
+VMIB nib ibias 0
+* Digital inputs SLEEP, BLEED, RE, WE, A, D: one d_source through one dac_bridge, 100 ps edges.
+ASTIM [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8
++ d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] stim
+ADAC [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8
++ d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] [sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8
++ d9 d10 d11 d12 d13 d14 d15] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+* Q outputs: each loads about 10 fF of wire and controller input.
+CQ0 q0 0 10f
+CQ1 q1 0 10f
+CQ2 q2 0 10f
+CQ3 q3 0 10f
+CQ4 q4 0 10f
+CQ5 q5 0 10f
+CQ6 q6 0 10f
+CQ7 q7 0 10f
+CQ8 q8 0 10f
+CQ9 q9 0 10f
+CQ10 q10 0 10f
+CQ11 q11 0 10f
+CQ12 q12 0 10f
+CQ13 q13 0 10f
+CQ14 q14 0 10f
+CQ15 q15 0 10f
+* Defined power-down at t = 0 (R6): the VDD pin, the array and periphery rails and every always-on node at its
+* sleep value, held by .ic through the initial operating point (no uic: with uic the PSP models' inner gate
+* nodes start at 0 V whatever .ic says). The deck's guard figures check the state before each wake.
+.ic v(vdd)={vdd} v(vsup_l)={vdd} v(vb)={vdd} v(xdut.hg)={vdd} v(xdut.nbias)=0 v(xdut.vvdd)=0 v(xdut.vddp)=0
++ v(xdut.xhdr.pdb)=0 v(xdut.xhdr.pd)={vdd} v(xdut.xhdr.sleepb)=0 v(xdut.xhdr.nst)=0
++ v(xdut.xbld.pdb)=0 v(xdut.xbld.en)=0 v(xdut.xbld.en1)={vdd} v(xdut.xbld.sbg)={vdd} v(xdut.xbld.sg1)={vdd}
++ v(xdut.xbld.lx)=0 v(xdut.xbld.lx1)={vdd} v(xdut.xbld.hgs)=0 v(xdut.xbld.db)={vdd} v(xdut.xbld.skn)=0
++ v(xdut.xbld.qa)={vdd} v(xdut.xbld.qb)=0 v(xdut.xbld.rsh)={vdd} v(xdut.xbld.slb)=0 v(xdut.xbld.sk)=0
++ v(xdut.xbld.skb)={vdd} v(xdut.xbld.vcw)=0
++ v(xdut.xpsw.swb)=0 v(xdut.xpsw.swg)={vdd} v(xdut.xpsw.db)={vdd} v(xdut.xpsw.vus)=0 v(xdut.xpsw.vd1)={vdd}
++ v(xdut.xpsw.vud)=0 v(xdut.xpsw.en)=0 v(xdut.xpsw.vupl)=0 v(xdut.xpsw.ly)={vdd} v(xdut.xpsw.ly1)={vdd}
++ v(xdut.prst)={vdd} v(xdut.prstb)=0 v(xdut.xpsw.qa)={vdd} v(xdut.xpsw.qb)=0 v(xdut.xpsw.rsv)={vdd}

@@ -1,0 +1,58 @@
+"""The process kit of Cavrix's own design runs (the T_B sweep, the block benches): the deck header that loads
+the kit's models at a corner of the specification. Sign-off runs take theirs from signoff itself.
+
+Only the IHP SG13G2 kit under $PDK_ROOT serves; any other name fails, as does a kit that is not installed.
+"""
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+# name: (process section of cornerMOSlv.lib, vdd, temp), as signoff/cavrix.limits.toml sets them
+CORNERS = {
+    "tt": ("tt", 1.2, 27),
+    "ss_cold": ("ss", 1.08, -20),
+    "ff_hot": ("ff", 1.32, 85),
+    "sf_cold": ("sf", 1.08, -20),
+    "fs_hot": ("fs", 1.32, 85),
+}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class KitError(Exception):
+    """The kit or corner asked for is not one this project designs on."""
+
+
+def kit_root(kit):
+    if kit != KIT:
+        raise KitError(f"unknown kit '{kit}': Cavrix is designed on {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / kit
+    if not (path / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").exists():
+        raise KitError(f"{path}: the kit's ngspice models are missing")
+    return path
+
+
+def header(kit, corner, seed=None):
+    """Deck lines that load the MOS models (with mismatch when seed is given), the standard cells, the
+    temperature and the vdd parameter of a corner."""
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner '{corner}'")
+    root = kit_root(kit)
+    process, vdd, temp = CORNERS[corner]
+    section = f"mos_{process}" + ("_mismatch" if seed is not None else "")
+    lines = [f".lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib {section}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temp}", f".param vdd={vdd}",
+              f".include {root}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    return lines, vdd
+
+
+def spiceinit(kit):
+    """The .spiceinit of a design run: the kit's OSDI models, one thread."""
+    root = kit_root(kit)
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {root}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Writes the digital stimulus of the Cavrix benches, as XSPICE d_source vector files.
+
+    python3 benches/stimulus.py          writes benches/stim/*.vec, *.json and save_array.inc
+    python3 benches/stimulus.py --check  fails if a committed file differs from what this script writes
+
+Each bench drives the macro as a system would (architecture, Ports and Operation): CLK at 50 MHz (to the bench's
+sg13g2_buf_4), inputs changed 1 ns after a CLK rise and captured by the macro at the fall, SLEEP changed after a
+CLK rise, CLK stopped low while SLEEP is high. The .json beside each .vec names the times at which the
+measurement scripts sample (benches/post), so that stimulus and measurement cannot drift apart.
+
+Column order of every .vec (one d_source with this many outputs, through one dac_bridge):
+    SLEEP BLEED RE WE A0 A1 A2 A3 D0 .. D15
+The clock is not in the .vec: its input to the bench's sg13g2_buf_4 is a PWL voltage source with the same
+100 ps edges (benches/stim/NAME_clk.inc), because ngspice stopped ("timestep too small") at clock edges when
+the clock came through the dac_bridge (docs/failures.md, simulator notes).
+"""
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+STIM = HERE / "stim"
+
+PERIOD_NS = 20.0          # 50 MHz
+INPUT_DELAY_NS = 1.0      # a controller changes its outputs this long after a CLK rise
+SAMPLE_Q_NS = 3.0         # Q is valid 3 ns after the rise that ends a read (architecture, Operation)
+WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls before the first access
+WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
+POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
+# The skew bleed time T_B: the one design constant of the skew test at tt (architecture, Skew test), chosen by
+# the recorded sweep `make tb-sweep` (docs/skew_sweep.md) for 60 to 65% of cells kept.
+T_B_NS = 60000.0
+
+EDGE_NS = 0.1             # 100 ps edges, as the dac_bridge gives the other inputs
+COLUMNS = ["SLEEP", "BLEED", "RE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
+
+
+def checkerboard(row):
+    """Write data of a checkerboard row: alternating bits, the phase alternating per row."""
+    return 0xAAAA if row % 2 == 0 else 0x5555
+
+
+class Sequence:
+    """A list of clock cycles and states, turned into d_source events."""
+
+    def __init__(self):
+        self.t = 0.0                 # ns, current time
+        self.changes = []            # (time_ns, order, column, bit), merged in time order when written
+        self.clock = [(0.0, 0)]      # (time_ns, level) of each clock edge
+        self.accesses = []           # [rise_ns, row] of every read or write cycle
+        self.set(0.0, {c: 0 for c in COLUMNS})
+        self.set(0.0, {"SLEEP": 1, "BLEED": 1})
+
+    def set(self, t, changes):
+        for col, bit in changes.items():
+            self.changes.append((t, len(self.changes), col, bit))
+
+    def sleep(self, duration_ns, bleed):
+        """SLEEP = 1 (after a CLK rise, CLK stopped low) for duration_ns; bleed selects power-down."""
+        self.set(self.t + INPUT_DELAY_NS, {"SLEEP": 1, "BLEED": bleed, "RE": 0, "WE": 0})
+        self.t += duration_ns
+
+    def cycle(self, re=0, we=0, addr=0, data=0):
+        """One CLK cycle starting at a rise at self.t; inputs change INPUT_DELAY_NS after the rise."""
+        rise = self.t
+        if re or we:
+            self.accesses.append([rise, addr, "write" if we else "read"])
+        self.clock.append((rise, 1))
+        ch = {"RE": re, "WE": we}
+        ch.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
+        ch.update({f"D{i}": (data >> i) & 1 for i in range(16)})
+        self.set(rise + INPUT_DELAY_NS, ch)
+        self.clock.append((rise + PERIOD_NS / 2, 0))
+        self.t = rise + PERIOD_NS
+        return rise
+
+    def wake(self):
+        """A CLK rise, SLEEP falls 1 ns after it; CLK then stays low for the rest of WAKE_QUIET_CYCLES (the
+        system's clock gate: the array powers up and its cells resolve with no clock edge in the macro), and runs
+        for the remaining cycles of the 50-cycle wait. Returns the time of the SLEEP fall."""
+        fall = self.t + INPUT_DELAY_NS
+        first = self.cycle()
+        self.set(fall, {"SLEEP": 0})
+        self.t = first + WAKE_QUIET_CYCLES * PERIOD_NS
+        for _ in range(WAKE_WAIT_CYCLES - WAKE_QUIET_CYCLES):
+            self.cycle()
+        return fall
+
+    def read_rows(self):
+        """Reads rows 0..15 on consecutive cycles; returns the sample time of each row's Q."""
+        samples = []
+        for row in range(16):
+            rise = self.cycle(re=1, addr=row)
+            samples.append(rise + PERIOD_NS + SAMPLE_Q_NS)
+        return samples
+
+    def write_rows(self, data_of_row):
+        for row in range(16):
+            self.cycle(we=1, addr=row, data=data_of_row(row))
+
+    def write_clock(self, title, stop_ns):
+        """The PWL source of the clock input CLKI: 100 ps edges, held between them."""
+        points = [(0.0, 0)]
+        for t, level in self.clock[1:]:
+            points.append((t, 1 - level))
+            points.append((t + EDGE_NS, level))
+        points.append((max(stop_ns, points[-1][0]) + 1.0, points[-1][1]))
+        body = " ".join(f"{t:.3f}n {'{vdd}' if level else '0'}" for t, level in points)
+        lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
+                 "VCLKI clki 0 PWL(" + body + ")"]
+        import textwrap
+        wrapped = textwrap.wrap(lines[2], 110, break_on_hyphens=False)
+        return "\n".join(lines[:2] + [wrapped[0]] + ["+ " + w for w in wrapped[1:]]) + "\n"
+
+    def write_vec(self, title):
+        lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
+                 "* time " + " ".join(COLUMNS)]
+        state = {}
+        rows = {}
+        for t, _, col, bit in sorted(self.changes):
+            state[col] = bit
+            rows[t] = " ".join(f"{state.get(c, 0)}s" for c in COLUMNS)
+        last = None
+        for t in sorted(rows):
+            if rows[t] != last:
+                lines.append(f"{t:.3f}n {rows[t]}")
+                last = rows[t]
+        return "\n".join(lines) + "\n"
+
+def startup():
+    """Power-down, wake, 50 cycles, 16 fingerprint reads (row 15 then an idle cycle, R5), a checkerboard
+    written to 16 rows and read back, then power-down from the awake state (SLEEP = BLEED = 1; BLEED is held
+    high throughout, which the macro ignores while awake)."""
+    s = Sequence()
+    s.t = POWERDOWN_NS
+    m = {"powerdown_ns": [0.0, POWERDOWN_NS]}
+    m["sleep_fall_ns"] = s.wake()
+    m["snapshot_ns"] = s.t                      # end of the wake wait, before the first access
+    m["fingerprint_q_ns"] = s.read_rows()
+    s.cycle()                                   # idle cycle after the read of row 15 (R5)
+    m["fingerprint_end_ns"] = s.t               # the cells are checked again here (R7)
+    m["energy_window_ns"] = [m["sleep_fall_ns"], m["fingerprint_q_ns"][-1]]
+    s.write_rows(checkerboard)
+    m["checker_q_ns"] = s.read_rows()
+    s.cycle()
+    m["checker_end_ns"] = s.t
+    m["checker_data"] = [checkerboard(r) for r in range(16)]
+    m["powerdown_entry_ns"] = s.t + INPUT_DELAY_NS
+    s.sleep(300.0, bleed=1)
+    m["stop_ns"] = s.t
+    m["accesses"] = s.accesses
+    return s, m
+
+
+def skew():
+    """Fingerprint read, then pass 1 (ones) and pass 2 (zeros): each writes its value to all 16 rows one row a
+    cycle (R4), reads back (write check), sleeps for T_B with BLEED = 0 and CLK stopped (slow skew bleed),
+    wakes, waits 50 cycles and reads."""
+    s = Sequence()
+    s.t = POWERDOWN_NS
+    m = {"powerdown_ns": [0.0, POWERDOWN_NS], "t_b_ns": T_B_NS}
+    m["sleep_fall_ns"] = s.wake()
+    m["snapshot_ns"] = s.t
+    m["fingerprint_q_ns"] = s.read_rows()
+    s.cycle()
+    for name, value in (("pass1", 0xFFFF), ("pass2", 0x0000)):
+        s.write_rows(lambda r, v=value: v)
+        m[f"{name}_write_q_ns"] = s.read_rows()
+        s.cycle()
+        m[f"{name}_bleed_ns"] = [s.t + INPUT_DELAY_NS, s.t + INPUT_DELAY_NS + T_B_NS]
+        s.sleep(T_B_NS, bleed=0)
+        m[f"{name}_wake_ns"] = s.wake()
+        m[f"{name}_q_ns"] = s.read_rows()
+        s.cycle()
+    m["stop_ns"] = s.t
+    m["accesses"] = s.accesses
+    return s, m
+
+
+SWEEP_BLEED_NS = 150000.0   # the T_B sweep's bleed: longer than any T_B it may choose
+
+
+def sweep(value):
+    """The T_B sweep of benches/tb_sweep.py: wake, write `value` (all ones or all zeros) to the 16 rows one row a
+    cycle, read back, then one long skew bleed (SLEEP = 1, BLEED = 0, CLK stopped) during which the cells'
+    states are sampled: a cell's state at bleed time T_B stands for what a wake after T_B would read."""
+    s = Sequence()
+    s.t = POWERDOWN_NS
+    m = {"powerdown_ns": [0.0, POWERDOWN_NS]}
+    m["sleep_fall_ns"] = s.wake()
+    s.write_rows(lambda r: value)
+    m["write_q_ns"] = s.read_rows()
+    s.cycle()
+    start = s.t + INPUT_DELAY_NS
+    s.sleep(SWEEP_BLEED_NS, bleed=0)
+    m["bleed_ns"] = [start, s.t]
+    m["stop_ns"] = s.t
+    m["accesses"] = s.accesses
+    return s, m
+
+
+def idle():
+    """Power-down with CLK low for 2.6 us; the current is averaged over the last 200 ns (architecture,
+    Budgets)."""
+    s = Sequence()
+    s.t = 2600.0
+    s.set(s.t, {})
+    return s, {"average_ns": [2400.0, 2600.0], "stop_ns": 2600.0}
+
+
+BENCHES = {"startup": startup, "skew": skew, "idle": idle,
+           "sweep_ones": lambda: sweep(0xFFFF), "sweep_zeros": lambda: sweep(0x0000)}
+
+
+# Simulator tolerance levels of the decks' phases (docs/failures.md, simulator notes): with ngspice's defaults
+# the PSP models' Newton iteration fails while many latches or cells resolve together on a shared rail, so the
+# phases where they do run with tighter tolerances; the rest, most of the run, with the defaults.
+LEVELS = {
+    "default": "reltol=1e-3 chgtol=1e-14",
+    "latch": "reltol=1e-3 chgtol=1e-15",      # sixteen sense amplifiers or a row of cells resolving
+    "array": "reltol=1e-4 chgtol=1e-16",      # 256 cells resolving on VVDD: wake and skew bleed
+}
+SA_WINDOW_NS = (-0.5, 4.0)     # around the rise that ends a read: wordline fall, SAE, StrongARM, latch, Q
+WRITE_WINDOW_NS = (9.5, 16.0)  # after the fall of a write cycle: wordline rise and the row's cells flipping
+PD_WINDOW_NS = (-1.0, 60.0)    # power-down entry: strong bleed, VVDD and the cells discharging
+
+
+def phases(marks):
+    """[(start_ns, end_ns, level)] covering the run: 'array' over each wake until the clock restarts and over
+    each skew bleed, 'latch' around each sense and each write and at power-down entry, 'default' elsewhere."""
+    tight = []
+    wakes = [marks["sleep_fall_ns"]] + [marks[k] for k in ("pass1_wake_ns", "pass2_wake_ns") if k in marks]
+    for w in wakes:
+        tight.append((w - 1.0, w - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS - 5.0, "array"))
+    for key in ("pass1_bleed_ns", "pass2_bleed_ns", "bleed_ns"):
+        if key in marks:
+            tight.append((marks[key][0] - 1.0, marks[key][1], "array"))
+    for rise, row, kind in marks["accesses"]:
+        if kind == "read":
+            tight.append((rise + PERIOD_NS + SA_WINDOW_NS[0], rise + PERIOD_NS + SA_WINDOW_NS[1], "latch"))
+        else:
+            tight.append((rise + WRITE_WINDOW_NS[0], rise + WRITE_WINDOW_NS[1], "latch"))
+    if "powerdown_entry_ns" in marks:
+        e = marks["powerdown_entry_ns"]
+        tight.append((e + PD_WINDOW_NS[0], e + PD_WINDOW_NS[1], "latch"))
+    tight.sort()
+    out = []
+    t = 0.0
+    for a, b, level in tight:
+        if out and a <= out[-1][1]:
+            if out[-1][2] == level or level == "latch":
+                out[-1] = (out[-1][0], max(out[-1][1], b), out[-1][2])
+                continue
+        if a > t:
+            out.append((t, a, "default"))
+        out.append((a, b, level))
+        t = b
+    if t < marks["stop_ns"]:
+        out.append((t, marks["stop_ns"], "default"))
+    return out
+
+
+def control(marks, title):
+    """The control commands that run a deck's transient phase by phase (.include'd in its .control block)."""
+    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
+             "* Each phase: its tolerances, then run or resume to its end (the last one to the end of .tran)."]
+    ph = phases(marks)
+    for k, (a, b, level) in enumerate(ph):
+        if k:
+            lines.append("delete all")
+        lines.append(f"option {LEVELS[level]}")
+        if k < len(ph) - 1:
+            lines.append(f"stop when time > {b:.3f}n")
+        lines.append("run" if k == 0 else "resume")
+    return "\n".join(lines) + "\n"
+
+
+def probes():
+    """The .save lines of the array's storage nodes and the wordlines (benches/stim/save_array.inc)."""
+    lines = ["* Storage nodes of all 256 cells and the 16 wordlines, saved by the startup and skew benches.",
+             "* Generated by benches/stimulus.py; do not edit by hand."]
+    for r in range(16):
+        nodes = " ".join(f"v(xdut.xarr.xr{r}c{c}.q) v(xdut.xarr.xr{r}c{c}.qb)" for c in range(16))
+        lines.append(f".save {nodes}")
+    lines.append(".save " + " ".join(f"v(xdut.wl{r})" for r in range(16)))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    check = "--check" in argv
+    STIM.mkdir(exist_ok=True)
+    stale = []
+    for name, make in BENCHES.items():
+        seq, marks = make()
+        deck = "tb_sweep" if name.startswith("sweep") else name
+        outputs = {
+            STIM / f"{name}.vec": seq.write_vec(f"stimulus of benches/{name}.sp"),
+            STIM / f"{name}_clk.inc": seq.write_clock(f"clock input of benches/{name}.sp", marks["stop_ns"]),
+            STIM / f"{name}.json": json.dumps(marks, indent=1) + "\n",
+        }
+        if "sleep_fall_ns" in marks:
+            outputs[STIM / f"{name}_phases.inc"] = control(marks, f"simulator phases of benches/{deck}.sp ({name})")
+        for path, text in outputs.items():
+            if check:
+                if not path.exists() or path.read_text() != text:
+                    stale.append(path.name)
+            else:
+                path.write_text(text)
+    path = STIM / "save_array.inc"
+    if check:
+        if not path.exists() or path.read_text() != probes():
+            stale.append(path.name)
+    else:
+        path.write_text(probes())
+    if stale:
+        sys.exit("out of date (run python3 benches/stimulus.py): " + ", ".join(stale))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

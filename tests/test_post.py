@@ -1,0 +1,118 @@
+"""The measurement scripts on synthetic runs: right figures from a known waveform, and a void run (exit 1,
+no figure) when a vector is missing or a guard trips."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rawwriter import write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+STRAPS = ["vm_hdr", "vm_bld", "vm_psw", "vm_sa", "vmp_tim", "vmp_dec", "vmp_col", "vmp_sa"]
+
+
+def synthetic_startup(bits, guard_mv=0.0, drop=None, changed=None):
+    """A startup run: VVDD ramps 201 to 601 ns, cells take `bits` at 450 ns, the checkerboard after its
+    writes, Q follows each read, power-down pulls VVDD to 0 from 2201 to 2251 ns."""
+    m = json.loads((ROOT / "benches" / "stim" / "startup.json").read_text())
+    t = np.arange(0.0, 2500.5, 1.0) * 1e-9
+    ns = t * 1e9
+    v = {"time": t}
+    vvdd = np.interp(ns, [0, 190, 201, 601, 2201, 2251, 2500], [guard_mv * 1e-3] * 3 + [VDD, VDD, 0, 0])
+    v["v(xdut.vvdd)"] = vvdd
+    v["v(vdd)"] = np.full_like(ns, VDD)
+    # strong bleed gate: on in power-down (off 1 ns after the SLEEP fall), on again 10 ns after power-down entry
+    v["v(xdut.xbld.sbg)"] = np.interp(ns, [0, 201.5, 202.5, 2211, 2212, 2500], [VDD, VDD, 0, 0, VDD, VDD])
+    # header gate: at VDD in power-down, falls 20 ns after the wake, back at VDD 5 ns after power-down entry
+    v["v(xdut.hg)"] = np.interp(ns, [0, 220, 320, 2201, 2206, 2500], [VDD, VDD, 0, 0, VDD, VDD])
+    checker = m["checker_data"]
+    write_rise = {row: rise for rise, row, kind in m["accesses"] if kind == "write"}
+    for r in range(16):
+        for c in range(16):
+            b = bits[r, c]
+            want = (checker[r] >> c) & 1
+            q = np.where(ns < 450, 0.0, VDD * b)
+            q = np.where(ns >= write_rise[r] + 15, VDD * want, q)
+            if changed == (r, c):
+                q = np.where((ns > 1400) & (ns < write_rise[r] + 15), VDD * (1 - b), q)
+            q = np.where(ns > 2201, 0.0, q)
+            qb = np.where(ns < 450, 0.0, VDD - q)
+            qb = np.where(ns > 2201, 0.0, qb)
+            v[f"v(xdut.xarr.xr{r}c{c}.q)"] = q
+            v[f"v(xdut.xarr.xr{r}c{c}.qb)"] = qb
+    for c in range(16):
+        qc = np.zeros_like(ns)
+        for r, tq in enumerate(m["fingerprint_q_ns"]):
+            qc = np.where((ns >= tq - 2) & (ns < tq + 18), VDD * bits[r, c], qc)
+        for r, tq in enumerate(m["checker_q_ns"]):
+            qc = np.where((ns >= tq - 2) & (ns < tq + 18), VDD * ((checker[r] >> c) & 1), qc)
+        v[f"v(q{c})"] = qc
+    for r in range(16):
+        v[f"v(xdut.wl{r})"] = np.zeros_like(ns)
+    v["i(vsup)"] = np.full_like(ns, -10e-6)
+    v["i(vmib)"] = np.full_like(ns, 1e-6)
+    for s in STRAPS:
+        v[f"i(v.xdut.xstraps.{s})"] = np.full_like(ns, 1e-6)
+    if drop:
+        del v[drop]
+    return v
+
+
+def run_post(tmp_path, vectors, module="startup"):
+    write_raw(tmp_path / f"{module}.raw", vectors)
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    p = subprocess.run([sys.executable, "-m", f"benches.post.{module}"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    figures = {}
+    for line in p.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name] = float(value)
+    return p, figures
+
+
+@pytest.fixture
+def bits():
+    return np.random.default_rng(7).integers(0, 2, (16, 16))
+
+
+def test_startup_figures(tmp_path, bits):
+    p, f = run_post(tmp_path, synthetic_startup(bits))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert f["read_errors"] == 0 and f["rw_errors"] == 0 and f["wl_glitches"] == 0
+    assert f["ones_pct"] == pytest.approx(100 * bits.mean())
+    assert f["wake_ns"] == pytest.approx(0.95 * 400, abs=0.5)
+    assert f["energy_pj"] == pytest.approx(VDD * 11e-6 * (1523 - 201) * 1e-9 * 1e12, rel=1e-3)
+    assert f["pd_vvdd_ns"] == pytest.approx(49.2, abs=0.5)
+    assert "fingerprint:" in p.stdout
+    assert f["bbm_hg_drop_mv"] == pytest.approx(0.0, abs=0.5)
+    assert f["bbm_wake_lead_ns"] > 15
+
+
+def test_startup_counts_a_cell_changed_after_the_snapshot(tmp_path, bits):
+    p, f = run_post(tmp_path, synthetic_startup(bits, changed=(3, 4)))
+    assert p.returncode == 0
+    assert f["changed_cells"] == 1 and f["read_errors"] >= 1
+
+
+def test_missing_vector_voids_the_run(tmp_path, bits):
+    p, f = run_post(tmp_path, synthetic_startup(bits, drop="v(q5)"))
+    assert p.returncode != 0
+    assert f == {} and "void run" in p.stdout
+
+
+def test_guard_trip_voids_the_run(tmp_path, bits):
+    p, f = run_post(tmp_path, synthetic_startup(bits, guard_mv=5.0))
+    assert p.returncode != 0
+    assert f == {} and "guard tripped" in p.stdout
+
+
+def test_missing_raw_voids_the_run(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    p = subprocess.run([sys.executable, "-m", "benches.post.idle"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and " = " not in p.stdout

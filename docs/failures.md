@@ -1,0 +1,73 @@
+# Design failures
+
+A short note for each design failure met on the way: symptom, cause, fix, and the run that showed the fix.
+Block benches are under `benches/blocks/`; macro benches under `benches/`.
+
+## Power blocks (cavrix_header, cavrix_bleed, cavrix_psw)
+
+- **Power-down current 69 nA at ff_hot in the first cut.** Cause: two always-on long-L sinks leaked about 10 nA
+  each through their gates; long-L NMOS in a delay and a driver leaked about 5 nA each (reverse short-channel
+  effect: on this kit an NMOS of L = 0.5 um leaks seven times more than one of 0.13 um); a floating reference node
+  let the sensing PMOS conduct about 4 nA. Fix: sinks gated by their enable with a minimum-length device in
+  series; long-L PMOS for the delay and stacked minimum NMOS for the driver; the reference pulled to VDD when
+  off. Shown by `benches/blocks/power_tb.sp` at ff_hot: 35 nA for the three blocks.
+- **False strong-bleed turn-on at power-down entry (tt, ff_hot, fs_hot), HG about 0.9 V below VDD: header and
+  bleed conducting together.** Cause: as the HG comparator was enabled, its long sink's channel charge kicked the
+  output to 0.6 V just after the output reset was released. Fix: the output is held in reset for about 3 ns after
+  the enable, in both comparators. Shown by `power_tb.sp`: HG within 6.6 to 8.5 mV of VDD when the strong bleed
+  turns on, at all five corners.
+- **HG comparator tripped 68 to 105 mV below VDD**, over the 0.1 V of the architecture at ff_hot. Cause: a width
+  ratio of 4 in the common-gate comparator. Fix: ratio 2 with larger devices: 28 to 68 mV over five corners and
+  12 mismatch draws (slow-ramp check of `power_tb.sp`).
+- **Skew descent sped up below 0.3 V** (19 to 42 mV/us at tt, up to 64 at ss_cold). Cause: the NMOS decap on
+  VVDD loses capacitance there (30% at 0.2 V at ss_cold). Fix: a PMOS decap whose well is on VDD only in skew
+  bleed and shorted to VVDD otherwise (no gate tunnelling awake or in power-down). Shown by
+  `benches/blocks/power_skew_tb.sp`: 10 to 11 mV/us at tt from 0.6 V down to 0.1 V.
+- **Halving the NMOS decap raised the VVDD drop during a row write to 24-25 mV** (budget 20). Fix: 2 pF restored:
+  15 mV at tt and ss_cold (`power_tb.sp`, row-write stand-in).
+- **A `uic` start is not a defined power-down (R6).** Symptom: VDDP charged to 0.36 V and HG dipped to 0.18 V
+  at t = 0. Cause: with `uic` the PSP models' inner gate nodes start at 0 V whatever `.ic` says. Fix: every bench
+  holds the always-on nodes by `.ic` through the initial operating point, without `uic`
+  (`benches/environment.inc`), and prints the guard figures.
+
+## Column and sense amplifier (cavrix_column, cavrix_sa)
+
+- **Size comments from first estimates were wrong** (kickback 0.16 V, not under 0.1 V; driver peak 50-72 mV,
+  not under 10 mV; isolation leakage 0.48 nA, not 0.2 nA at ff_hot). Fix: the comments carry the measured values
+  of `benches/blocks/column_tb.sp`.
+- Bench faults found and fixed in `column_tb.sp`: comparisons in the control script read as redirects (now `lt`,
+  `gt`); a Q-valid measure without `td` gave a negative time; a disturbance measure over the `uic` start gave a
+  false 274 mV dip (now a 5-250 ns window); failed measures left old values (each now starts at -999 and a
+  missing measure counts as a failure); leakage averaged before it settled.
+
+## Timing and decoder (cavrix_timing, cavrix_decoder)
+
+- **Wordline fall too slow in the first cut** (0.42 ns at tt, 0.67 ns at ss_cold after the CLK rise). Cause:
+  WLEN fell through the root clock gate, an lgcp_1 driving about 20 fF, then an and2_2. Fix: WLEN is a nor2b_2
+  driven straight from CLK; the root gate is a dlhrq_1 latch with a nor2b_2. Shown by
+  `benches/blocks/timing_tb.sp`: 0.19 ns at tt, 0.30 ns at ss_cold; idle energy 27 to 15 fJ a cycle.
+- Bench faults found and fixed in `timing_tb.sp`: a PREB check that started before PREB had risen at ss_cold;
+  PREB judged during the VDDP ramp, where the cells are not yet defined; idle energy windows that held the next
+  access's enable set-up.
+
+## Simulator notes (macro benches)
+
+- **"Timestep too small" while the cells resolve at the wake.** Symptom: the startup deck stopped at the wake,
+  about 170 ns after SLEEP fell (VVDD near 0.5 V at tt, later at ss_cold), always naming the first node of the
+  netlist. Cause: with ngspice's default charge tolerance (chgtol 1e-14 C) the truncation-error control ignores
+  nodes that hold under 10 fC, so the time step ignores the storage nodes (under 1 fC) while many cells resolve
+  together on a shared, moving VVDD, and the PSP models' Newton iteration then fails at every step size.
+  Reproduced on 64 cells with VVDD fed through 2 kohm (fails on 7 of 8 mismatch draws at reltol 1e-3); it does
+  not occur with VVDD from an ideal source or with 100 pF on it. Fix: tight tolerances (reltol 1e-4, chgtol
+  1e-16) from the SLEEP fall until the cells have resolved and over each skew bleed, through `stop when` and
+  `resume` in the decks (passes 32 of 32 draws over tt, ss and ff on the 64-cell case); the system holds CLK low
+  during the first 25 cycles of the wake wait, so that this costly phase has no clock edges.
+- **"Timestep too small" at clock edges** (ff_hot and tt, at the first access cycles, exactly at a CLK edge,
+  naming the first node). The clock then came through the XSPICE dac_bridge. Fix: the clock input of the bench's
+  sg13g2_buf_4 is a PWL source with the same 100 ps edges (`benches/stim/NAME_clk.inc`); the other digital
+  inputs keep d_source and dac_bridge.
+- **XSPICE cuts the truncation tolerance.** With any XSPICE device in a deck ngspice sets trtol to 1 (from 7),
+  which doubled the time points of an idle cycle; `set xtrtol=7` keeps the default.
+- **Run time.** A PSP device costs about 6 us per evaluation here, and the macro has 3,421 devices: about 21 ms
+  per Newton iteration on one thread. The architecture's budget of 5 minutes for the startup bench assumed about
+  a third of that per device and far fewer time points; the measured times are in the README.

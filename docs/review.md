@@ -1,0 +1,48 @@
+# Cavrix review table
+
+The findings of the plan's review (`design-review.md` of the shared plan, R1 to R12) and of its second review
+(design review 2, cases 1 to 5), each with the run or test that closes it, or the issue that will. "Run" names a
+bench of `signoff/cavrix.toml` (its rows are judged by `signoff run signoff/cavrix.toml`) or a block bench under
+`benches/blocks/`. Figures are in the README's results table, each with the run that made it.
+
+## First review (R1 to R12)
+
+| finding | what was built | closed by | state |
+|---|---|---|---|
+| R1 power-down current, always-on periphery | decoder, timing, columns, sense amplifiers on VDDP behind cavrix_psw (PMOS L = 0.26 um); only SLEEP/BLEED logic, header-gate pull-up, break-before-make, wordline clamp gates and Q isolation on VDD | `idle` bench at ff_hot: row `powerdown_current` (i_pd_na) and each block's share (i_header_na, i_bleed_na, i_psw_logic_na, i_periphery_na, i_sa_iso_na, i_ibias_na); block figures in `benches/blocks/power_tb.sp` | see README |
+| R2 hard bleed gives each cell its own tilt | slow skew sink mirrored from IBIAS (about 30 nA) with 2.4 to 3.7 pF on VVDD: 10-11 mV/us at tt | `skew` bench at tt: v_floor_mv, row `skew_node_lag` (node_lag_mv <= 5 mV); `benches/blocks/power_skew_tb.sp` at five corners | tt: see README. ff_hot and fs_hot descend at 65-68 and up to 24.5 mV/us below 0.3 V (array leakage outweighs the sink), and at ss_cold high nodes lag 31-63 mV at 0.2 V (block bench): open for the corner study of the skew test (issue 3 of the architecture), listed in `signoff/pending` |
+| R3 one T_B cannot serve every corner | the per-die T_B search is the controller's and the model's | issue 3 (model, controller) | not built; listed |
+| R4 bulk write fails and inflates kept | rows written one a cycle; the write driver pulls one bitline to VSS and holds the other at VDDP (cavrix_column) | `skew` bench: row `skew_write_errors` (write_errors = 0 after both write passes); `benches/blocks/column_tb.sp` at five corners with 3-sigma write cells | see README |
+| R5 latches open in the high phase cut the previous read | RE, WE, A, D in fall-capture flip-flops held a whole cycle; WLEN after the decode settles; SAE and WEN from the held RE and WE | `startup` bench at every corner: the read of row 15 is followed by an idle cycle, and row `wordline_glitches` (wl_glitches = 0); `benches/blocks/timing_tb.sp` | see README |
+| R6 a `uic` start is not a defined power-down | every always-on node held at its sleep value by `.ic` through the initial operating point (`benches/environment.inc`, no `uic`: with `uic` the PSP models' inner gate nodes start at 0 V) | guard figures in every macro deck that void the run when tripped, and rows `startup_guard_vvdd`, `startup_guard_qdiff`, `skew_guard_vvdd`, `skew_guard_qdiff` (< 1 mV); tests/test_post.py plants a tripped guard | see README |
+| R7 a reference probed at read time hides a corrupted fingerprint | snapshot of all 256 cells at the end of the wake wait; reads compared with it; cells checked again after the reads | `startup` bench: read_errors counts reads against the snapshot, cells changed after it (changed_cells) and unresolved cells; tests/test_post.py plants a changed cell | see README |
+| R8 the model's kept set is not the skew test's | | issue 3 (model: kept_agree_pct) | not built; listed |
+| R9 noise at the metastable point | | issue 3 (model: noise_sigma_mv, kT/C bound, planted miss) | not built; listed |
+| R10 the planted model fault | | issue 3 | not built; listed |
+| R11 CI time per run | checkerboard folded into the startup deck; faults aimed at the startup bench | the CI log's time per bench run; measured times in the README | budget not met, see README |
+| R12 clocking every latch every cycle | clock gates: A and D flip-flops clocked only on accesses (D only on writes), RE and WE also on the one cycle after an access | `startup` bench: energy_pj with its breakdown by block (energy_timing_pj and the rest); `timing_tb.sp`: no clock edge on any flip-flop in an idle cycle | see README |
+
+## Second review (design review 2, cases 1 to 5)
+
+The cases were found by reading the plan; each is entered here briefly, with what this issue did.
+
+1. **The kept-fraction row and the error row can pass on two different masks.** The skew bench's kept_pct comes
+   from a transistor mask at the design T_B, while the model (not built) would compute error_ppm on its own set.
+   Rule for the model: at tt, error_ppm is computed on the mask of the transistor skew passes at the skew bench's
+   own T_B, and the run fails if that mask keeps under 50% of cells. Not built yet; listed in `signoff/pending`.
+2. **Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.** The skew bench's T_B is
+   chosen by the total share kept after both passes (`make tb-sweep`, both passes at each step). Rule for the
+   controller and the model: the search runs both passes at each step and stops on the total kept share (about
+   60%). Controller and model not built yet; listed.
+3. **No bench entered power-down from the awake state.** Fixed: the startup bench ends with SLEEP = 1 from the
+   awake state (BLEED high throughout) at every corner, and fails on row `powerdown_entry` (VVDD below 20 mV
+   within 200 ns), `bbm_hg_drop` (HG within 100 mV of VDD when the strong bleed turns on) and `bbm_wake_lead`
+   (the strong bleed off before HG falls 0.1 V at the wake).
+4. **The model drops kept cells whose skew value opposes their start-up value.** Rule for the model: step 3 keeps
+   a cell if either written value flips above V_B, as the controller does, and error_ppm counts its error against
+   the enrolled start-up value. The skew bench prints kept_differs (kept cells whose kept value differs from the
+   fingerprint). Model not built yet; listed.
+5. **Nobody is assigned the power-down that must precede the enrolled fingerprint.** Rule for the controller:
+   every enrollment starts with SLEEP = BLEED = 1 for the swept worst-case minimum power-down time, then wakes,
+   waits 50 cycles and reads; its bench starts with written data that survives shorter power-downs. The sweep of
+   the minimum power-down time is not built yet; controller and sweep listed.
