@@ -19,7 +19,7 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 * Simulator: as in benches/startup.sp, run phase by phase (benches/stim/skew_phases.inc), with the
 * tightest tolerances over each wake and each skew bleed, where the cells resolve on a shared, moving VVDD.
 .option method=gear
-.tran 5n 125540n 0 5n
+.tran 5n 303540n 0 5n
 .control
 set xtrtol=7
 .include benches/stim/skew_phases.inc

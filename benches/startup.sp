@@ -5,7 +5,7 @@ Cavrix startup bench: power-down, wake, fingerprint, checkerboard, power-down fr
 * ones_fraction (ones_pct), wake_read_energy (energy_pj); the project's own rows on the guard figures (R6),
 * the wordline glitch probe (R5) and the power-down entry (design review 2, case 3).
 * Stimulus (benches/stimulus.py, startup): 200 ns of power-down (SLEEP = BLEED = 1, CLK stopped low); a CLK
-* rise, SLEEP falls 1 ns later; the 50-cycle wait (CLK held low by the system for its first 25 cycles while the
+* rise, SLEEP falls 1 ns later; the 50-cycle wait (CLK held low by the system for its first 47 cycles while the
 * array powers up, then running); the cell states are snapshot (R7); rows 0 to 15 are read, the
 * read of row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) is written
 * one row a cycle and read back; an idle cycle; CLK stops, SLEEP rises (BLEED has stayed high throughout, which
@@ -20,12 +20,14 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .include benches/stim/startup_clk.inc
 .include benches/stim/save_array.inc
 .include benches/save_common.inc
-* Simulator: gear integration, run phase by phase (benches/stim/startup_phases.inc, generated with the
-* stimulus): ngspice's default tolerances for most of the run, tighter ones (chgtol 1e-15) around each sense
-* and each write, and tighter still (reltol 1e-4, chgtol 1e-16) from the SLEEP fall until the cells have
-* resolved (the system holds CLK low then). With the defaults throughout, the PSP models' Newton iteration
-* fails ("timestep too small") while many latches or cells resolve together on a shared rail (docs/failures.md,
-* simulator notes). xtrtol keeps the truncation tolerance that the XSPICE sources would otherwise cut to 1.
+* Simulator: gear integration, run in three phases (benches/stim/startup_phases.inc, generated with the
+* stimulus): tight tolerances (reltol 1e-4, chgtol 1e-16) from the start through the wake, until the clock
+* restarts (the system holds CLK low while the cells resolve), then reltol 1e-3 with chgtol 1e-15 for the
+* clocked operation, and the tight ones again from 5 ns before the power-down entry to the end. With ngspice's
+* defaults the PSP models' Newton iteration fails ("timestep too small") while many latches or cells resolve
+* together on a shared rail, a change of tolerances amid activity did so too, and the power-down entry at the
+* clocked tolerances stopped at ss_cold (docs/failures.md, simulator notes). xtrtol keeps the truncation
+* tolerance that the XSPICE sources would otherwise cut to 1.
 .option method=gear
 .tran 1n 2500n
 .control

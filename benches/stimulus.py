@@ -30,7 +30,10 @@ WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the syste
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
 # The skew bleed time T_B: the one design constant of the skew test at tt (architecture, Skew test), chosen by
 # the recorded sweep `make tb-sweep` (docs/skew_sweep.md) for 60 to 65% of cells kept.
-T_B_NS = 60000.0
+# The sweep's closest step (no step up to 150 us kept 60 to 65% on both seeds by its count); the skew bench at
+# this T_B keeps 71.5 and 73.0% (design runs skew tt 1, tt 2): the sweep's count misses the wake (docs/failures.md,
+# skew test), so T_B is to be swept again.
+T_B_NS = 149000.0
 
 EDGE_NS = 0.1             # 100 ps edges, as the dac_bridge gives the other inputs
 COLUMNS = ["SLEEP", "BLEED", "RE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
@@ -215,50 +218,48 @@ BENCHES = {"startup": startup, "skew": skew, "idle": idle,
 
 # Simulator tolerance levels of the decks' phases (docs/failures.md, simulator notes): with ngspice's defaults
 # the PSP models' Newton iteration fails while many latches or cells resolve together on a shared rail, so the
-# phases where they do run with tighter tolerances; the rest, most of the run, with the defaults.
+# clocked operation runs with tighter tolerances, and the wakes and skew bleeds tighter still.
 LEVELS = {
-    "default": "reltol=1e-3 chgtol=1e-14",
-    "latch": "reltol=1e-3 chgtol=1e-15",      # sixteen sense amplifiers or a row of cells resolving
+    "latch": "reltol=1e-3 chgtol=1e-15",      # clocked operation: sense amplifiers, written rows resolving
     "array": "reltol=1e-4 chgtol=1e-16",      # 256 cells resolving on VVDD: wake and skew bleed
 }
-SA_WINDOW_NS = (-0.5, 4.0)     # around the rise that ends a read: wordline fall, SAE, StrongARM, latch, Q
-WRITE_WINDOW_NS = (9.5, 16.0)  # after the fall of a write cycle: wordline rise and the row's cells flipping
-PD_WINDOW_NS = (-1.0, 60.0)    # power-down entry: strong bleed, VVDD and the cells discharging
 
 
 def phases(marks):
-    """[(start_ns, end_ns, level)] covering the run: 'array' over each wake until the clock restarts and over
-    each skew bleed, 'latch' around each sense and each write and at power-down entry, 'default' elsewhere."""
-    tight = []
+    """[(start_ns, end_ns, level)] covering the run: 'array' from the start (the defined power-down) over the
+    first wake until the clock restarts, over each later wake, each skew bleed and the startup bench's power-down
+    entry to the end; 'latch' for every other stretch (the clocked operation). Phase changes fall where the macro
+    is quiet, with CLK low: a change amid activity, or one just before the SLEEP fall, made ngspice stop in trials;
+    the power-down entry at latch tolerances stopped ngspice at ss_cold (docs/failures.md, simulator notes)."""
+    events = []
     wakes = [marks["sleep_fall_ns"]] + [marks[k] for k in ("pass1_wake_ns", "pass2_wake_ns") if k in marks]
     for w in wakes:
-        tight.append((w - 1.0, w - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS - 5.0, "array"))
+        events.append((w - 1.0, w - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS - 5.0, "array"))
     for key in ("pass1_bleed_ns", "pass2_bleed_ns", "bleed_ns"):
         if key in marks:
-            tight.append((marks[key][0] - 1.0, marks[key][1], "array"))
-    for rise, row, kind in marks["accesses"]:
-        if kind == "read":
-            tight.append((rise + PERIOD_NS + SA_WINDOW_NS[0], rise + PERIOD_NS + SA_WINDOW_NS[1], "latch"))
-        else:
-            tight.append((rise + WRITE_WINDOW_NS[0], rise + WRITE_WINDOW_NS[1], "latch"))
+            events.append((marks[key][0] - 1.0, marks[key][1], "array"))
     if "powerdown_entry_ns" in marks:
-        e = marks["powerdown_entry_ns"]
-        tight.append((e + PD_WINDOW_NS[0], e + PD_WINDOW_NS[1], "latch"))
-    tight.sort()
-    out = []
-    t = 0.0
-    for a, b, level in tight:
-        if out and a <= out[-1][1]:
-            if out[-1][2] == level or level == "latch":
-                out[-1] = (out[-1][0], max(out[-1][1], b), out[-1][2])
-                continue
+        events.append((marks["powerdown_entry_ns"] - INPUT_DELAY_NS - 5.0, marks["stop_ns"], "array"))
+    events.sort()
+    out = [(0.0, events[0][0], "array")]
+    t = events[0][0]
+    for a, b, level in events:
         if a > t:
-            out.append((t, a, "default"))
+            out.append((t, a, "latch"))
         out.append((a, b, level))
         t = b
-    if t < marks["stop_ns"]:
-        out.append((t, marks["stop_ns"], "default"))
-    return out
+    end = marks["stop_ns"]
+    if t < end:
+        out.append((t, end, "latch"))
+    merged = []
+    for p in out:
+        if p[1] <= p[0]:
+            continue
+        if merged and merged[-1][2] == p[2]:
+            merged[-1] = (merged[-1][0], p[1], p[2])
+        else:
+            merged.append(p)
+    return merged
 
 
 def control(marks, title):

@@ -74,13 +74,12 @@ def test_wakes_and_bleeds_run_with_tight_tolerances():
         wakes = [marks["sleep_fall_ns"]] + [marks[k] for k in ("pass1_wake_ns", "pass2_wake_ns") if k in marks]
         for w in wakes:
             assert covered(tight, w - 1, w + 479), (bench, w, tight)
-        latch = [p for p in phases(ROOT / "benches" / deck) if "chgtol=1e-1" in p[2] and "1e-14" not in p[2]]
+        latch = [p for p in phases(ROOT / "benches" / deck) if "1e-14" not in p[2]]
         for rise, row, kind in marks["accesses"]:
-            if kind == "read":
-                assert covered(latch, rise + 20 - 0.5, rise + 24), (bench, rise)
-            else:
-                assert covered(latch, rise + 9.5, rise + 16), (bench, rise)
+            assert covered(latch, rise - 1, rise + 25), (bench, rise)
         for key in ("pass1_bleed_ns", "pass2_bleed_ns", "bleed_ns"):
             if key in marks:
                 a, b = marks[key]
                 assert covered(tight, a - 1, min(b, marks["stop_ns"])), (bench, key, tight)
+        if "powerdown_entry_ns" in marks:
+            assert covered(tight, marks["powerdown_entry_ns"] - 5, marks["stop_ns"]), (bench, tight)

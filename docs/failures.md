@@ -50,6 +50,25 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   PREB judged during the VDDP ramp, where the cells are not yet defined; idle energy windows that held the next
   access's enable set-up.
 
+## Skew test (macro bench)
+
+- **The T_B chosen by the sweep keeps 71 to 73% of cells, not 60 to 65%.** Symptom: `make tb-sweep` found no
+  step up to 150 us that keeps 60 to 65% on both seeds and chose T_B = 149 us (50.8 and 57.8% kept by its
+  count); the skew bench at that T_B kept 71.5 and 73.0% (design runs skew tt 1 and tt 2, 2026-12-24). Cause:
+  the sweep counts a cell as kept by its state (the sign of q - qb) at T_B, but at the 25 mV floor the two
+  nodes lie within about 20 mV of each other and the wake, not the state at T_B, decides what is read. The
+  kept_fraction row (>= 50%) is met; the design target is not. Fix, not made yet: the sweep takes each step's
+  kept share from a wake and a read, as the skew bench does, over a range past 150 us; listed in
+  `signoff/pending` (tb-sweep-criterion).
+- **High nodes lag VVDD by 19 to 25 mV at the skew floor (R2; row skew_node_lag, limit 5 mV).** Symptom: at the
+  end of each 149 us bleed at tt, VVDD is at 25 mV and the cells' nodes lie from about 10 mV below to 22 mV
+  above it (skew tt 1: 21.6 and 19.4 mV in the two passes; tt 2: 23.4 and 24.6 mV). In the same runs the gated
+  periphery rail VDDP is still at 0.36 to 0.39 V at the floor: in the skew bleed (SLEEP = 1, BLEED = 0) nothing
+  discharges it. Likely cause (the bitlines were not saved in these runs, so it is not shown): the bitlines,
+  precharged from VDDP, leak through the access transistors into the cells and give each cell a tilt by its
+  column and data, which R2 asks to avoid. Fix, not made yet: hold the bitlines (or VDDP) low while SLEEP is
+  high, then rerun the skew bench; listed in `signoff/pending` with the figures.
+
 ## Simulator notes (macro benches)
 
 - **"Timestep too small" while the cells resolve at the wake.** Symptom: the startup deck stopped at the wake,
@@ -59,15 +78,36 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   together on a shared, moving VVDD, and the PSP models' Newton iteration then fails at every step size.
   Reproduced on 64 cells with VVDD fed through 2 kohm (fails on 7 of 8 mismatch draws at reltol 1e-3); it does
   not occur with VVDD from an ideal source or with 100 pF on it. Fix: tight tolerances (reltol 1e-4, chgtol
-  1e-16) from the SLEEP fall until the cells have resolved and over each skew bleed, through `stop when` and
-  `resume` in the decks (passes 32 of 32 draws over tt, ss and ff on the 64-cell case); the system holds CLK low
-  during the first 25 cycles of the wake wait, so that this costly phase has no clock edges.
+  1e-16) over each wake until the clock restarts and over each skew bleed, through `stop when` and `resume` in
+  the decks (passes 32 of 32 draws over tt, ss and ff on the 64-cell case); the system holds CLK low during the
+  first 47 cycles of the 50-cycle wake wait, so that this costly phase has no clock edges.
+- **"Timestep too small" when the sense amplifiers fire or a row is written** (16 StrongARM latches, or 16
+  cells, resolving together on VDDP or VVDD). Fix: chgtol 1e-15 (with reltol 1e-3) for all clocked operation.
+- **"Timestep too small" just after a change of tolerances.** Symptom: with ngspice's defaults in the first
+  200 ns of power-down and the tight tolerances from 1 ns before the SLEEP fall, the startup deck stopped 1.6 ns
+  after the SLEEP fall, while VDDP rose through 0.55 to 0.70 V (tt, seed 1, a design run of this issue, not
+  kept); the same deck with the tight tolerances from t = 0 went on through the wake. Cause not isolated: a
+  change of tolerances by `resume` just before a burst of activity. Fix: the decks start with the tight
+  tolerances and change them only once the cells have resolved and CLK is held low (`benches/stimulus.py`,
+  `phases`).
+- **"Singular matrix" at the power-down entry at ss_cold.** Symptom: with the clocked tolerances kept through
+  the power-down entry, the startup deck at ss_cold (seed 1, a design run on 2026-12-24, not kept) stopped
+  1.8 ns after SLEEP rose at the end of the bench, naming `xdut.vddp_sa` and the branch of its 0 V monitor, then
+  "timestep too small", while HG rose and VDDP began to fall; tt, ff_hot and fs_hot went through. Cause not
+  isolated: the periphery rail and the latches on it go high-impedance together as the periphery switch opens.
+  Fix: the tight tolerances from 5 ns before the power-down entry (CLK low) to the end. With it the same draw
+  ran through (design run ss_cold 1 of the README's results); the rerun of tt 1 moved the power-down entry
+  figures a little (VVDD below 20 mV after 15.6 ns instead of 15.1; HG 7.7 mV below VDD at the bleed's turn-on
+  instead of 10.7), and the README gives the figures of the runs with the fix.
 - **"Timestep too small" at clock edges** (ff_hot and tt, at the first access cycles, exactly at a CLK edge,
   naming the first node). The clock then came through the XSPICE dac_bridge. Fix: the clock input of the bench's
   sg13g2_buf_4 is a PWL source with the same 100 ps edges (`benches/stim/NAME_clk.inc`); the other digital
   inputs keep d_source and dac_bridge.
 - **XSPICE cuts the truncation tolerance.** With any XSPICE device in a deck ngspice sets trtol to 1 (from 7),
   which doubled the time points of an idle cycle; `set xtrtol=7` keeps the default.
-- **Run time.** A PSP device costs about 6 us per evaluation here, and the macro has 3,421 devices: about 21 ms
-  per Newton iteration on one thread. The architecture's budget of 5 minutes for the startup bench assumed about
-  a third of that per device and far fewer time points; the measured times are in the README.
+- **Run time.** A PSP device costs about 6 us per evaluation here, and the macro has 3,421 devices: ngspice's
+  `rusage all` after 100 ns of the idle deck at tt (11,777 equations, 128 iterations) gave 21.3 ms of device
+  load per Newton iteration, against 2.5 ms of factoring and 0.4 ms of solving. The device load dominates, so
+  the KLU solver cannot help (tried: it also refuses the `.ic` of a node that only voltage sources touch, and
+  ran the wake slower). At this cost the startup bench's 20,000 or so time points take far more than the
+  architecture's 5-minute budget (Budgets; R11); the measured times are in the README.
