@@ -1,5 +1,5 @@
 # Cavrix: power-gated 16x16 SRAM start-up fingerprint macro on IHP SG13G2.
-#   make sim       the startup bench at tt (two mismatch draws): the 256-bit fingerprint in hex and the figures
+#   make sim       one startup run at tt: the 256-bit fingerprint in hex and the figures
 #   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
 #   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (docs/skew_sweep.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
@@ -16,14 +16,10 @@ build:
 	$(PYTHON) ip/generate.py
 	$(PYTHON) benches/stimulus.py
 
-# The startup bench at tt on two mismatch draws (seeds 1 and 2), as design runs (benches/design_run.py): the
-# bench needs far more than its 5-minute sign-off budget (README, Results), so sign-off's run of it times out.
+# One startup run at tt on mismatch draw 1, as a design run (benches/design_run.py): the fingerprint and figures.
 sim: build
-	@set -e; pids=""; for s in 1 2; do \
-	  $(PYTHON) benches/design_run.py benches/startup.sp build/sim/tt_seed$$s --corner tt --seed $$s & pids="$$pids $$!"; \
-	done; for p in $$pids; do wait $$p; done
-	@set -e; for s in 1 2; do echo "== startup bench, tt, seed $$s (build/sim/tt_seed$$s)"; \
-	  SIGNOFF_DIR=build/sim/tt_seed$$s SIGNOFF_VDD=1.2 $(PYTHON) -m benches.post.startup; done
+	$(PYTHON) benches/design_run.py benches/startup.sp build/sim/tt_seed1 --corner tt --seed 1
+	SIGNOFF_DIR=build/sim/tt_seed1 SIGNOFF_VDD=1.2 $(PYTHON) -m benches.post.startup
 
 test: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done

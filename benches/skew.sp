@@ -14,10 +14,11 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .include benches/environment.inc
 .model stim d_source(input_file="$ROOT/benches/stim/skew.vec")
 .include benches/stim/skew_clk.inc
+.include benches/stim/skew_governor.inc
 .include benches/stim/save_array.inc
 .include benches/save_common.inc
-* Simulator: as in benches/startup.sp, run phase by phase (benches/stim/skew_phases.inc), with the
-* tightest tolerances over each wake and each skew bleed, where the cells resolve on a shared, moving VVDD.
+* Simulator: as in benches/startup.sp (benches/stim/skew_phases.inc, benches/stim/skew_governor.inc); the
+* governor also caps the step through each wake from the skew bleeds.
 .option method=gear
 .tran 5n 303540n 0 5n
 .control

@@ -18,16 +18,17 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .include benches/environment.inc
 .model stim d_source(input_file="$ROOT/benches/stim/startup.vec")
 .include benches/stim/startup_clk.inc
+.include benches/stim/startup_governor.inc
 .include benches/stim/save_array.inc
 .include benches/save_common.inc
-* Simulator: gear integration, run in three phases (benches/stim/startup_phases.inc, generated with the
-* stimulus): tight tolerances (reltol 1e-4, chgtol 1e-16) from the start through the wake, until the clock
-* restarts (the system holds CLK low while the cells resolve), then reltol 1e-3 with chgtol 1e-15 for the
-* clocked operation, and the tight ones again from 5 ns before the power-down entry to the end. With ngspice's
-* defaults the PSP models' Newton iteration fails ("timestep too small") while many latches or cells resolve
-* together on a shared rail, a change of tolerances amid activity did so too, and the power-down entry at the
-* clocked tolerances stopped at ss_cold (docs/failures.md, simulator notes). xtrtol keeps the truncation
-* tolerance that the XSPICE sources would otherwise cut to 1.
+* Simulator: gear integration, run in two phases (benches/stim/startup_phases.inc, generated with the
+* stimulus): chgtol 1e-16 through the power-down and the wake, until 5 ns before the clock restarts, then
+* chgtol 1e-14 to the end (reltol 1e-3 throughout); tolerances only loosen, as a change amid activity stopped
+* runs. The step governor (benches/stim/startup_governor.inc, a sine on a 1 pF capacitor) caps the step while
+* VVDD rises and around each sense, each write and the power-down entry, where cells and latches regenerate:
+* a step long against that regeneration fails Newton, and the PSP models then restart every retry from the
+* failed iterate (docs/failures.md, simulator notes). xtrtol keeps the truncation tolerance that the XSPICE
+* sources would otherwise cut to 1.
 .option method=gear
 .tran 1n 2500n
 .control

@@ -203,6 +203,35 @@ def sweep(value):
     return s, m
 
 
+# Rows and patterns of the readpath bench: every column reads both values, and the four rows differ in every
+# address bit pair.
+READPATH_ROWS = {1: 0x0F0F, 6: 0xF0F0, 11: 0x3CA5, 14: 0xC35A}
+
+
+def readpath():
+    """Wake, then four rows written with distinct patterns, one a cycle, and read back in another order,
+    followed by an idle cycle."""
+    s = Sequence()
+    s.t = POWERDOWN_NS
+    m = {"powerdown_ns": [0.0, POWERDOWN_NS]}
+    m["sleep_fall_ns"] = s.wake()
+    for row, data in READPATH_ROWS.items():
+        s.cycle(we=1, addr=row, data=data)
+    order = [14, 1, 11, 6]
+    m["read_rows"] = order
+    m["read_data"] = [READPATH_ROWS[r] for r in order]
+    m["read_sense_ns"] = []
+    m["read_q_ns"] = []
+    for row in order:
+        rise = s.cycle(re=1, addr=row)
+        m["read_sense_ns"].append(rise + PERIOD_NS)
+        m["read_q_ns"].append(rise + PERIOD_NS + SAMPLE_Q_NS)
+    s.cycle()
+    m["stop_ns"] = s.t
+    m["accesses"] = s.accesses
+    return s, m
+
+
 def idle():
     """Power-down with CLK low for 2.6 us; the current is averaged over the last 200 ns (architecture,
     Budgets)."""
@@ -212,54 +241,27 @@ def idle():
     return s, {"average_ns": [2400.0, 2600.0], "stop_ns": 2600.0}
 
 
-BENCHES = {"startup": startup, "skew": skew, "idle": idle,
+BENCHES = {"startup": startup, "skew": skew, "readpath": readpath, "idle": idle,
            "sweep_ones": lambda: sweep(0xFFFF), "sweep_zeros": lambda: sweep(0x0000)}
 
 
-# Simulator tolerance levels of the decks' phases (docs/failures.md, simulator notes): with ngspice's defaults
-# the PSP models' Newton iteration fails while many latches or cells resolve together on a shared rail, so the
-# clocked operation runs with tighter tolerances, and the wakes and skew bleeds tighter still.
+# Simulator tolerance levels of the decks' phases (docs/failures.md, simulator notes). Newton diverges when a
+# step is long against the regeneration time of the latches or cells resolving in it, and the kit's OSDI models
+# then restart every shorter step from the diverged point, so the run stops. The step governor bounds the step
+# where many cells or sense amplifiers resolve at once; a tight charge tolerance keeps it short through the
+# first wake's periphery power-up. The tolerances only ever loosen during a run: tightening them amid a run
+# stopped it (2195 ns, tt and ff_hot).
 LEVELS = {
-    "latch": "reltol=1e-3 chgtol=1e-15",      # clocked operation: sense amplifiers, written rows resolving
-    "array": "reltol=1e-4 chgtol=1e-16",      # 256 cells resolving on VVDD: wake and skew bleed
+    "latch": "reltol=1e-3 chgtol=1e-14",      # from the first clock edge to the end
+    "array": "reltol=1e-3 chgtol=1e-16",      # the defined power-down and the first wake
 }
 
 
 def phases(marks):
     """[(start_ns, end_ns, level)] covering the run: 'array' from the start (the defined power-down) over the
-    first wake until the clock restarts, over each later wake, each skew bleed and the startup bench's power-down
-    entry to the end; 'latch' for every other stretch (the clocked operation). Phase changes fall where the macro
-    is quiet, with CLK low: a change amid activity, or one just before the SLEEP fall, made ngspice stop in trials;
-    the power-down entry at latch tolerances stopped ngspice at ss_cold (docs/failures.md, simulator notes)."""
-    events = []
-    wakes = [marks["sleep_fall_ns"]] + [marks[k] for k in ("pass1_wake_ns", "pass2_wake_ns") if k in marks]
-    for w in wakes:
-        events.append((w - 1.0, w - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS - 5.0, "array"))
-    for key in ("pass1_bleed_ns", "pass2_bleed_ns", "bleed_ns"):
-        if key in marks:
-            events.append((marks[key][0] - 1.0, marks[key][1], "array"))
-    if "powerdown_entry_ns" in marks:
-        events.append((marks["powerdown_entry_ns"] - INPUT_DELAY_NS - 5.0, marks["stop_ns"], "array"))
-    events.sort()
-    out = [(0.0, events[0][0], "array")]
-    t = events[0][0]
-    for a, b, level in events:
-        if a > t:
-            out.append((t, a, "latch"))
-        out.append((a, b, level))
-        t = b
-    end = marks["stop_ns"]
-    if t < end:
-        out.append((t, end, "latch"))
-    merged = []
-    for p in out:
-        if p[1] <= p[0]:
-            continue
-        if merged and merged[-1][2] == p[2]:
-            merged[-1] = (merged[-1][0], p[1], p[2])
-        else:
-            merged.append(p)
-    return merged
+    first wake until 5 ns before the clock restarts, 'latch' from there to the end."""
+    first_clock = marks["sleep_fall_ns"] - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS
+    return [(0.0, first_clock - 5.0, "array"), (first_clock - 5.0, marks["stop_ns"], "latch")]
 
 
 def control(marks, title):
@@ -274,6 +276,43 @@ def control(marks, title):
         if k < len(ph) - 1:
             lines.append(f"stop when time > {b:.3f}n")
         lines.append("run" if k == 0 else "resume")
+    return "\n".join(lines) + "\n"
+
+
+# Step governor (docs/failures.md, simulator notes): a sine on a 1 pF capacitor that touches no node of the
+# macro; its truncation error bounds the time step to about 0.087 / frequency while it is switched on.
+GOVERNOR_ARRAY_HZ = 1.74e9              # ~50 ps while VVDD passes 15 to 92% of VDD (wakes, power-down)
+GOVERNOR_ACCESS_HZ = 3.9e9               # ~22 ps over the windows below
+RISE_WINDOW_NS = (0.15, 1.4)             # after the rise that ends an access: the sense amplifiers fire after
+#                                          a read, the precharge restores the written bitline after a write
+#                                          (a run stopped there: ss_cold, seed 2, 1861.1 ns)
+WRITE_WINDOW_NS = (0.8, 3.2)             # after a write's capturing fall: the wordline rises, the cells flip
+ENTRY_WINDOW_NS = (-0.5, 25.0)           # SLEEP rising from the awake state, through the strong bleed
+
+
+def governor(marks, title):
+    """The step governor of a deck: on while VVDD crosses between the rails, and over each access window."""
+    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand."]
+    # The VVDD term acts while SLEEP is low, so that a skew bleed's slow descent does not switch it on.
+    expression = ("0.25*(tanh((v(xdut.vvdd)-0.15*{vdd})/0.01)-tanh((v(xdut.vvdd)-0.92*{vdd})/0.01))"
+                  "*(1-tanh((v(sleep)-0.5*{vdd})/0.05))"
+                  f"*sin({6.283185 * GOVERNOR_ARRAY_HZ:.6g}*time)")
+    windows = []
+    for rise, _, kind in marks["accesses"]:
+        spans = [tuple(rise + PERIOD_NS + x for x in RISE_WINDOW_NS)]
+        if kind == "write":
+            spans.insert(0, tuple(rise + PERIOD_NS / 2 + x for x in WRITE_WINDOW_NS))
+        for a, b in spans:
+            windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
+    if "powerdown_entry_ns" in marks:
+        a, b = (marks["powerdown_entry_ns"] + x for x in ENTRY_WINDOW_NS)
+        windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
+    lines.append(f"BGOV gov 0 V = {expression}")
+    if windows:
+        lines.append("+ + 0.5*(")
+        lines += [f"+   {'+ ' if k else ''}{w}" for k, w in enumerate(windows)]
+        lines.append(f"+ )*sin({6.283185 * GOVERNOR_ACCESS_HZ:.6g}*time)")
+    lines.append("CGOV gov 0 1p")
     return "\n".join(lines) + "\n"
 
 
@@ -302,6 +341,8 @@ def main(argv):
         }
         if "sleep_fall_ns" in marks:
             outputs[STIM / f"{name}_phases.inc"] = control(marks, f"simulator phases of benches/{deck}.sp ({name})")
+        if name in ("startup", "readpath", "skew"):
+            outputs[STIM / f"{name}_governor.inc"] = governor(marks, f"step governor of benches/{deck}.sp")
         for path, text in outputs.items():
             if check:
                 if not path.exists() or path.read_text() != text:

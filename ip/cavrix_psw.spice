@@ -1,8 +1,8 @@
 * cavrix_psw: the gated periphery rail VDDP and the periphery reset PRST/PRSTB.
 * Ports: VDD (always-on supply), VSS, VDDP (output, gated periphery rail), SLEEP (input, VDD level),
 *        PRST (output, active-high periphery reset, VDD level), PRSTB (output, its complement).
-* States: SLEEP=1 (skew bleed and power-down): switch off, PRST high.
-*         SLEEP falls: switch on (VDDP rises in a few ns); PRST stays high until VDDP is sensed up, then a short
+* States: SLEEP=1 (skew bleed and power-down): switch off, VDDP clamped to VSS, PRST high.
+*         SLEEP falls: switch on (VDDP rises in 15 to 20 ns); PRST stays high until VDDP is sensed up, then a short
 *         delay; the sensing comparator is then switched off and PRST held low by a latch.
 *         SLEEP rises: PRST high at once (two gate delays), switch off.
 * VDDP sensing: a common-gate comparator. XMRD (diode from VDD) sets DB a Vsg below VDD; XMVS, 6x wider, with its
@@ -18,14 +18,21 @@
 XMB1_P SWB SLEEP VDD VDD sg13_lv_pmos w=0.30u l=0.18u   ; 2x minimum: drives XMB2; L for leakage
 XMB1_N SWB SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; minimum
 XMB2_P SWG SWB VDD VDD sg13_lv_pmos w=0.60u l=0.13u     ; turns the switch off within ~1 ns of SLEEP rising
-XMB2_N1 SWG SWB B2N VSS sg13_lv_nmos w=0.15u l=0.13u   ; stack of two minimum NMOS, weak on purpose: the switch
-XMB2_N2 B2N SWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; turns on over a few ns (VDDP inrush spread); a stack,
-*                                                         not a long L, which would leak ~5 nA at ff_hot (RSCE)
+* The switch gate is pulled down by about 1.3 uA, so VDDP ramps over 7 to 9 ns (10 to 90%) instead of about
+* 1.3 ns: the inrush from VDD is a fifth, and the periphery's latches power up under reset on a smooth rail.
+* The minimum-length device below the long one keeps the stack's off current at that of two minimum devices.
+XMB2_N1 SWG SWB B2N VSS sg13_lv_nmos w=0.15u l=8u      ; long L sets the slow turn-on, ~1.3 uA at VDD
+XMB2_N2 B2N SWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; minimum: blocks the long device's leakage (RSCE)
 * --- switch and decap
 XMSW   VDDP SWG VDD VDD sg13_lv_pmos w=24u l=0.26u ng=8 ; L=0.26u: 0.64 nA/um off at ff_hot (15 nA against 40);
 *                                                         W for < 60 mV droop at 150 uA (~250 ohm at ss_cold)
 XMDCP  VSS VDDP VSS VSS sg13_lv_nmos w=10u l=8u ng=2    ; ~1 pF decap: the 2 ns precharge pulse draws mostly
-*                                                         on it; VDDP is near VSS in sleep, so no tunnelling there
+*                                                         on it; VDDP is at VSS in sleep, so no tunnelling there
+* VDDP is held at VSS while SLEEP is high (R15), so the periphery's rail sits at a defined level and cannot
+* feed the bitlines while the cells' supply descends in the skew bleed. The clamp takes its gate from the pin,
+* so it lets go at once when SLEEP falls, ahead of the slow switch; it is weak, so at SLEEP rising it draws
+* only ~10 uA against the switch for the ~1 ns that the switch takes to turn off.
+XMCLP  VDDP SLEEP VSS VSS sg13_lv_nmos w=0.15u l=1u     ; weak: VDDP (~1.5 pF) to VSS in ~0.2 us
 * --- VDDP comparator (common gate), current only while EN is high
 XMRD   DB  DB  VDD  VDD sg13_lv_pmos w=1u l=0.5u        ; reference diode; 0.5 um^2 for ~6 mV Vt sigma
 XMVS   VUS DB  VDDP VDD sg13_lv_pmos w=6u l=0.5u        ; 6x XMRD: trip 85-125 mV below VDD (90-93%)

@@ -25,7 +25,7 @@ def tran_stop_ns(deck):
 
 
 def test_decks_cover_their_stimulus():
-    for bench in ("startup", "skew", "idle"):
+    for bench in ("startup", "skew", "readpath", "idle"):
         marks = json.loads((ROOT / "benches" / "stim" / f"{bench}.json").read_text())
         deck = ROOT / "benches" / f"{bench}.sp"
         assert f"stim/{bench}.vec" in deck.read_text()
@@ -39,7 +39,7 @@ def test_array_is_first_instance_of_macro():
 
 
 def test_macro_is_first_instance_of_every_deck():
-    for bench in ("startup", "skew", "idle"):
+    for bench in ("startup", "skew", "readpath", "idle"):
         lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
         first = next(l for l in lines if l and l[0] not in "*+.")
         assert first.upper().startswith("XDUT"), bench
@@ -67,19 +67,37 @@ def covered(tight, a, b):
     return any(s <= a and b <= e for s, e, _ in tight)
 
 
-def test_wakes_and_bleeds_run_with_tight_tolerances():
-    for bench, deck in (("startup", "startup.sp"), ("skew", "skew.sp"), ("sweep_ones", "tb_sweep.sp")):
+def chgtol(options):
+    return float(re.search(r"chgtol=(\S+)", options).group(1))
+
+
+def governor_windows(bench):
+    """The (start, end) ns of each timed window of a deck's step governor."""
+    text = (ROOT / "benches" / "stim" / f"{bench}_governor.inc").read_text()
+    pairs = re.findall(r"tanh\(\(time-([0-9.]+)n\)/0\.05n\)-tanh\(\(time-([0-9.]+)n\)/0\.05n\)", text)
+    return [(float(x), float(y)) for x, y in pairs]
+
+
+def test_first_wake_tight_and_tolerances_only_loosen():
+    for bench in ("startup", "skew", "readpath"):
         marks = json.loads((ROOT / "benches" / "stim" / f"{bench}.json").read_text())
-        tight = [p for p in phases(ROOT / "benches" / deck) if "chgtol=1e-16" in p[2]]
-        wakes = [marks["sleep_fall_ns"]] + [marks[k] for k in ("pass1_wake_ns", "pass2_wake_ns") if k in marks]
-        for w in wakes:
-            assert covered(tight, w - 1, w + 479), (bench, w, tight)
-        latch = [p for p in phases(ROOT / "benches" / deck) if "1e-14" not in p[2]]
+        steps = phases(ROOT / "benches" / f"{bench}.sp")
+        tight = [p for p in steps if chgtol(p[2]) <= 1e-16]
+        assert covered(tight, 0.0, marks["sleep_fall_ns"] + 479), (bench, steps)
+        values = [chgtol(p[2]) for p in steps]
+        assert values == sorted(values), (bench, values)
+
+
+def test_governor_covers_every_access_and_the_entry():
+    for bench in ("startup", "skew", "readpath"):
+        marks = json.loads((ROOT / "benches" / "stim" / f"{bench}.json").read_text())
+        windows = governor_windows(bench)
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert f"benches/stim/{bench}_governor.inc" in deck, bench
         for rise, row, kind in marks["accesses"]:
-            assert covered(latch, rise - 1, rise + 25), (bench, rise)
-        for key in ("pass1_bleed_ns", "pass2_bleed_ns", "bleed_ns"):
-            if key in marks:
-                a, b = marks[key]
-                assert covered(tight, a - 1, min(b, marks["stop_ns"])), (bench, key, tight)
+            ends = [rise + 20.5] if kind == "read" else [rise + 11.5, rise + 21.1]
+            for t in ends:
+                assert any(a <= t <= b for a, b in windows), (bench, rise, kind, t)
         if "powerdown_entry_ns" in marks:
-            assert covered(tight, marks["powerdown_entry_ns"] - 5, marks["stop_ns"]), (bench, tight)
+            e = marks["powerdown_entry_ns"]
+            assert any(a <= e and e + 20 <= b for a, b in windows), bench

@@ -116,3 +116,55 @@ def test_missing_raw_voids_the_run(tmp_path):
     p = subprocess.run([sys.executable, "-m", "benches.post.idle"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert p.returncode != 0 and " = " not in p.stdout
+
+
+def synthetic_readpath(wrong_column=None, drop=None):
+    """A readpath run: cells quiet before the wake, each read's bitlines split by 1.1 V when SAE rises 0.5 ns
+    after the clock rise, Q showing the written word (column `wrong_column` inverted)."""
+    m = json.loads((ROOT / "benches" / "stim" / "readpath.json").read_text())
+    t = np.arange(0.0, m["stop_ns"] + 0.5, 0.05) * 1e-9
+    ns = t * 1e9
+    v = {"time": t, "v(xdut.vvdd)": np.where(ns < 250, 0.0, VDD)}
+    for r in range(16):
+        for c in range(16):
+            v[f"v(xdut.xarr.xr{r}c{c}.q)"] = np.zeros_like(ns)
+            v[f"v(xdut.xarr.xr{r}c{c}.qb)"] = np.zeros_like(ns)
+    sae = np.zeros_like(ns)
+    for rise in m["read_sense_ns"]:
+        sae = np.where((ns >= rise + 0.5) & (ns < rise + 10), VDD, sae)
+    v["v(xdut.sae)"] = sae
+    for c in range(16):
+        bl = np.full_like(ns, VDD)
+        blb = np.full_like(ns, VDD)
+        q = np.zeros_like(ns)
+        for data, rise, tq in zip(m["read_data"], m["read_sense_ns"], m["read_q_ns"]):
+            bit = (data >> c) & 1
+            low = (ns >= rise - 9) & (ns < rise + 2)
+            bl = np.where(low & (bit == 0), VDD - 1.1, bl)
+            blb = np.where(low & (bit == 1), VDD - 1.1, blb)
+            shown = 1 - bit if c == wrong_column else bit
+            q = np.where((ns >= tq - 2) & (ns < tq + 18), VDD * shown, q)
+        v[f"v(xdut.bl{c})"] = bl
+        v[f"v(xdut.blb{c})"] = blb
+        v[f"v(q{c})"] = q
+    if drop:
+        del v[drop]
+    return v
+
+
+def test_readpath_figures(tmp_path):
+    p, f = run_post(tmp_path, synthetic_readpath(), module="readpath")
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert f["readpath_errors"] == 0
+    assert f["split_min_mv"] == pytest.approx(1100, abs=1)
+
+
+def test_readpath_counts_a_swapped_column(tmp_path):
+    p, f = run_post(tmp_path, synthetic_readpath(wrong_column=5), module="readpath")
+    assert p.returncode == 0
+    assert f["readpath_errors"] == 4
+
+
+def test_readpath_missing_bitline_voids_the_run(tmp_path):
+    p, f = run_post(tmp_path, synthetic_readpath(drop="v(xdut.blb7)"), module="readpath")
+    assert p.returncode != 0 and f == {}

@@ -1,8 +1,9 @@
 * column_tb: one Cavrix column (16 cells, cavrix_column, cavrix_sa) through reads and writes at 50 MHz
 *
 * Proves: the precharge restores the bitlines within 50 mV of VDDP 8 ns after it restarts (before the next
-* fall); the write driver flips the addressed cell (both bitlines driven, R4) and the held bitline leaves the
-* other cells undisturbed; the sense amplifier reads both values right with Q valid <= 3 ns after the rise;
+* fall); the write driver flips the addressed cell (both bitlines driven, R4), the driven bitline stays below
+* the cell's 3-sigma write trip point (0.13 V at sf_cold) and the held bitline dips less than 65 mV and leaves
+* the other cells undisturbed; the sense amplifier reads both values right with Q valid <= 3 ns after the rise;
 * Q is 0 while PRST is high, and the isolation gate's leakage on VDD in power-down.
 * Feeds: the block budgets of cavrix_column and cavrix_sa (architecture, Blocks); no signoff row directly.
 * Stimulus in words (CLK itself is absent; every edge is derived from rise n*20 ns and fall n*20 + 10 ns, with
@@ -79,7 +80,7 @@ VWL3 WL3 0 PWL(0 0 192n 0 192.1n {vdd} 200.05n {vdd} 200.15n 0 232n 0 232.1n {vd
 .ic v(xc15.q)=0     v(xc15.qb)={vdd}
 .ic v(bl)={vdd} v(blb)={vdd} v(q)=0
 .ic v(xsa.ob)={vdd} v(xsa.o)={vdd} v(xsa.dl)={vdd} v(xsa.dr)={vdd} v(xsa.qi)=0 v(xsa.qib)={vdd}
-.ic v(xcol.db)={vdd} v(xcol.gp_bl)={vdd} v(xcol.gp_blb)={vdd} v(xcol.gn_bl)=0 v(xcol.gn_blb)=0
+.ic v(xcol.db)={vdd} v(xcol.sink)=0
 
 .save v(bl) v(blb) v(q) v(preb) v(wl2) v(wl3) v(xsa.qi) i(vaon) i(vprst) i(vvddp)
 .save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
@@ -110,7 +111,7 @@ end
 foreach m bump_r0 bump_r1 kb_hi0 kb_lo0 kb_hi1 kb_lo1 q_rst0 q_rst1 qi_rst i_aon
   let $m = -999
 end
-foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre
+foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre edge_w0 edge_w1
   let $m = -999
 end
 
@@ -189,6 +190,15 @@ let drv_lo_mv = 1000*max(bl_lo_w0, blb_lo_w1)
 let hold_dip_mv = 1000*(vddc - min(blb_hi_w0, bl_hi_w1))
 echo "drv_lo_mv = $&drv_lo_mv  (driven bitline, highest while the wordline is high)"
 echo "hold_dip_mv = $&hold_dip_mv  (held bitline, largest dip during the write)"
+* budgets: the driven line below the addressed cell's write trip point with 3-sigma mismatch (0.13 V at
+* sf_cold), the held line within 65 mV of VDDP
+let drive_errors = (drv_lo_mv gt 130) + (hold_dip_mv gt 65)
+echo "drive_errors = $&drive_errors  (driven bitline above 130 mV, held bitline dip over 65 mV)"
+* held bitline from WEN rising to the wordline rising (D and WEN switch together; no cell is accessed yet)
+meas tran edge_w0 min v(blb) from=110.3n to=112n
+meas tran edge_w1 min v(bl)  from=190.3n to=192n
+let edge_dip_mv = 1000*(vddc - min(edge_w0, edge_w1))
+echo "edge_dip_mv = $&edge_dip_mv  (held bitline, largest dip before the wordline rises, for information)"
 
 * -- disturbance: largest dip of a high node of a cell not being accessed --
 * (from 5 ns, after the uic start has settled, to 250 ns, before VDDP is switched off)
@@ -254,11 +264,12 @@ end
 foreach m bump_r0 bump_r1 kb_hi0 kb_lo0 kb_hi1 kb_lo1 q_rst0 q_rst1 qi_rst i_aon
   let meas_missing = meas_missing + ($m eq -999)
 end
-foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre
+foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre edge_w0 edge_w1
   let meas_missing = meas_missing + ($m eq -999)
 end
 echo "meas_missing = $&meas_missing"
-let fails = meas_missing + read_errors + hold_errors + write_errors + iso_errors + (bl_def_mv gt 50) + (tq_max_ns gt 3)
+let fails = meas_missing + read_errors + hold_errors + write_errors + drive_errors + iso_errors
+let fails = fails + (bl_def_mv gt 50) + (tq_max_ns gt 3)
 echo "column_tb_fails = $&fails"
 quit
 .endc

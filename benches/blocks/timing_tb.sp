@@ -1,11 +1,12 @@
 * timing_tb: block bench of cavrix_timing and cavrix_decoder (capture, clock gating, phases, wordlines)
 *
 * Proves: inputs captured at the CLK fall (setup 2 ns, hold 1 ns) and held a whole cycle; a cycle with
-* neither RE nor WE clocks no flip-flop (R12), the cycle after an access clocks only the RE/WE pair; the
-* addressed wordline high within 2 ns of the fall and low within about 0.3 ns of the rise; no glitch above
-* 10% of VDD on any unaddressed wordline (also across address changes between accesses); SAE rises after
-* the wordline has fallen and gives a full pulse after a read followed by an idle cycle (R5); PREB high
-* from the capturing fall until >= 1 ns after SAE has risen, low otherwise and in reset; energy from VDDP.
+* neither RE nor WE clocks no flip-flop or latch (R12), the cycle after an access clocks only the RE/WE
+* pair; the addressed wordline high within 2 ns of the fall and low within about 0.3 ns of the rise; no
+* glitch above 10% of VDD on any unaddressed wordline (also across address changes between accesses); SAE
+* rises after the wordline has fallen and gives a full pulse after a read followed by an idle cycle (R5);
+* PREB high from the capturing fall until >= 1 ns after SAE has risen, low otherwise and in reset; energy
+* from VDDP.
 * Feeds: architecture rows cavrix_timing and cavrix_decoder (first cut), energy breakdown "decode and clocks".
 * Stimulus: VDDP an ideal {vdd} source, off for the first 30 ns and ramped over 30 ns inside reset as at a
 * wake (the clamps alone hold the wordlines until then; the glitch figure covers it); CLK 50 MHz, 50% duty,
@@ -19,6 +20,9 @@
 *   16  read row 12 (all address bits change)   17  read row 6, then at fall + 1 ns (hold) the inputs
 *   change to those of 18  write row 9, D = FFFF             19  read row 10 (write then read)
 *   20  idle after a read                21-23  idle, inputs quiet (idle energy without input activity)
+*   24  write row 5, D = 3C96, then at fall + 1 ns (hold) the inputs change to those of   25  write row 10,
+*   D = C369, then at fall + 1 ns to those of   26  read row 10, D changing at rise + 1 ns and fall - 2 ns
+*   27  idle after a read (A and D change)   28-30  idle, inputs quiet
 * Loads: each wordline 10 fF; WL0 and WL15 also the gates of 32 pass gates sg13_lv_nmos 0.15u/0.13u
 * (source, drain and bulk at VSS: full channel capacitance when on, the heaviest case). Estimates until
 * cavrix_column and cavrix_sa exist: SAE 40 fF (16 sense amplifiers), PREB 60 fF (16 precharge and
@@ -37,18 +41,19 @@
 *   precharge_ns                 PREB low (50%) until the next fall
 *   decode_margin_ns             WLEN at 10% after the last falling predecode line at 50%
 *   wen_rise_ns                  WEN at 50% after the fall (writes)
-*   clk_to_gck_ns                clock pins of the address and data flip-flops at 50% after the fall;
-*   hold_margin_ns               1 ns (hold) minus that
+*   clk_to_gck_ns                clock pins of the address flip-flops rising, data latch gate GCKDB rising
+*                                (closing), at 50% after the fall; hold_margin_ns: 1 ns (hold) minus that
 *   glitch_max_mv, glitch_where  largest voltage on a wordline outside its own access (< 10% of VDD)
-*   idle_clock_edges             flip-flop clock-pin edges (RE/WE, A, D) in a cycle with no access in it or
+*   idle_clock_edges             clock-pin edges (RE/WE, A, D latch gate) in a cycle with no access in it or
 *                                the one before (0 expected)
 *   after_clock_edges_ad, _rw    the same in the cycle after an access: A and D pins (0), RE/WE pins (2)
-*   read_clock_edges_d           data flip-flop clock-pin edges in a read cycle (0 expected)
+*   read_clock_edges_d           data latch gate edges in a read cycle (0 expected)
 *   e_idle_fj, e_idle_quiet_fj   energy from VDDP per idle cycle (window: 1 ns before a fall to 1 ns before
 *                                the next) with the bench's A and D changes, and with quiet inputs
 *   e_after_max_fj               the same for the cycle after an access
 *   e_read_fj, e_write_fj        per access, same window (mean; _max_fj the largest)
 *   capture_errors, wl_miss, sae_errors, wen_errors, preb_errors, meas_failures   0 expected
+*   dq_*                         the data latch path, in its section of the control block below
 .csparam vdd={vdd}
 .option method=gear reltol=1e-4
 
@@ -99,64 +104,80 @@ VPRST  PRST  0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 VPRSTB PRSTB 0 PWL(0 0 100n 0 100.1n {vdd})
 * Inputs (generated from the cycle table above)
 VRE RE 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 141n 0 141.1n {vdd} 201n {vdd} 201.1n 0 308n 0 308.1n
-+ {vdd} 351n {vdd} 351.1n 0 381n 0 381.1n {vdd} 401n {vdd} 401.1n 0)
-VWE WE 0 PWL(0n 0 241n 0 241.1n {vdd} 281n {vdd} 281.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0)
++ {vdd} 351n {vdd} 351.1n 0 381n 0 381.1n {vdd} 401n {vdd} 401.1n 0 511n 0 511.1n {vdd} 541n {vdd} 541.1n 0)
+VWE WE 0 PWL(0n 0 241n 0 241.1n {vdd} 281n {vdd} 281.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 481n 0 481.1n
++ {vdd} 511n {vdd} 511.1n 0)
 VA0 A0 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n
 + {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 351n
-+ 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n 0 541n 0 541.1n {vdd})
 VA1 A1 0 PWL(0n 0 101n 0 101.1n {vdd} 141n {vdd} 141.1n 0 181n 0 181.1n {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n
 + {vdd} 268n {vdd} 268.1n 0 308n 0 308.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 351n {vdd} 351.1n 0 381n
-+ 0 381.1n {vdd} 401n {vdd} 401.1n 0)
++ 0 381.1n {vdd} 401n {vdd} 401.1n 0 491n 0 491.1n {vdd})
 VA2 A2 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n
-+ {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 351n {vdd} 351.1n 0 401n 0 401.1n {vdd})
++ {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 351n {vdd} 351.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n 0 541n
++ 0 541.1n {vdd})
 VA3 A3 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 181n 0 181.1n
 + {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
-+ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 401n {vdd} 401.1n 0)
++ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 401n {vdd} 401.1n 0 491n 0 491.1n {vdd} 541n {vdd}
++ 541.1n 0)
 VD0 D0 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
 + {vdd} 201n {vdd} 201.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 341n
-+ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 521n {vdd}
++ 521.1n 0 528n 0 528.1n {vdd} 541n {vdd} 541.1n 0)
 VD1 D1 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
 + {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n
-+ 0 401.1n {vdd})
++ 0 401.1n {vdd} 491n {vdd} 491.1n 0 511n 0 511.1n {vdd} 521n {vdd} 521.1n 0 541n 0 541.1n {vdd})
 VD2 D2 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n
 + {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
-+ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n 0 511n 0 511.1n {vdd} 521n {vdd}
++ 521.1n 0 528n 0 528.1n {vdd} 541n {vdd} 541.1n 0)
 VD3 D3 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 268n 0 268.1n
 + {vdd} 308n {vdd} 308.1n 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n
-+ 0 401.1n {vdd})
++ 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 521n {vdd} 521.1n 0 541n 0 541.1n {vdd})
 VD4 D4 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n
 + {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n
-+ 0 401.1n {vdd})
++ 0 401.1n {vdd} 491n {vdd} 491.1n 0 521n 0 521.1n {vdd} 541n {vdd} 541.1n 0)
 VD5 D5 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n
 + {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n
-+ 0 401.1n {vdd})
++ 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 511n {vdd} 511.1n 0 521n 0 521.1n {vdd} 528n {vdd}
++ 528.1n 0 541n 0 541.1n {vdd})
 VD6 D6 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n
-+ {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n
++ 0 491.1n {vdd} 511n {vdd} 511.1n 0 521n 0 521.1n {vdd} 541n {vdd} 541.1n 0)
 VD7 D7 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0 201.1n
 + {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 308n {vdd} 308.1n 0 321n
-+ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd}
++ 491.1n 0 521n 0 521.1n {vdd} 528n {vdd} 528.1n 0 541n 0 541.1n {vdd})
 VD8 D8 0 PWL(0n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n {vdd} 201n {vdd} 201.1n 0 241n 0 241.1n
 + {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 321n {vdd} 321.1n 0 341n 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n
-+ 0 401.1n {vdd})
++ 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 521n {vdd} 521.1n 0 528n 0 528.1n {vdd} 541n {vdd}
++ 541.1n 0)
 VD9 D9 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 121n 0 121.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n
 + {vdd} 201n {vdd} 201.1n 0 221n 0 221.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n
-+ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 521n {vdd}
++ 521.1n 0 541n 0 541.1n {vdd})
 VD10 D10 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 221n 0
-+ 221.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 221.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n
++ 0 511n 0 511.1n {vdd} 521n {vdd} 521.1n 0 528n 0 528.1n {vdd} 541n {vdd} 541.1n 0)
 VD11 D11 0 PWL(0n 0 121n 0 121.1n {vdd} 141n {vdd} 141.1n 0 161n 0 161.1n {vdd} 201n {vdd} 201.1n 0 268n 0
 + 268.1n {vdd} 308n {vdd} 308.1n 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n
-+ 0 401n 0 401.1n {vdd})
++ 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n 0 511n 0 511.1n {vdd} 521n {vdd} 521.1n 0 541n 0 541.1n {vdd})
 VD12 D12 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n
 + {vdd} 161n {vdd} 161.1n 0 201n 0 201.1n {vdd} 221n {vdd} 221.1n 0 268n 0 268.1n {vdd} 321n {vdd} 321.1n 0 341n
-+ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 341.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n 0 521n 0 521.1n {vdd} 541n {vdd}
++ 541.1n 0)
 VD13 D13 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 141n 0 141.1n {vdd} 161n {vdd} 161.1n 0 201n 0
-+ 201.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 201.1n {vdd} 268n {vdd} 268.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 491n {vdd} 491.1n
++ 0 521n 0 521.1n {vdd} 528n {vdd} 528.1n 0 541n 0 541.1n {vdd})
 VD14 D14 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0
 + 201.1n {vdd} 241n {vdd} 241.1n 0 268n 0 268.1n {vdd} 281n {vdd} 281.1n 0 321n 0 321.1n {vdd} 381n {vdd} 381.1n
-+ 0 401n 0 401.1n {vdd})
++ 0 401n 0 401.1n {vdd} 481n {vdd} 481.1n 0 491n 0 491.1n {vdd} 511n {vdd} 511.1n 0 521n 0 521.1n {vdd} 541n
++ {vdd} 541.1n 0)
 VD15 D15 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 181n {vdd} 181.1n 0 201n 0
 + 201.1n {vdd} 221n {vdd} 221.1n 0 241n 0 241.1n {vdd} 268n {vdd} 268.1n 0 281n 0 281.1n {vdd} 308n {vdd} 308.1n
-+ 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd})
++ 0 321n 0 321.1n {vdd} 341n {vdd} 341.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 401n 0 401.1n {vdd} 481n
++ {vdd} 481.1n 0 491n 0 491.1n {vdd} 511n {vdd} 511.1n 0 521n 0 521.1n {vdd} 528n {vdd} 528.1n 0 541n 0 541.1n
++ {vdd})
 
 * The blocks
 XT CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PRSTB
@@ -209,27 +230,36 @@ CDQ15 DQ15 0 3f
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12)
 .save v(wl13) v(wl14) v(wl15)
 .save v(xd.pl0) v(xd.pl1) v(xd.pl2) v(xd.pl3) v(xd.ph0) v(xd.ph1) v(xd.ph2) v(xd.ph3)
-.save v(xt.req) v(xt.weq) v(xt.gckrw) v(xt.gcka) v(xt.gckd) i(vddp)
+.save v(xt.req) v(xt.weq) v(xt.gckrw) v(xt.gcka) v(xt.gckdb) i(vddp)
 
 .control
-tran 20p 480n 0 100p uic
+tran 20p 630n 0 100p uic
 let vh = 0.5*vdd
 let vlo = 0.1*vdd
 let vhi = 0.9*vdd
-let tstop = 480e-9
-let ncyc = 24
+let tstop = 630e-9
+let ncyc = 31
 * What the macro captures at the fall of cycle c: kind 0 idle, 1 read, 2 write (cycles 0-4 in reset);
 * the address and data held after that fall; dq as an integer (bit i = DQi).
-compose kind values 0 0 0 0 0 0 0 1 1 1 0 0 2 2 0 1 1 1 2 1 0 0 0 0
-compose row  values 0 0 0 0 0 0 0 0 5 15 15 15 3 12 12 3 12 6 9 10 10 10 10 10
+compose kind values 0 0 0 0 0 0 0 1 1 1 0 0 2 2 0 1 1 1 2 1 0 0 0 0 2 2 1 0 0 0 0
+compose row  values 0 0 0 0 0 0 0 0 5 15 15 15 3 12 12 3 12 6 9 10 10 10 10 10 5 10 10 10 10 10 10
 compose edq  values 0 0 0 0 0 0 0 0 0 0 0 0 42435 23100 23100 23100 23100 23100 65535 65535 65535 65535 65535 65535
++ 15510 50025 50025 50025 50025 50025 50025
 let nmeas_fail = 0
-* Edge detectors on the flip-flops' clock pins (RE/WE pair, address, data)
+* Edge detectors on the clock pins: RE/WE pair, address (flip-flops), data (latch gate GCKDB, low = open)
 let nt = length(time)
 let tmid = time[1,nt-1]
 let erw = abs((v(xt.gckrw)[1,nt-1] gt vh) - (v(xt.gckrw)[0,nt-2] gt vh))
 let ea  = abs((v(xt.gcka)[1,nt-1] gt vh) - (v(xt.gcka)[0,nt-2] gt vh))
-let ed  = abs((v(xt.gckd)[1,nt-1] gt vh) - (v(xt.gckd)[0,nt-2] gt vh))
+let ed  = abs((v(xt.gckdb)[1,nt-1] gt vh) - (v(xt.gckdb)[0,nt-2] gt vh))
+* DQ crossings of 50%, all 16 bits; WEN above 10%
+let dq_edges = 0*tmid
+let i = 0
+while i < 16
+  let dq_edges = dq_edges + abs((v(dq$&i)[1,nt-1] gt vh) - (v(dq$&i)[0,nt-2] gt vh))
+  let i = i + 1
+end
+let wen_high = v(wen)[1,nt-1] gt vlo
 * Figures, worst over the accesses
 let wl_rise_ns = 0
 let wl_rise50_ns = 0
@@ -259,6 +289,13 @@ let idle_clock_edges = 0
 let after_clock_edges_ad = 0
 let after_clock_edges_rw = 0
 let read_clock_edges_d = 0
+let dq_gate_width_ns = 1e3
+let dq_gate_close_ns = 0
+let dq_settle_ns = 0
+let dq_to_wen_ns = 1e3
+let dq_close_margin_ns = 1e3
+let dq_errors = 0
+let dq_gate_errors = 0
 let n_idle = 0
 let n_quiet = 0
 let e_quiet_sum = 0
@@ -455,6 +492,77 @@ while c < ncyc
       end
     end
   end
+  * data latch path: the gate GCKDB (low = open) pulses once, to full swing, in a write's window and stays
+  * above 90% in every other window; DQ crosses 50% only between a write's fall and the bench's hold edge
+  * (1 ns after the nominal fall, where the inputs may change), never while WEN is above 10%. Figures:
+  *   dq_gate_width_ns     GCKDB low, 50% to 50% (min over writes)
+  *   dq_gate_close_ns     GCKDB rising 50% after the fall (max; also in clk_to_gck_ns)
+  *   dq_settle_ns         last DQ crossing after the fall (max)
+  *   dq_to_wen_ns         WEN at 10% minus the last DQ crossing (min, > 0)
+  *   dq_close_margin_ns   GCKDB rising 50% minus the last DQ crossing (min, > 0: settled while open)
+  *   dq_errors, dq_gate_errors   0 expected
+  let t_fall = -1
+  meas tran t_fall when v(clk)=$&vh fall=1 from=$&wa
+  let t_hold_edge = 20e-9*c + 11e-9
+  if c > 4
+    let n_dq_wen_high = mean(dq_edges*w*wen_high)*length(w)
+    meas tran x min v(xt.gckdb) from=$&wa to=$&wb
+    if k = 2
+      let n_dq_outside = mean(dq_edges*w*((tmid lt t_fall) or (tmid gt t_hold_edge)))*length(w)
+      if (nd < 1.5) | (nd > 2.5) | (x > vlo)
+        let dq_gate_errors = dq_gate_errors + 1
+        echo "data latch gate not one full pulse in cycle $&c: edges $&nd peak $&x"
+      end
+    else
+      let n_dq_outside = mean(dq_edges*w)*length(w)
+      if x < vhi
+        let dq_gate_errors = dq_gate_errors + 1
+        echo "data latch gate below 90% in cycle $&c: $&x"
+      end
+    end
+    if n_dq_outside + n_dq_wen_high > 0
+      let dq_errors = dq_errors + n_dq_outside + n_dq_wen_high
+      echo "DQ changes in cycle $&c: $&n_dq_outside outside the capture, $&n_dq_wen_high while WEN is high"
+    end
+  end
+  if k = 2
+    let t_gate_open = -1
+    let t_gate_close = -1
+    let t_wen10 = -1
+    meas tran t_gate_open when v(xt.gckdb)=$&vh fall=1 from=$&t_fall
+    meas tran t_gate_close when v(xt.gckdb)=$&vh rise=1 from=$&t_gate_open
+    meas tran t_wen10 when v(wen)=$&vlo rise=1 from=$&t_fall
+    if (t_fall < 0) | (t_gate_open < 0) | (t_gate_close < 0) | (t_wen10 < 0)
+      let nmeas_fail = nmeas_fail + 1
+    end
+    let x = (t_gate_close - t_gate_open)*1e9
+    if x < dq_gate_width_ns
+      let dq_gate_width_ns = x
+    end
+    let x = (t_gate_close - t_fall)*1e9
+    if x > dq_gate_close_ns
+      let dq_gate_close_ns = x
+    end
+    let capture_window = (tmid ge t_fall) and (tmid le t_hold_edge)
+    let t_dq_last = vecmax(tmid*(dq_edges gt 0)*capture_window)
+    if t_dq_last > 0
+      let x = (t_dq_last - t_fall)*1e9
+      if x > dq_settle_ns
+        let dq_settle_ns = x
+      end
+      let x = (t_wen10 - t_dq_last)*1e9
+      if x < dq_to_wen_ns
+        let dq_to_wen_ns = x
+      end
+      let x = (t_gate_close - t_dq_last)*1e9
+      if x < dq_close_margin_ns
+        let dq_close_margin_ns = x
+      end
+    else
+      let dq_errors = dq_errors + 1
+      echo "DQ unchanged by the write in cycle $&c"
+    end
+  end
   * timing of an access
   if k > 0
     let t0 = 20e-9*c + 5e-9
@@ -526,8 +634,14 @@ while c < ncyc
     let tpd = 0
     let t3 = tcf + 5e-9
     foreach pd pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3
+      * only lines that fall: a measure that finds no crossing prints an error, which fails the run
       let y = -1
-      meas tran y when v(xd.$pd)=$&vh fall=LAST from=$&tcf to=$&t3
+      let pd_line = v(xd.$pd)
+      let pd_fall = (pd_line[0,nt-2] gt vh) and (pd_line[1,nt-1] le vh)
+      let n_falls = mean(pd_fall and (tmid ge tcf) and (tmid le t3))*(nt-1)
+      if n_falls > 0
+        meas tran y when v(xd.$pd)=$&vh fall=LAST from=$&tcf to=$&t3
+      end
       if y > tpd
         let tpd = y
       end
@@ -546,11 +660,17 @@ while c < ncyc
     end
     if k = 2
       let tgd = -1
-      meas tran tgd when v(xt.gckd)=$&vh rise=1 from=$&tcf
-      if tgd < 0
+      let t_gate_closed = -1
+      meas tran tgd when v(xt.gckdb)=$&vh fall=1 from=$&tcf
+      meas tran t_gate_closed when v(xt.gckdb)=$&vh rise=1 from=$&tgd
+      if (tgd < 0) | (t_gate_closed < 0)
         let nmeas_fail = nmeas_fail + 1
       end
       let x = (tgd - tcf)*1e9
+      if x > clk_to_gck_ns
+        let clk_to_gck_ns = x
+      end
+      let x = (t_gate_closed - tcf)*1e9
       if x > clk_to_gck_ns
         let clk_to_gck_ns = x
       end
@@ -637,6 +757,11 @@ echo "idle_clock_edges = $&idle_clock_edges"
 echo "after_clock_edges_ad = $&after_clock_edges_ad"
 echo "after_clock_edges_rw = $&after_clock_edges_rw"
 echo "read_clock_edges_d = $&read_clock_edges_d"
+echo "dq_gate_width_ns = $&dq_gate_width_ns"
+echo "dq_gate_close_ns = $&dq_gate_close_ns"
+echo "dq_settle_ns = $&dq_settle_ns"
+echo "dq_to_wen_ns = $&dq_to_wen_ns"
+echo "dq_close_margin_ns = $&dq_close_margin_ns"
 echo "e_idle_fj = $&e_idle_fj"
 echo "e_idle_quiet_fj = $&e_idle_quiet_fj"
 echo "e_idle_max_fj = $&e_idle_max"
@@ -651,5 +776,7 @@ echo "sae_errors = $&sae_errors"
 echo "wen_errors = $&wen_errors"
 echo "preb_errors = $&preb_errors"
 echo "meas_failures = $&nmeas_fail"
+echo "dq_errors = $&dq_errors"
+echo "dq_gate_errors = $&dq_gate_errors"
 .endc
 .end

@@ -10,10 +10,10 @@ SystemVerilog enrollment controller are later work (architecture, Issues 2 and 3
 ```
  VDD (always on) ── SLEEP/BLEED logic, header-gate pull-up, break-before-make, WL clamps, Q isolation
    │
-   ├─ cavrix_header: bias leg (IBIAS) ─ starved inverter ─ HG ─ PMOS header ─┐
+   ├─ cavrix_header: bias leg (IBIAS) ─ starved inverter ─ HG ─ PMOS header ──┐
    ├─ cavrix_bleed: strong NMOS (power-down) + slow sink mirrored from IBIAS ─┤ VVDD ─ cavrix_array 16x16 6T
-   └─ cavrix_psw: PMOS switch (L = 0.26 um) ─ VDDP (gated periphery rail)     │   WL[15:0] ▲   BL/BLB[15:0] ▼▲
-        cavrix_timing: fall-capture flip-flops, clock gates, PRE/WEN/SAE/WLEN (on VDDP)
+   └─ cavrix_psw: PMOS switch, clamp to VSS in sleep ─ VDDP (gated rail)      │   WL[15:0] ▲   BL/BLB[15:0] ▼▲
+        cavrix_timing: fall-capture flip-flops, data latches, clock gates, PRE/WEN/SAE/WLEN (on VDDP)
         cavrix_decoder: 2+2 predecode, 16 wordline drivers, wordline clamps ──┘
         cavrix_column x16: precharge, equaliser, write driver on both bitlines (on VDDP)
         cavrix_sa x16: StrongARM + NAND latch (on VDDP) ─► isolation (on VDD) ─► Q[15:0], 0 in sleep
@@ -21,58 +21,97 @@ SystemVerilog enrollment controller are later work (architecture, Issues 2 and 3
 
 ## Results
 
-Every figure comes from a transistor run of the whole macro (3,421 sg13_lv devices, the kit's PSP models, the
-schematic: no layout is drawn yet) on two mismatch draws, seeds 1 and 2. Sign-off judges only the idle bench
-today: the startup and skew benches run far longer than their time-outs, the architecture's budgets, so their
-rows fail in `signoff run` by time-out and stand in `signoff/pending` with the figures below. Those figures come
-from design runs on 2026-12-24: `benches/design_run.py BENCH DIR --corner C --seed N`, which builds the deck from
-the same kit models, corner settings (process, VDD, temperature) and mismatch draw as signoff's sample N (the
-idle bench gave the same figures both ways), then the bench's own post step (`python3 -m benches.post.startup`
-with the corner's VDD). "tt 1" is the run at tt with seed 1; "ten runs" are the five corners on both seeds.
+Every figure comes from a transistor run of the whole macro (3,047 sg13_lv devices, the kit's PSP models, the
+schematic: no layout is drawn yet). "Sign-off" is `signoff run signoff/cavrix.toml` on 2026-12-24, with eight
+runs sharing the eight cores of this machine. It runs the startup bench at the five corners on mismatch
+samples 1 and 2, the readpath bench at tt and the idle bench at ff_hot on both samples, and the read-path fault.
+The skew bench times out, and the model and controller are not built, so those rows stand in
+`signoff/pending`. That run ended SIGNOFF FAIL on two items of the configuration, both mended since without a
+new simulation: the fault's row was still in the pending list though the fault was caught, and signoff took
+the startup guard figure of 0.0044 mV for one printed without its unit prefix (the startup and skew benches
+now declare their guards `as_printed`). The skew figures come from design runs of the first cut
+(`benches/design_run.py benches/skew.sp DIR --corner tt --seed N`, the same models, corner and mismatch draw
+as signoff's sample N), made before the column, timing and periphery-switch rework and not rerun since.
+
+The specification's rows are listed below with their figures.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| checkerboard_errors | 0 wrong bits at 50 MHz, every corner | 0 in each of the ten runs | startup: ten runs | met on the schematic; extracted array not drawn yet |
-| startup_read_errors | 0 wrong bits, every corner | 0 in each of the ten runs (no cell changed after the snapshot, none unresolved) | startup: ten runs | as above |
-| wake_time | <= 1000 ns, every corner | tt 231.8, 202.6; ss_cold 265.6, 227.4; ff_hot 208.0, 185.1; sf_cold 243.5, 208.5; fs_hot 225.8, 201.0 | startup: ten runs | met (design target 600 at ss_cold) |
-| powerdown_current | <= 300 nA at ff_hot | 45.4, 48.1 | idle: `signoff sim signoff/cavrix.toml idle --corner ff_hot` (samples 1, 2) | met (design target 150); judged by `signoff run` |
-| ones_fraction | 40 to 60% at tt | 50.0, 52.3 | startup: tt 1, tt 2 | met; extracted array not drawn yet |
-| kept_fraction | >= 50% at tt | 71.5, 73.0 (T_B = 149 us) | skew: tt 1, tt 2 | met on the schematic; the design target 60 to 65% is missed (`docs/failures.md`, skew test) |
+| checkerboard_errors | 0 wrong bits at 50 MHz, every corner | 0 in each of the ten runs | sign-off: startup, five corners, samples 1 and 2 | met on the schematic; extracted array not drawn yet |
+| startup_read_errors | 0 wrong bits, every corner | 0 in each of the ten runs (no cell changed after the snapshot, none unresolved) | as above | met on the schematic |
+| wake_time | <= 1000 ns, every corner | tt 224.3, 206.1; ss_cold 255.6, 231.7; ff_hot 202.3, 187.8; sf_cold 234.5, 212.4; fs_hot 219.4, 204.1 | as above | met (design target 600 at ss_cold) |
+| powerdown_current | <= 300 nA at ff_hot | 43.8, 46.8 | sign-off: idle, ff_hot, samples 1 and 2 | met (design target 150) |
+| ones_fraction | 40 to 60% at tt | 50.0, 52.3 | sign-off: startup, tt, samples 1 and 2 | met on the schematic |
+| kept_fraction | >= 50% at tt | 71.5, 73.0 (T_B = 149 us) | skew design runs of the first cut, tt, seeds 1 and 2 | open: sign-off's skew runs time out; design target 60 to 65% missed (`docs/failures.md`, skew test) |
 | masked_error_rate | <= 100 ppm, worst V and T | none | the model is not built | open |
-| wake_read_energy | <= 100 pJ at tt | 33.2, 33.2 (25.5 to 46.7 at the other corners) | startup: ten runs | met (design target 50) |
+| wake_read_energy | <= 100 pJ at tt | 34.1, 33.9 (26.0 to 47.6 at the other corners) | sign-off: startup | met (design target 50) |
 | model_agreement | >= 95% at tt | none | the model is not built | open |
 | controller rows (5) | bench, reset, route, slack | none | the controller is not built | open |
 
-The project's own rows (`signoff/cavrix.toml`), from the same ten startup runs (worst of the ten, with its run):
+The project's own rows (`signoff/cavrix.toml`) are listed below, each with the worst run.
 
-| row | limit | figure |
-|---|---|---|
-| startup_guard_vvdd, startup_guard_qdiff (R6) | < 1 mV before the wake | 0.0049 mV (ff_hot 2); 0.27 mV (ff_hot 2) |
-| wordline_glitches (R5) | 0 | 0 in each run (largest unaddressed wordline 6.7 mV, ff_hot 1) |
-| powerdown_entry (design review 2, case 3) | VVDD below 20 mV within 200 ns | 21.6 ns (ss_cold 2); 15.6, 16.1 ns at tt |
-| bbm_hg_drop | HG within 100 mV of VDD as the strong bleed turns on | 9.2 mV below VDD (fs_hot 2) |
-| bbm_wake_lead | strong bleed off before HG falls 0.1 V | 12.9 ns ahead (ff_hot 2) |
-| skew rows (write_errors, guards, node_lag) | 0 bits; < 1 mV; <= 5 mV | write_errors 0, 0 (R4); guards 0.00006, 0.00007 mV and 0.0002, 0.0003 mV; node_lag 21.6, 24.6 mV at a floor of 25.2, 25.0 mV: **not met** (skew: tt 1, tt 2) |
+| row | limit | figure | run |
+|---|---|---|---|
+| startup_guard_vvdd, startup_guard_qdiff (R6) | < 1 mV before the wake | 0.0044 mV (ff_hot 2); 0.047 mV (ff_hot 2) | sign-off: startup, ten runs; met |
+| wordline_glitches (R5) | 0 | 0 in each run (largest unaddressed wordline 5.2 mV, ff_hot 2) | as above; met |
+| powerdown_entry (design review 2, case 3) | VVDD below 20 mV within 200 ns | 21.6 ns (ss_cold 2); 15.6, 16.1 ns at tt | as above; met |
+| bbm_hg_drop | HG within 100 mV of VDD as the strong bleed turns on | 9.2 mV below VDD (fs_hot 2) | as above; met |
+| bbm_wake_lead | strong bleed off before HG falls 0.1 V | 13.1 ns ahead (ff_hot 2) | as above; met |
+| readpath_errors (R16) | 0 wrong bits of 64 | 0, 0 (smallest bitline split at the sense 1172.5, 1171.1 mV) | sign-off: readpath, tt, samples 1 and 2; met |
+| skew_write_errors (R4) | 0 bits | 0, 0 | skew design runs of the first cut; open (time-out) |
+| skew_guard_vvdd, skew_guard_qdiff (R6) | < 1 mV | 0.00006, 0.00007 mV; 0.0002, 0.0003 mV | as above; open (time-out) |
+| skew_node_lag (R2) | <= 5 mV | 21.6, 24.6 mV at a floor of 25.2, 25.0 mV | as above; **not met** on the first cut |
 
-Energy at tt 1 (33.2 pJ) by block: timing 13.8, columns 5.2, StrongARMs 4.7, header and array 3.9, IBIAS 1.6,
-periphery switch 1.6, decoder 1.4, Q isolation 1.1 pJ. The timing block is well over the architecture's line for
-decode and clocks (about 6 pJ), with the whole still under the 50 pJ target. Power-down current at ff_hot,
-sample 1 (45.4 nA) by block: periphery 13.1, header 9.4, periphery-switch logic 8.4, Q isolation 7.7, bleed
-6.4, IBIAS 0.4 nA. The fingerprint of tt 1 (rows 0 to 15, bit c is column c):
+The planted read-path fault (`tests/faults/sa_swapped_bitlines.patch`, BL and BLB swapped at one sense
+amplifier) is caught: readpath_errors fails on it in sign-off.
+
+Energy at tt, sample 1 (34.1 pJ) by block: timing 13.5, columns 6.2, sense amplifiers 4.7, header and array
+3.9, IBIAS 1.7, periphery switch 1.6, decoder 1.5, Q isolation 1.1 pJ. The timing block is still over the
+architecture's line for decode and clocks (about 6 pJ), with the whole under the 50 pJ target. Power-down
+current at ff_hot, sample 1 (43.8 nA) by block: periphery switch and its logic 18.9, header 9.4, Q isolation
+7.5, bleed 6.4, periphery 1.2, IBIAS 0.4 nA. With VDDP clamped to VSS in sleep, the periphery switch's off
+current flows through the clamp and counts in its own share. The fingerprint of tt, sample 1 (rows 0 to 15,
+bit c is column c), the same as the first cut's:
 `29f2 0ad8 1b65 9a0c 6eeb 2557 2f1e 90f5 8547 6ddc 9659 d40e bb30 9dc0 9b3b 7132`.
 
-**Run times** (R11; budgets at tt on one thread: startup 5 min, skew 15, idle 3; the whole CI 220 CPU-minutes).
-Measured as wall time with seven or eight runs sharing the eight cores of this machine: startup 32.9 and 35.0 min
-at tt, 32.8 to 40.4 min at the other corners; skew 1 h 58 min and 1 h 57 min at tt (two bleeds of 149 us and 112
-access cycles); idle 19 s for both samples side by side (`signoff sim`). The device load is 21 ms per Newton
-iteration (`docs/failures.md`, simulator notes), and a startup run needs about 20,000 time points. Sign-off's 20
-startup runs (ten for the rows, ten for the planted fault) would take some 700 CPU-minutes, so the benches keep
-their budgets as time-outs, which bound sign-off's bench runs to 136 CPU-minutes (20 startup runs of 5 min, 2 skew
-runs of 15, 2 idle runs of 3).
+### Run times
+
+Simulation cost (R11; targets in the architecture, section 6). The per-phase figures come from design runs at
+tt, seed 1, of the startup and readpath decks with `rusage` after each phase (copies of the decks, not
+committed), with eight or nine runs sharing the eight cores. The CPU time is the operating system's; the phase
+times are ngspice's analysis time.
+
+The startup bench at tt, seed 1: 23.4 CPU-min in all (target 8).
+
+| phase | ns | time points | iterations | analysis time (s) |
+|---|---|---|---|---|
+| power-down | 0 to 201 | 445 | 996 | 19 |
+| wake (VVDD rises, cells resolve) | 201 to 500 | 3,654 | 9,735 | 200 |
+| wake wait, CLK held low | 500 to 1135 | 638 | 1,371 | 27 |
+| clock restarts | 1135 to 1200 | 256 | 889 | 16 |
+| fingerprint: 16 reads and an idle cycle | 1200 to 1540 | 4,086 | 16,724 | 314 |
+| checkerboard: 16 writes, 16 reads, an idle cycle | 1540 to 2200 | 9,941 | 38,472 | 741 |
+| power-down entry | 2200 to 2500 | 1,636 | 4,260 | 89 |
+| whole run (22% of steps rejected) | | 20,656 | 72,447 | 1,405 |
+
+The readpath bench at tt, seed 1: 8.1 CPU-min in all (target 3).
+
+| phase | ns | time points | iterations | analysis time (s) |
+|---|---|---|---|---|
+| power-down, wake, wake wait, clock restart | 0 to 1200 | 4,993 | 12,991 | 321 |
+| four writes | 1200 to 1290 | 1,554 | 5,759 | 130 |
+| four reads | 1290 to 1385 | 1,036 | 4,259 | 95 |
+| whole run | | 7,583 | 23,009 | 547 |
+
+A clocked cycle takes about 1,000 to 1,200 iterations against the architecture's 300: the step governor holds
+the step to about 22 ps over some 1.3 to 2.4 ns of each access, where Newton failed without it. In sign-off, the
+idle runs took 20 s, the startup runs took 26 to 30 min of wall time each, the readpath runs about
+10 min, and the skew runs stop at their 15-minute time-out. The whole sign-off took 55 min of wall time
+for the spec check and 8 min for the fault, about 310 CPU-min, against the target of 200.
 
 ## How to run it
 
-    make sim     # the startup bench at tt on seeds 1 and 2 (design runs, about 40 min): fingerprints and figures
+    make sim     # one startup run at tt, seed 1 (a design run, about 25 min): the fingerprint and figures
     make test    # build, `signoff run` on every configuration in signoff/, the pending list, then pytest
 
 `.ci/run` installs what these use and runs `make test`. Other targets: `make tb-sweep` (the recorded sweep that
@@ -89,8 +128,9 @@ chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks
 
 ## Design notes
 
-- **Operation.** Inputs RE, WE, A[3:0], D[15:0] are captured at the CLK fall (setup 2 ns, hold 1 ns) and held
-  a cycle; the addressed wordline is high for the low phase; the next rise ends it and, after a read, fires the
+- **Operation.** Inputs RE, WE, A[3:0] are captured at the CLK fall (setup 2 ns, hold 1 ns) by flip-flops and
+  held a cycle; D[15:0] by latches that are open only in a write's first half nanosecond after the fall and
+  then hold until the next write. The addressed wordline is high for the low phase; the next rise ends it and, after a read, fires the
   sense amplifiers; Q is valid 3 ns after that rise and held until the next read. States: awake (SLEEP = 0),
   skew bleed (SLEEP = 1, BLEED = 0), power-down (SLEEP = 1, BLEED = 1: header and periphery switch off, strong
   bleed on, bias leg open, wordlines clamped, Q at 0). Header and strong bleed never conduct together.
@@ -102,11 +142,14 @@ chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks
 - **No feedback amplifier, nothing self-biased.** The bias current IBIAS comes from the system through a
   bench-side mirror, so no block needs a start-up circuit; the StrongARM is a clocked latch, reset every cycle,
   not a linear feedback amplifier, so there is no loop whose stability could be shown.
-- **Simulator settings.** The benches use gear integration with tight tolerances (reltol 1e-4, chgtol
-  1e-16) from the start through each wake, over each skew bleed and over the startup bench's power-down entry,
-  and chgtol 1e-15 for the clocked operation: with looser ones ngspice stops with "timestep too small" as many
-  cells or latches resolve together on a shared rail (`docs/failures.md`). During the first 47 cycles of the
-  50-cycle wake wait the system holds CLK low, so that this costly phase has no clock edges.
+- **Simulator settings.** The benches use gear integration with reltol 1e-3, chgtol 1e-16 from the start
+  through the first wake and 1e-14 once the clock runs. A step governor in each deck (a sine on a 1 pF
+  capacitor that touches no node of the macro, `benches/stim/NAME_governor.inc`) holds the time step to about
+  50 ps while VVDD rises and to about 22 ps around each write, each sense, each precharge after a write and
+  the power-down entry. Without it ngspice stops with "timestep too small" where many cells or latches resolve
+  together: a step long against their regeneration makes Newton diverge, and the kit's OSDI models then restart
+  every shorter step from the diverged point (`docs/failures.md`, simulator notes). During the first 47 cycles
+  of the 50-cycle wake wait the system holds CLK low, so that the wake has no clock edges.
 
 More: `docs/review.md` (the review findings and what closes each), `docs/failures.md` (design failures, cause
 and fix), `docs/skew_sweep.md` (the T_B sweep).
