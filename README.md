@@ -29,9 +29,11 @@ The skew bench times out, and the model and controller are not built, so those r
 `signoff/pending`. That run ended SIGNOFF FAIL on two items of the configuration, both mended since without a
 new simulation: the fault's row was still in the pending list though the fault was caught, and signoff took
 the startup guard figure of 0.0044 mV for one printed without its unit prefix (the startup and skew benches
-now declare their guards `as_printed`). The skew figures come from design runs of the first cut
-(`benches/design_run.py benches/skew.sp DIR --corner tt --seed N`, the same models, corner and mismatch draw
-as signoff's sample N), made before the column, timing and periphery-switch rework and not rerun since.
+now declare their guards `as_printed`). `.ci/run` on a clean clone of the committed state (2026-12-25) then
+ended SIGNOFF OPEN with the same figures, the fault caught and pytest passed. The skew figures come from
+design runs of the first cut (`benches/design_run.py benches/skew.sp DIR --corner tt --seed N`, the same
+models, corner and mismatch draw as signoff's sample N), made before the column, timing and periphery-switch
+rework and not rerun since.
 
 The specification's rows are listed below with their figures.
 
@@ -107,7 +109,8 @@ A clocked cycle takes about 1,000 to 1,200 iterations against the architecture's
 the step to about 22 ps over some 1.3 to 2.4 ns of each access, where Newton failed without it. In sign-off, the
 idle runs took 20 s, the startup runs took 26 to 30 min of wall time each, the readpath runs about
 10 min, and the skew runs stop at their 15-minute time-out. The whole sign-off took 55 min of wall time
-for the spec check and 8 min for the fault, about 310 CPU-min, against the target of 200.
+for the spec check and 8 min for the fault. The CI run above took 57 min of wall time and 324 CPU-min in all
+(`time make test`), against the target of 200 CPU-min for the sign-off.
 
 ## How to run it
 
@@ -130,8 +133,10 @@ chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks
 
 - **Operation.** Inputs RE, WE, A[3:0] are captured at the CLK fall (setup 2 ns, hold 1 ns) by flip-flops and
   held a cycle; D[15:0] by latches that are open only in a write's first half nanosecond after the fall and
-  then hold until the next write. The addressed wordline is high for the low phase; the next rise ends it and, after a read, fires the
-  sense amplifiers; Q is valid 3 ns after that rise and held until the next read. States: awake (SLEEP = 0),
+  then hold until the next write. The addressed wordline is high for the low phase; the next rise ends it
+  and, after a read, fires the sense amplifiers; Q is valid 3 ns after that rise and held until the next read.
+  A read discharges one bitline of each column nearly to VSS before the sense (the smallest split at the
+  sense was 1.17 V in the readpath runs of sign-off). States: awake (SLEEP = 0),
   skew bleed (SLEEP = 1, BLEED = 0), power-down (SLEEP = 1, BLEED = 1: header and periphery switch off, strong
   bleed on, bias leg open, wordlines clamped, Q at 0). Header and strong bleed never conduct together.
 - **Bad input.** The macro ignores BLEED while awake (the startup bench holds BLEED high throughout its awake
@@ -142,14 +147,14 @@ chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks
 - **No feedback amplifier, nothing self-biased.** The bias current IBIAS comes from the system through a
   bench-side mirror, so no block needs a start-up circuit; the StrongARM is a clocked latch, reset every cycle,
   not a linear feedback amplifier, so there is no loop whose stability could be shown.
-- **Simulator settings.** The benches use gear integration with reltol 1e-3, chgtol 1e-16 from the start
-  through the first wake and 1e-14 once the clock runs. A step governor in each deck (a sine on a 1 pF
-  capacitor that touches no node of the macro, `benches/stim/NAME_governor.inc`) holds the time step to about
-  50 ps while VVDD rises and to about 22 ps around each write, each sense, each precharge after a write and
+- **Simulator settings.** The benches use gear integration with reltol 1e-3, chgtol 1e-16 from the start through
+  the first wake and 1e-14 once the clock runs. A step governor in the startup, readpath and skew decks (a sine on
+  a 1 pF capacitor that touches no node of the macro, `benches/stim/NAME_governor.inc`) holds the time step to
+  about 50 ps while VVDD rises and to about 22 ps around each write, each sense, each precharge after a write and
   the power-down entry. Without it ngspice stops with "timestep too small" where many cells or latches resolve
   together: a step long against their regeneration makes Newton diverge, and the kit's OSDI models then restart
-  every shorter step from the diverged point (`docs/failures.md`, simulator notes). During the first 47 cycles
-  of the 50-cycle wake wait the system holds CLK low, so that the wake has no clock edges.
+  every shorter step from the diverged point (`docs/failures.md`, simulator notes). During the first 47 cycles of
+  the 50-cycle wake wait the system holds CLK low, so that the wake has no clock edges.
 
 More: `docs/review.md` (the review findings and what closes each), `docs/failures.md` (design failures, cause
 and fix), `docs/skew_sweep.md` (the T_B sweep).

@@ -88,34 +88,34 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
 ## Simulator notes (macro benches)
 
 - **Newton diverges to NaN, and the run cannot recover ("timestep too small" naming node xdut.xarr.xr0c0.q).**
-  Symptom: with chgtol 1e-14 the startup deck stopped at the first read (1220.7 ns at tt), at a wake (202 to
-  217 ns while VDDP rose, 385 to 451 ns while the cells resolved) or at a later read, depending on corner,
-  method and netlist; the step was then cut eight times by 8 down to 1.25e-21 s. Cause, shown with
-  `set ngdebug` (runs of 2026-12-24 under /tmp, not kept): the first failed Newton iteration leaves NaN at every
-  node ("non-convergence, node ... is nan"); ngspice's OSDI devices evaluate at the last iterate (they have no
-  predictor of their own, unlike the built-in models), so every shorter step starts from NaN and fails too. The
-  node named is only node 1 of the matrix. Each failed attempt also costs 100 iterations (ngspice's minimum
-  iteration limit). Newton diverges where a step is long against the regeneration time of the latches or
-  cells resolving in it: the step grows by 2x a point in the quiet lead-in, and the truncation error sees the
-  onset only one step late. On 64 cells ramped through 2 kohm, 14 of 16 mismatch draws failed at default
-  tolerances, none with the kit's gate-channel tunnelling current set to zero (a diagnosis only: the kit's
-  models are signoff's), none with the step bounded at 200 ps, none with reltol 1e-4 and chgtol 1e-16. In the
-  macro, every clocked failure struck 0.4 to 0.7 ns after a rise that fires the sense amplifiers, or 1.3 to
-  1.9 ns after a write's fall at the cold corners (the cells flipping). Fix: a step governor in each deck
-  (`benches/stim/NAME_governor.inc`, written by `benches/stimulus.py`), a sine on a 1 pF capacitor that touches
-  no node of the macro, whose truncation error bounds the step to about 50 ps while VVDD lies between 15 and
-  92% of VDD with SLEEP low (each wake), and to about 22 ps after the rise that ends each access (rise + 0.15
-  to 1.4 ns: the sense after a read, the precharge after a write), over each write (fall + 0.8 to 3.2 ns) and
-  over the power-down entry (-0.5 to 25 ns); chgtol 1e-16 from the
-  start until 5 ns before the clock restarts after the wake, and 1e-14 from there to the end, with reltol
-  1e-3 throughout. Tolerances only loosen: a change to tighter ones amid a run stopped it (2195.1 ns, at the
-  power-down entry, at tt and ff_hot), and so did a governor of about 100 ps over the wake (ss_cold, seed 2,
+  Symptom: with chgtol 1e-14 the startup deck stopped at the first read (1220.7 ns at tt), at a wake (202 to 217
+  ns while VDDP rose, 385 to 451 ns while the cells resolved) or at a later read, depending on corner, method and
+  netlist; the step was then cut eight times by 8 down to 1.25e-21 s. Cause, shown with `set ngdebug` (runs of
+  2026-12-24 under /tmp, not kept): the first failed Newton iteration leaves NaN at every node ("non-convergence,
+  node ... is nan"); ngspice's OSDI devices evaluate at the last iterate (they have no predictor of their own,
+  unlike the built-in models), so every shorter step starts from NaN and fails too. The node named is only node 1
+  of the matrix. Each failed attempt also costs 100 iterations (ngspice's minimum iteration limit). Newton
+  diverges where a step is long against the regeneration time of the latches or cells resolving in it: the step
+  grows by 2x a point in the quiet lead-in, and the truncation error sees the onset only one step late. On 64
+  cells ramped through 2 kohm, 14 of 16 mismatch draws failed at default tolerances, none with the kit's
+  gate-channel tunnelling current set to zero (a diagnosis only: the kit's models are signoff's), none with the
+  step bounded at 200 ps, none with reltol 1e-4 and chgtol 1e-16. In the macro, every clocked failure struck 0.4
+  to 0.7 ns after a rise that fires the sense amplifiers, or 1.3 to 1.9 ns after a write's fall at the cold
+  corners (the cells flipping). Fix: a step governor in each deck (`benches/stim/NAME_governor.inc`, written by
+  `benches/stimulus.py`), a sine on a 1 pF capacitor that touches no node of the macro, whose truncation error
+  bounds the step to about 50 ps while VVDD lies between 15 and 92% of VDD with SLEEP low (each wake), and to
+  about 22 ps after the rise that ends each access (rise + 0.15 to 1.4 ns: the sense after a read, the precharge
+  after a write), over each write (fall + 0.8 to 3.2 ns) and over the power-down entry (-0.5 to 25 ns); chgtol
+  1e-16 from the start until 5 ns before the clock restarts after the wake, and 1e-14 from there to the end, with
+  reltol 1e-3 throughout. Tolerances only loosen: a change to tighter ones amid a run stopped it (2195.1 ns, at
+  the power-down entry, at tt and ff_hot), and so did a governor of about 100 ps over the wake (ss_cold, seed 2,
   397.4 ns, while the cells resolved), and so did the first governor, which left out the rise after a write
-  (sign-off at ss_cold, sample 2: 1861.1 ns, 1.1 ns after the rise that ended the last write; the design run
-  of the same draw with that window ran through and printed the same figures as sign-off's later run). Tighter settings alone cost more and still failed: chgtol 1e-15 over
-  the clocked phase took about 1,500 iterations a cycle, and reltol 1e-4 with chgtol 1e-16 over the wake failed at ss_cold
-  (451.7 ns) once the periphery had changed. Shown by the startup runs of `signoff run` (README, Run times).
-  The kit's OSDI models and ngspice's retry are not the project's to mend.
+  (sign-off at ss_cold, sample 2: 1861.1 ns, 1.1 ns after the rise that ended the last write; the design run of
+  the same draw with that window ran through and printed the same figures as sign-off's later run). Tighter
+  settings alone cost more and still failed: chgtol 1e-15 over the clocked phase took about 1,500 iterations a
+  cycle, and reltol 1e-4 with chgtol 1e-16 over the wake failed at ss_cold (451.7 ns) once the periphery had
+  changed. Shown by the startup runs of `signoff run` (README, Run times). The kit's OSDI models and ngspice's
+  retry are not the project's to mend.
 - **VDDP rose in 1.3 ns at wake.** The periphery switch turned on through two minimum NMOS: an inrush of about
   1.5 mA from the 1 nH supply, and the periphery's latches powered up in a step. The Newton failure above
   struck there first (202 ns at tt with trap integration). Fix: the upper device of the pull-down stack is
@@ -168,9 +168,9 @@ The next four notes record the first cut's tolerance fixes, which the first note
   inputs keep d_source and dac_bridge.
 - **XSPICE cuts the truncation tolerance.** With any XSPICE device in a deck ngspice sets trtol to 1 (from 7),
   which doubled the time points of an idle cycle; `set xtrtol=7` keeps the default.
-- **Run time.** A PSP device costs about 6 us per evaluation here, and the first cut of the macro had 3,421 devices (3,047 now): ngspice's
-  `rusage all` after 100 ns of the idle deck at tt (11,777 equations, 128 iterations) gave 21.3 ms of device
-  load per Newton iteration, against 2.5 ms of factoring and 0.4 ms of solving. The device load dominates, so
-  the KLU solver cannot help (tried: it also refuses the `.ic` of a node that only voltage sources touch, and
-  ran the wake slower). At this cost the startup bench's 20,000 or so time points take far more than the
-  architecture's 5-minute budget (Budgets; R11); the measured times are in the README.
+- **Run time.** A PSP device costs about 6 us per evaluation here, and the first cut of the macro had 3,421
+  devices (3,047 now): ngspice's `rusage all` after 100 ns of the idle deck at tt (11,777 equations, 128
+  iterations) gave 21.3 ms of device load per Newton iteration, against 2.5 ms of factoring and 0.4 ms of solving.
+  The device load dominates, so the KLU solver cannot help (tried: it also refuses the `.ic` of a node that only
+  voltage sources touch, and ran the wake slower). At this cost the startup bench's 20,000 or so time points take
+  far more than the architecture's 5-minute budget (Budgets; R11); the measured times are in the README.
