@@ -3,11 +3,12 @@
 #   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
 #   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (docs/skew_sweep.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
+#   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep blocks clean
+.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath clean
 
 all: build
 
@@ -31,6 +32,13 @@ tb-sweep: build
 
 blocks:
 	$(PYTHON) benches/blocks/run.py
+
+# Simulation cost per phase (README, Run times): design runs at tt, seed 1 (make -j2 cost runs both at once).
+cost: cost-startup cost-readpath
+cost-startup: build
+	$(PYTHON) benches/cost.py startup
+cost-readpath: build
+	$(PYTHON) benches/cost.py readpath
 
 clean:
 	rm -rf build

@@ -80,13 +80,17 @@ def guards(raw, wake_ns):
     return g_vvdd, g_q
 
 
-def check_guards(figures, prefix, g_vvdd, g_q):
-    figures[f"{prefix}guard_vvdd_mv"] = g_vvdd
-    figures[f"{prefix}guard_qdiff_mv"] = g_q
+def macro_run(bench):
+    """The marks, supply, raw file and first figures of a macro bench's run: the guard figures of R6, which
+    void the run when the deck did not start from the defined power-down state."""
+    m = marks(bench)
+    raw = rawfile.read(run_dir() / f"{bench}.raw")
+    g_vvdd, g_q = guards(raw, m["sleep_fall_ns"])
     if g_vvdd >= GUARD_MV or g_q >= GUARD_MV:
-        raise MeasureError(f"guard tripped before wake ({prefix or 'first wake'}): VVDD {g_vvdd:.3f} mV, "
-                           f"largest |q-qb| {g_q:.3f} mV (both must be below {GUARD_MV} mV): "
-                           "the deck did not start from the defined power-down state")
+        raise MeasureError(f"guard tripped before wake: VVDD {g_vvdd:.3f} mV, largest |q-qb| {g_q:.3f} mV "
+                           f"(both must be below {GUARD_MV} mV): the deck did not start from the defined "
+                           "power-down state")
+    return m, vdd(), raw, {"guard_vvdd_mv": g_vvdd, "guard_qdiff_mv": g_q}
 
 
 def hexword(bits_row):

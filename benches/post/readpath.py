@@ -16,11 +16,7 @@ def bitline_split_mv(raw, t_rise, supply):
 
 
 def measure():
-    m = common.marks("readpath")
-    supply = common.vdd()
-    raw = rawfile.read(common.run_dir() / "readpath.raw")
-    figures = {}
-    common.check_guards(figures, "", *common.guards(raw, m["sleep_fall_ns"]))
+    m, supply, raw, figures = common.macro_run("readpath")
     errors = 0
     splits = []
     for data, t_rise, t_q in zip(m["read_data"], m["read_sense_ns"], m["read_q_ns"]):

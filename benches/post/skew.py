@@ -35,11 +35,7 @@ def node_lag_mv(raw, t):
 
 
 def measure():
-    m = common.marks("skew")
-    supply = common.vdd()
-    raw = rawfile.read(common.run_dir() / "skew.raw")
-    figures = {}
-    common.check_guards(figures, "", *common.guards(raw, m["sleep_fall_ns"]))
+    m, supply, raw, figures = common.macro_run("skew")
 
     finger, finger_bad = read_rows(raw, m["fingerprint_q_ns"], supply)
     passes = {}

@@ -65,13 +65,8 @@ def glitches(raw, m, supply):
 
 
 def measure():
-    m = common.marks("startup")
-    supply = common.vdd()
-    raw = rawfile.read(common.run_dir() / "startup.raw")
-    figures = {}
+    m, supply, raw, figures = common.macro_run("startup")
     notes = []
-
-    common.check_guards(figures, "", *common.guards(raw, m["sleep_fall_ns"]))
 
     t_fall = m["sleep_fall_ns"] * NS
     figures["wake_ns"] = wake_ns(raw, t_fall, supply, m["snapshot_ns"] * NS)

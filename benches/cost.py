@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""cost.py   simulation cost of a bench, phase by phase
+
+    python3 benches/cost.py BENCH [--corner tt] [--seed 1]
+
+Copies the deck and its phase commands to build/cost/BENCH, with a stop and an `rusage` after each phase of
+the bench, runs it as a design run (benches/design_run.py), and prints each phase's time points, iterations
+and ngspice analysis time. The stops fall on the bench's own marks and change no tolerance.
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Phase ends (ns) of each bench: power-down, wake, wake wait, clock restart, accesses; the tolerance change
+# of benches/stim/BENCH_phases.inc is added to them.
+PHASE_ENDS = {
+    "startup": [201.0, 500.0, 1200.0, 1540.0, 2200.0],
+    "readpath": [201.0, 500.0, 1200.0, 1290.0],
+}
+USAGE = "rusage totiter tranpoints accept rejected time"
+
+
+def instrumented_phases(bench):
+    """The deck's phase commands with a stop and an rusage at each phase end."""
+    source = (ROOT / "benches" / "stim" / f"{bench}_phases.inc").read_text()
+    levels = re.findall(r"^option (.*)$", source, re.M)
+    change = float(re.search(r"time > ([0-9.]+)n", source).group(1))
+    lines = [f"option {levels[0]}"]
+    for k, t in enumerate(sorted(set(PHASE_ENDS[bench] + [change]))):
+        lines += [f"stop when time > {t:.3f}n", "resume" if k else "run", f"echo phase_end = {t}", USAGE,
+                  "delete all"]
+        if t == change:
+            lines.append(f"option {levels[1]}")
+    lines += ["resume", "echo phase_end = end", USAGE]
+    return "\n".join(lines) + "\n"
+
+
+def phase_table(log):
+    """[(end, points, iterations, seconds)] from the cumulative rusage lines after each phase."""
+    rows = []
+    for block in log.split("phase_end = ")[1:]:
+        end = block.split()[0]
+        iters = int(re.search(r"Total iterations = (\d+)", block).group(1))
+        points = int(re.search(r"Transient timepoints = (\d+)", block).group(1))
+        seconds = float(re.search(r"Total analysis time \(seconds\) = (\S+)", block).group(1))
+        rows.append((end, points, iters, seconds))
+    return rows
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("bench", choices=sorted(PHASE_ENDS))
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--seed", type=int, default=1)
+    a = ap.parse_args()
+    work = ROOT / "build" / "cost" / a.bench
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "phases.inc").write_text(instrumented_phases(a.bench))
+    deck = (ROOT / "benches" / f"{a.bench}.sp").read_text()
+    deck = deck.replace(f".include benches/stim/{a.bench}_phases.inc", f".include {work / 'phases.inc'}")
+    (work / f"{a.bench}.sp").write_text(deck)
+    run = work / "run"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "design_run.py"), str(work / f"{a.bench}.sp"),
+                    str(run), "--corner", a.corner, "--seed", str(a.seed)], check=True)
+    rows = phase_table((run / "run.log").read_text(errors="replace"))
+    if len(rows) != len(PHASE_ENDS[a.bench]) + 2:
+        sys.exit(f"cost: {len(rows)} phases in {run / 'run.log'}, expected {len(PHASE_ENDS[a.bench]) + 2}")
+    start, p0, i0, s0 = "0", 0, 0, 0.0
+    print(f"{a.bench}, {a.corner}, seed {a.seed}: phase (ns), time points, iterations, analysis time (s)")
+    for end, points, iters, seconds in rows:
+        print(f"{start:>7} to {end:>7}  {points - p0:7d}  {iters - i0:7d}  {seconds - s0:8.1f}")
+        start, p0, i0, s0 = end, points, iters, seconds
+    print(f"{'whole run':>18}  {p0:7d}  {i0:7d}  {s0:8.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -78,9 +78,9 @@ bit c is column c), the same as the first cut's:
 
 ### Run times
 
-Simulation cost (R11; targets in the architecture, section 6). The per-phase figures come from design runs at
-tt, seed 1, of the startup and readpath decks with `rusage` after each phase (copies of the decks, not
-committed), with eight or nine runs sharing the eight cores. The CPU time is the operating system's; the phase
+Simulation cost (R11; targets in the architecture, section 6). The per-phase figures come from `make -j2 cost`
+(`benches/cost.py`: design runs at tt, seed 1, of the startup and readpath decks with a stop and `rusage` after
+each phase), with eight or nine runs sharing the eight cores. The CPU time is the operating system's; the phase
 times are ngspice's analysis time.
 
 The startup bench at tt, seed 1: 23.4 CPU-min in all (target 8).
@@ -111,6 +111,21 @@ idle runs took 20 s, the startup runs took 26 to 30 min of wall time each, the r
 10 min, and the skew runs stop at their 15-minute time-out. The whole sign-off took 55 min of wall time
 for the spec check and 8 min for the fault. The CI run above took 57 min of wall time and 324 CPU-min in all
 (`time make test`), against the target of 200 CPU-min for the sign-off.
+
+## Benches
+
+Each bench is a plain ngspice deck under `benches/` that includes the macro and drives it as a system would
+(`benches/environment.inc`: VDD through 1 ohm and 1 nH, CLK at 50 MHz from an sg13g2_buf_4, IBIAS 1 uA from a
+bench-side mirror, the other inputs with 100 ps edges). The stimulus is written by `benches/stimulus.py`, and a
+script under `benches/post/` turns each run into figures. A run whose guard trips (R6) or whose vector or
+measure is missing prints no figure and fails. The benches are listed below.
+
+| bench | stimulus | rows fed |
+|---|---|---|
+| startup | 200 ns of power-down (SLEEP = BLEED = 1, CLK low); SLEEP falls; a 50-cycle wait, CLK held low for its first 47 cycles; all 256 cells snapshot (R7); rows 0 to 15 read, row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) written one row a cycle and read back; CLK stops and SLEEP rises from the awake state (BLEED high throughout), then 300 ns of power-down | checkerboard_errors, startup_read_errors, wake_time, ones_fraction, wake_read_energy, the guards, wordline_glitches, powerdown_entry, bbm_hg_drop, bbm_wake_lead |
+| readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
+| skew | power-down, wake, 50 cycles, 16 fingerprint reads; pass 1: ones written one row a cycle and read back, SLEEP = 1 with BLEED = 0 for T_B (CLK low), wake, 50 cycles, 16 reads; pass 2: the same with zeros | kept_fraction, skew_write_errors, the skew guards, skew_node_lag |
+| idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 
 ## How to run it
 
