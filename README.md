@@ -78,10 +78,12 @@ bit c is column c), the same as the first cut's:
 
 ### Run times
 
-Simulation cost (R11; targets in the architecture, section 6). The per-phase figures come from `make -j2 cost`
-(`benches/cost.py`: design runs at tt, seed 1, of the startup and readpath decks with a stop and `rusage` after
-each phase), with eight or nine runs sharing the eight cores. The CPU time is the operating system's; the phase
-times are ngspice's analysis time.
+Simulation cost (R11; targets in the architecture, section 6). The per-phase figures come from design runs at
+tt, seed 1, of the startup and readpath decks with a stop and `rusage` after each phase, the procedure of
+`benches/cost.py` (`make -j2 cost`). The tables give the runs of 2026-12-24, with eight or nine runs sharing the
+eight cores; the CPU time in all is the operating system's, the phase times are ngspice's analysis time.
+`make -j2 cost` on 2026-12-25, beside a CI run (ten runs on eight cores), gave the same time points and
+iterations in every phase, with analysis times of 1,624 s (startup) and 530 s (readpath).
 
 The startup bench at tt, seed 1: 23.4 CPU-min in all (target 8).
 
