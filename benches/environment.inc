@@ -16,13 +16,64 @@ IREF nref 0 1u
 XMP_REF nref nref vb vb sg13_lv_pmos w=2u l=1u
 XMP_OUT nib nref vb vb sg13_lv_pmos w=2u l=1u
 VMIB nib ibias 0
-* Digital inputs SLEEP, BLEED, RE, WE, A, D: one d_source through one dac_bridge, 100 ps edges.
-ASTIM [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8
-+ d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] stim
-ADAC [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8
-+ d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] [sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8
-+ d9 d10 d11 d12 d13 d14 d15] dac
+* Digital inputs SLEEP, BLEED, RE, WE, A, D: one d_source through one dac_bridge with 100 ps edges, each
+* output then through the driving gate's 2 kohm and 10 fF of wire to its pin (R14), as a minimum-size kit
+* buffer of the system would drive it.
+ASTIM [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10
++ d_d11 d_d12 d_d13 d_d14 d_d15] stim
+ADAC [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10
++ d_d11 d_d12 d_d13 d_d14 d_d15]
++ [sleep_src bleed_src re_src we_src a0_src a1_src a2_src a3_src d0_src d1_src d2_src d3_src d4_src d5_src
++ d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+RIN_SLEEP  sleep_src sleep 2k
+CIN_SLEEP  sleep 0 10f
+RIN_BLEED  bleed_src bleed 2k
+CIN_BLEED  bleed 0 10f
+RIN_RE     re_src re   2k
+CIN_RE     re   0 10f
+RIN_WE     we_src we   2k
+CIN_WE     we   0 10f
+RIN_A0     a0_src a0   2k
+CIN_A0     a0   0 10f
+RIN_A1     a1_src a1   2k
+CIN_A1     a1   0 10f
+RIN_A2     a2_src a2   2k
+CIN_A2     a2   0 10f
+RIN_A3     a3_src a3   2k
+CIN_A3     a3   0 10f
+RIN_D0     d0_src d0   2k
+CIN_D0     d0   0 10f
+RIN_D1     d1_src d1   2k
+CIN_D1     d1   0 10f
+RIN_D2     d2_src d2   2k
+CIN_D2     d2   0 10f
+RIN_D3     d3_src d3   2k
+CIN_D3     d3   0 10f
+RIN_D4     d4_src d4   2k
+CIN_D4     d4   0 10f
+RIN_D5     d5_src d5   2k
+CIN_D5     d5   0 10f
+RIN_D6     d6_src d6   2k
+CIN_D6     d6   0 10f
+RIN_D7     d7_src d7   2k
+CIN_D7     d7   0 10f
+RIN_D8     d8_src d8   2k
+CIN_D8     d8   0 10f
+RIN_D9     d9_src d9   2k
+CIN_D9     d9   0 10f
+RIN_D10    d10_src d10  2k
+CIN_D10    d10  0 10f
+RIN_D11    d11_src d11  2k
+CIN_D11    d11  0 10f
+RIN_D12    d12_src d12  2k
+CIN_D12    d12  0 10f
+RIN_D13    d13_src d13  2k
+CIN_D13    d13  0 10f
+RIN_D14    d14_src d14  2k
+CIN_D14    d14  0 10f
+RIN_D15    d15_src d15  2k
+CIN_D15    d15  0 10f
 * Q outputs: each loads about 10 fF of wire and controller input.
 CQ0 q0 0 10f
 CQ1 q1 0 10f
