@@ -7,13 +7,20 @@ import os
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-# name: (process section of cornerMOSlv.lib, vdd, temp), as signoff/cavrix.limits.toml sets them
+# name: (process section of cornerMOSlv.lib, vdd, temp); the first five as signoff/cavrix.limits.toml sets them
 CORNERS = {
     "tt": ("tt", 1.2, 27),
     "ss_cold": ("ss", 1.08, -20),
     "ff_hot": ("ff", 1.32, 85),
     "sf_cold": ("sf", 1.08, -20),
     "fs_hot": ("fs", 1.32, 85),
+    # the enrollment point, 27 C and 1.2 V, at each process corner (architecture, Skew test; R18)
+    "ss_enroll": ("ss", 1.2, 27),
+    "ff_enroll": ("ff", 1.2, 27),
+    "sf_enroll": ("sf", 1.2, 27),
+    "fs_enroll": ("fs", 1.2, 27),
+    # a crossing outside the specification's corners: fast and hot at the low supply (make crossings)
+    "ff_hot_low": ("ff", 1.08, 85),
 }
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
