@@ -1,7 +1,7 @@
 # Cavrix: power-gated 16x16 SRAM start-up fingerprint macro on IHP SG13G2.
 #   make sim       one startup run at tt: the 256-bit fingerprint in hex and the figures
 #   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
-#   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (docs/skew_sweep.md)
+#   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (doc/skew_sweep.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
 #   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
 PYTHON ?= python3

@@ -15,7 +15,7 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 
 * The governor caps the time step where cells and latches regenerate: with a
 * longer step Newton diverges and the OSDI models restart every retry from
-* the failed iterate (docs/failures.md, simulator notes).
+* the failed iterate (doc/failures.md, simulator notes).
 .include benches/stim/startup_governor.inc
 
 *--------------------------------------------------------------------------

@@ -13,7 +13,7 @@ Column order of every .vec (one d_source with this many outputs, through one dac
     SLEEP BLEED RE WE A0 A1 A2 A3 D0 .. D15
 The clock is not in the .vec: its input to the bench's sg13g2_buf_4 is a PWL voltage source with the same
 100 ps edges (benches/stim/NAME_clk.inc), because ngspice stopped ("timestep too small") at clock edges when
-the clock came through the dac_bridge (docs/failures.md, simulator notes).
+the clock came through the dac_bridge (doc/failures.md, simulator notes).
 """
 import json
 import sys
@@ -29,9 +29,9 @@ WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls 
 WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
 # The skew bleed time T_B: the one design constant of the skew test at tt (architecture, Skew test), chosen by
-# the recorded sweep `make tb-sweep` (docs/skew_sweep.md) for 60 to 65% of cells kept.
+# the recorded sweep `make tb-sweep` (doc/skew_sweep.md) for 60 to 65% of cells kept.
 # The sweep's closest step (no step up to 150 us kept 60 to 65% on both seeds by its count); the skew bench at
-# this T_B keeps 71.5 and 73.0% (design runs skew tt 1, tt 2): the sweep's count misses the wake (docs/failures.md,
+# this T_B keeps 71.5 and 73.0% (design runs skew tt 1, tt 2): the sweep's count misses the wake (doc/failures.md,
 # skew test), so T_B is to be swept again.
 T_B_NS = 149000.0
 
@@ -245,7 +245,7 @@ BENCHES = {"startup": startup, "skew": skew, "readpath": readpath, "idle": idle,
            "sweep_ones": lambda: sweep(0xFFFF), "sweep_zeros": lambda: sweep(0x0000)}
 
 
-# Simulator tolerance levels of the decks' phases (docs/failures.md, simulator notes). Newton diverges when a
+# Simulator tolerance levels of the decks' phases (doc/failures.md, simulator notes). Newton diverges when a
 # step is long against the regeneration time of the latches or cells resolving in it, and the kit's OSDI models
 # then restart every shorter step from the diverged point, so the run stops. The step governor bounds the step
 # where many cells or sense amplifiers resolve at once; a tight charge tolerance keeps it short through the
@@ -279,7 +279,7 @@ def control(marks, title):
     return "\n".join(lines) + "\n"
 
 
-# Step governor (docs/failures.md, simulator notes): a sine on a 1 pF capacitor that touches no node of the
+# Step governor (doc/failures.md, simulator notes): a sine on a 1 pF capacitor that touches no node of the
 # macro; its truncation error bounds the time step to about 0.087 / frequency while it is switched on.
 GOVERNOR_ARRAY_HZ = 1.74e9              # ~50 ps while VVDD passes 15 to 92% of VDD (wakes, power-down)
 GOVERNOR_ACCESS_HZ = 3.9e9               # ~22 ps over the windows below

@@ -5,7 +5,7 @@ Runs benches/tb_sweep.sp for both written values (ones, zeros) on the mismatch d
 samples (seeds 1 and 2), at tt, through benches/design_run.py, then reads each cell's state along the long
 bleed. A cell is kept at T_B if its state at T_B after the ones pass equals its state at T_B after the zeros
 pass (architecture, Skew test; design review 2, case 2: both passes at each step, chosen by the total share
-kept). Writes docs/skew_sweep.md (the record) and prints the chosen T_B: the shortest multiple of 1 us at which
+kept). Writes doc/skew_sweep.md (the record) and prints the chosen T_B: the shortest multiple of 1 us at which
 every seed keeps 60 to 65% of cells, or the best one with the reason it falls outside.
 
     python3 benches/tb_sweep.py [--rundir build/tb_sweep] [--reuse]

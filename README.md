@@ -44,7 +44,7 @@ The specification's rows are listed below with their figures.
 | wake_time | <= 1000 ns, every corner | tt 224.3, 206.1; ss_cold 255.6, 231.7; ff_hot 202.3, 187.8; sf_cold 234.5, 212.4; fs_hot 219.4, 204.1 | as above | met (design target 600 at ss_cold) |
 | powerdown_current | <= 300 nA at ff_hot | 43.8, 46.8 | sign-off: idle, ff_hot, samples 1 and 2 | met (design target 150) |
 | ones_fraction | 40 to 60% at tt | 50.0, 52.3 | sign-off: startup, tt, samples 1 and 2 | met on the schematic |
-| kept_fraction | >= 50% at tt | 71.5, 73.0 (T_B = 149 us) | skew design runs of the first cut, tt, seeds 1 and 2 | open: sign-off's skew runs time out; design target 60 to 65% missed (`docs/failures.md`, skew test) |
+| kept_fraction | >= 50% at tt | 71.5, 73.0 (T_B = 149 us) | skew design runs of the first cut, tt, seeds 1 and 2 | open: sign-off's skew runs time out; design target 60 to 65% missed (`doc/failures.md`, skew test) |
 | masked_error_rate | <= 100 ppm, worst V and T | none | the model is not built | open |
 | wake_read_energy | <= 100 pJ at tt | 34.1, 33.9 (26.0 to 47.6 at the other corners) | sign-off: startup | met (design target 50) |
 | model_agreement | >= 95% at tt | none | the model is not built | open |
@@ -135,7 +135,7 @@ measure is missing prints no figure and fails. The benches are listed below.
     make test    # build, `signoff run` on every configuration in signoff/, the pending list, then pytest
 
 `.ci/run` installs what these use and runs `make test`. Other targets: `make tb-sweep` (the recorded sweep that
-chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks` (the block benches under
+chose the skew bleed time T_B, written to `doc/skew_sweep.md`) and `make blocks` (the block benches under
 `benches/blocks/`, design runs that sign-off does not judge).
 
 ## What it needs
@@ -170,8 +170,8 @@ chose the skew bleed time T_B, written to `docs/skew_sweep.md`) and `make blocks
   about 50 ps while VVDD rises and to about 22 ps around each write, each sense, each precharge after a write and
   the power-down entry. Without it ngspice stops with "timestep too small" where many cells or latches resolve
   together: a step long against their regeneration makes Newton diverge, and the kit's OSDI models then restart
-  every shorter step from the diverged point (`docs/failures.md`, simulator notes). During the first 47 cycles of
+  every shorter step from the diverged point (`doc/failures.md`, simulator notes). During the first 47 cycles of
   the 50-cycle wake wait the system holds CLK low, so that the wake has no clock edges.
 
-More: `docs/review.md` (the review findings and what closes each), `docs/failures.md` (design failures, cause
-and fix), `docs/skew_sweep.md` (the T_B sweep).
+More: `doc/review.md` (the review findings and what closes each), `doc/failures.md` (design failures, cause
+and fix), `doc/skew_sweep.md` (the T_B sweep).

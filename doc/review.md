@@ -11,7 +11,7 @@ results table, each with the run that made it.
 | finding | what was built | closed by | state |
 |---|---|---|---|
 | R1 power-down current, always-on periphery | decoder, timing, columns, sense amplifiers on VDDP behind cavrix_psw (PMOS L = 0.26 um, VDDP clamped to VSS in sleep); only SLEEP/BLEED logic, header-gate pull-up, break-before-make, wordline clamp gates and Q isolation on VDD | `idle` bench at ff_hot: row `powerdown_current` (i_pd_na) and each block's share (i_header_na, i_bleed_na, i_psw_logic_na, i_periphery_na, i_sa_iso_na, i_ibias_na); block figures in `benches/blocks/power_tb.sp` | met: i_pd_na 43.8 and 46.8 nA at ff_hot (sign-off, samples 1 and 2; README, Results) |
-| R2 hard bleed gives each cell its own tilt | slow skew sink mirrored from IBIAS (about 30 nA) with 2.4 to 3.7 pF on VVDD: 10-11 mV/us at tt | `skew` bench at tt: v_floor_mv, row `skew_node_lag` (node_lag_mv <= 5 mV); `benches/blocks/power_skew_tb.sp` at five corners | tt: not met on the first cut. High nodes lagged VVDD by 21.6 and 24.6 mV at the 25 mV floor (design runs skew tt 1, tt 2; limit 5 mV), with VDDP at 0.36 to 0.39 V through the skew bleed (`docs/failures.md`, skew test). VDDP is now clamped to VSS while SLEEP is high (R15, `ip/cavrix_psw.spice`); the skew bench has not been rerun since, and its sign-off run times out. ff_hot and fs_hot descend at 65-68 and up to 24.5 mV/us below 0.3 V (array leakage outweighs the sink), and at ss_cold high nodes lag 31-63 mV at 0.2 V (block bench): open for the corner study of the skew test (issue 3 of the architecture), listed in `signoff/pending` |
+| R2 hard bleed gives each cell its own tilt | slow skew sink mirrored from IBIAS (about 30 nA) with 2.4 to 3.7 pF on VVDD: 10-11 mV/us at tt | `skew` bench at tt: v_floor_mv, row `skew_node_lag` (node_lag_mv <= 5 mV); `benches/blocks/power_skew_tb.sp` at five corners | tt: not met on the first cut. High nodes lagged VVDD by 21.6 and 24.6 mV at the 25 mV floor (design runs skew tt 1, tt 2; limit 5 mV), with VDDP at 0.36 to 0.39 V through the skew bleed (`doc/failures.md`, skew test). VDDP is now clamped to VSS while SLEEP is high (R15, `ip/cavrix_psw.spice`); the skew bench has not been rerun since, and its sign-off run times out. ff_hot and fs_hot descend at 65-68 and up to 24.5 mV/us below 0.3 V (array leakage outweighs the sink), and at ss_cold high nodes lag 31-63 mV at 0.2 V (block bench): open for the corner study of the skew test (issue 3 of the architecture), listed in `signoff/pending` |
 | R3 one T_B cannot serve every corner | the per-die T_B search is the controller's and the model's | issue 3 (model, controller) | not built; listed |
 | R4 bulk write fails and inflates kept | rows written one a cycle; the write driver pulls one bitline to VSS while cross-coupled keepers hold the other at VDDP (cavrix_column) | `startup` bench: row `checkerboard_errors` (rows written one a cycle and read back) at every corner; `readpath` bench: row `readpath_errors`; `skew` bench: row `skew_write_errors`; `benches/blocks/column_tb.sp` at five corners with 3-sigma write cells | met for the checkerboard: rw_errors 0 in each of the ten startup runs of sign-off, readpath_errors 0 on both samples; skew_write_errors 0, 0 in the first cut's design runs (skew tt 1, tt 2), but sign-off's skew run times out, listed |
 | R5 latches open in the high phase cut the previous read | RE, WE, A in fall-capture flip-flops held a whole cycle, D in latches open only just after a write's fall; WLEN after the decode settles; SAE and WEN from the held RE and WE | `startup` bench at every corner: the read of row 15 is followed by an idle cycle, and row `wordline_glitches` (wl_glitches = 0); `benches/blocks/timing_tb.sp` | met: wl_glitches 0 in each of the ten startup runs of sign-off (largest unaddressed wordline 5.2 mV, ff_hot 2) |
@@ -36,14 +36,14 @@ The cases were found by reading the plan; each is entered here briefly, with wha
    controller and the model: the search runs both passes at each step and stops on the total kept share (about
    60%). Controller and model not built yet; listed. The sweep's own count proved wrong: it judges a cell by its
    state at T_B, not by a read after the wake, and the skew bench at its T_B keeps 71.5 and 73.0%, not 60 to 65%
-   (`docs/failures.md`, skew test; listed as tb-sweep-criterion).
+   (`doc/failures.md`, skew test; listed as tb-sweep-criterion).
 3. **No bench entered power-down from the awake state.** Fixed: the startup bench ends with SLEEP = 1 from the
    awake state (BLEED high throughout) at every corner, and feeds row `powerdown_entry` (VVDD below 20 mV
    within 200 ns), `bbm_hg_drop` (HG within 100 mV of VDD when the strong bleed turns on) and `bbm_wake_lead`
    (the strong bleed off before HG falls 0.1 V at the wake). Sign-off at the five corners on samples 1 and 2:
    VVDD below 20 mV after 13.7 to 21.6 ns; HG at most 9.2 mV below VDD as the bleed turns on; the bleed off at
    least 13.1 ns ahead of HG at the wake (README, Results). All three rows are met. An early ss_cold run
-   stopped in the simulator at this entry; the fix is in `docs/failures.md`, simulator notes.
+   stopped in the simulator at this entry; the fix is in `doc/failures.md`, simulator notes.
 4. **The model drops kept cells whose skew value opposes their start-up value.** Rule for the model: step 3 keeps
    a cell if either written value flips above V_B, as the controller does, and error_ppm counts its error against
    the enrolled start-up value. The skew bench prints kept_differs (kept cells whose kept value differs from the
