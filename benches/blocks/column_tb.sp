@@ -1,56 +1,48 @@
-* column_tb: one Cavrix column (16 cells, cavrix_column, cavrix_sa) through reads and writes at 50 MHz
-*
-* Proves: the precharge restores the bitlines within 50 mV of VDDP 8 ns after it restarts (before the next
-* fall); the write driver flips the addressed cell (both bitlines driven, R4), the driven bitline stays below
-* the cell's 3-sigma write trip point (0.13 V at sf_cold) and the held bitline dips less than 65 mV and leaves
-* the other cells undisturbed; the sense amplifier reads both values right with Q valid <= 3 ns after the rise;
-* Q is 0 while PRST is high, and the isolation gate's leakage on VDD in power-down.
-* Feeds: the block budgets of cavrix_column and cavrix_sa (architecture, Blocks); no signoff row directly.
-* Stimulus in words (CLK itself is absent; every edge is derived from rise n*20 ns and fall n*20 + 10 ns, with
-* 100 ps edges): PRST high for the first 3 ns (reset, Q held at 0). Access k is captured at the fall of cycle
-* c: PREB rises at the fall, WEN (writes) and D at the fall + 0.3 ns (clock-to-Q), the wordline at the fall
-* + 2 ns (decode, the decoder's budget at ss_cold) until the next rise + 0.05 ns; after a read SAE rises at
-* the next rise + 0.4 ns and falls at the next fall; PREB falls (precharge restarts) at the next rise + 2 ns.
-*   cycle 1: read row 0 (holds 1)     cycle 3: read row 1 (holds 0)     cycle 5: write 0 into row 2 (holds 1)
-*   cycle 7: read row 2               cycle 9: write 1 into row 3 (holds 0)   cycle 11: read row 3
-* with one idle cycle between. At 252 ns PRST rises again (Q to 0, latch reset); at 256 ns VDDP switches off
-* and the current of the sense amplifier's VDD pin (the isolation gate) is averaged over 390-400 ns.
-* VVDD, VDDP and VDD come from ideal {vdd} sources. Each bitline carries about 10 fF of wire; Q drives 10 fF
-* (a pin and the next input, an estimate). Cells start from .ic (rows 0..15: 1 0 1 0 1 0 1 0 0 1 0 1 1 1 0 0).
-* Corner: `python3 benches/blocks/run.py column_tb --corner CORNER` adds the kit header (the block runs used tt,
-* ss_cold, ff_hot, sf_cold, fs_hot).
+Cavrix column block bench
+*==========================================================================
+* column_tb.sp   one column through reads and writes at 50 MHz
+*==========================================================================
+
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 
-* ---- the column: 16 cells first (mismatch draws in netlist order), then the periphery ----
-XC0  BL BLB WL0  VVDD 0 cavrix_bitcell
-XC1  BL BLB WL1  VVDD 0 cavrix_bitcell
-XC2  BL BLB WL2  VVDD 0 cavrix_bitcell
-XC3  BL BLB WL3  VVDD 0 cavrix_bitcell
-XC4  BL BLB 0    VVDD 0 cavrix_bitcell
-XC5  BL BLB 0    VVDD 0 cavrix_bitcell
-XC6  BL BLB 0    VVDD 0 cavrix_bitcell
-XC7  BL BLB 0    VVDD 0 cavrix_bitcell
-XC8  BL BLB 0    VVDD 0 cavrix_bitcell
-XC9  BL BLB 0    VVDD 0 cavrix_bitcell
-XC10 BL BLB 0    VVDD 0 cavrix_bitcell
-XC11 BL BLB 0    VVDD 0 cavrix_bitcell
-XC12 BL BLB 0    VVDD 0 cavrix_bitcell
-XC13 BL BLB 0    VVDD 0 cavrix_bitcell
-XC14 BL BLB 0    VVDD 0 cavrix_bitcell
-XC15 BL BLB 0    VVDD 0 cavrix_bitcell
-CW_BL  BL  0 10f   ; bitline wire, estimate
-CW_BLB BLB 0 10f   ; bitline wire, estimate
-XCOL BL BLB PREB WEN D VDDP 0 cavrix_column
-XSA  BL BLB SAE PRST Q VDDP VAON 0 cavrix_sa
-CQ   Q 0 10f       ; Q pin and the next input, estimate
+*--------------------------------------------------------------------------
+* Device under test
+*--------------------------------------------------------------------------
+* The 16 cells come first: mismatch draws follow netlist order
+XC0   BL  BLB  WL0  VVDD  0  cavrix_bitcell
+XC1   BL  BLB  WL1  VVDD  0  cavrix_bitcell
+XC2   BL  BLB  WL2  VVDD  0  cavrix_bitcell
+XC3   BL  BLB  WL3  VVDD  0  cavrix_bitcell
+XC4   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC5   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC6   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC7   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC8   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC9   BL  BLB  0    VVDD  0  cavrix_bitcell
+XC10  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC11  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC12  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC13  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC14  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC15  BL  BLB  0    VVDD  0  cavrix_bitcell
+CW_BL   BL   0  10f  ; bitline wire, estimate
+CW_BLB  BLB  0  10f  ; bitline wire, estimate
+XCOL  BL  BLB  PREB  WEN  D  VDDP  0  cavrix_column
+XSA  BL  BLB  SAE  PRST  Q  VDDP  VAON  0  cavrix_sa
+CQ  Q  0  10f  ; Q pin and the next input, estimate
 
-* ---- supplies ----
-VVVDD VVDD 0 {vdd}
-VAON  VAON 0 {vdd}                                  ; VDD pin of the sense amplifier (isolation gate only)
+*--------------------------------------------------------------------------
+* Supplies
+*--------------------------------------------------------------------------
+VVVDD  VVDD  0  {vdd}
+VAON   VAON  0  {vdd}  ; VDD pin of the sense amplifier (isolation gate only)
 VVDDP VDDP 0 PWL(0 {vdd} 256n {vdd} 258n 0)          ; VDDP switched off at the end
 
-* ---- timing (VDDP levels; PRST at VDD levels) ----
+*--------------------------------------------------------------------------
+* Control signals
+*--------------------------------------------------------------------------
+* Edges from a rise at n*20 ns and a fall at n*20 + 10 ns; no CLK
 VPRST PRST 0 PWL(0 {vdd} 3n {vdd} 3.1n 0 252n 0 252.1n {vdd})
 VPREB PREB 0 PWL(0 0
 + 30n 0 30.1n {vdd} 42n {vdd} 42.1n 0
@@ -71,7 +63,9 @@ VWL1 WL1 0 PWL(0 0 72n 0 72.1n {vdd} 80.05n {vdd} 80.15n 0)
 VWL2 WL2 0 PWL(0 0 112n 0 112.1n {vdd} 120.05n {vdd} 120.15n 0 152n 0 152.1n {vdd} 160.05n {vdd} 160.15n 0)
 VWL3 WL3 0 PWL(0 0 192n 0 192.1n {vdd} 200.05n {vdd} 200.15n 0 232n 0 232.1n {vdd} 240.05n {vdd} 240.15n 0)
 
-* ---- defined start: cells, bitlines, latches ----
+*--------------------------------------------------------------------------
+* Defined start
+*--------------------------------------------------------------------------
 .ic v(xc0.q)={vdd}  v(xc0.qb)=0   v(xc1.q)=0     v(xc1.qb)={vdd} v(xc2.q)={vdd}  v(xc2.qb)=0
 .ic v(xc3.q)=0      v(xc3.qb)={vdd} v(xc4.q)={vdd} v(xc4.qb)=0   v(xc5.q)=0      v(xc5.qb)={vdd}
 .ic v(xc6.q)={vdd}  v(xc6.qb)=0   v(xc7.q)=0     v(xc7.qb)={vdd} v(xc8.q)=0      v(xc8.qb)={vdd}
@@ -82,11 +76,17 @@ VWL3 WL3 0 PWL(0 0 192n 0 192.1n {vdd} 200.05n {vdd} 200.15n 0 232n 0 232.1n {vd
 .ic v(xsa.ob)={vdd} v(xsa.o)={vdd} v(xsa.dl)={vdd} v(xsa.dr)={vdd} v(xsa.qi)=0 v(xsa.qib)={vdd}
 .ic v(xcol.db)={vdd} v(xcol.sink)=0
 
+*--------------------------------------------------------------------------
+* Saved nodes
+*--------------------------------------------------------------------------
 .save v(bl) v(blb) v(q) v(preb) v(wl2) v(wl3) v(xsa.qi) i(vaon) i(vprst) i(vvddp)
 .save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
 .save v(xc4.q) v(xc5.qb) v(xc6.q) v(xc7.qb) v(xc8.qb) v(xc9.q) v(xc10.qb) v(xc11.q)
 .save v(xc12.q) v(xc13.q) v(xc14.qb) v(xc15.qb)
 
+*--------------------------------------------------------------------------
+* Simulation and measures
+*--------------------------------------------------------------------------
 .control
 tran 10p 400n 0 50p uic
 
@@ -94,8 +94,8 @@ let vh  = 0.5*vddc
 let v90 = 0.9*vddc
 let v10 = 0.1*vddc
 let v50 = vddc - 0.05
-* every measure starts at a sentinel: one that fails leaves -999, counted in meas_missing (a failed
-* meas keeps its old value)
+* Every measure starts at a sentinel: a failed meas keeps its old value, so
+* one left at -999 counts in meas_missing.
 foreach m q_r0 q_r1 q_r2 q_r3 tq_r0 tq_r1 tq_r3 qmax_r2 blb_p0 bl_p1
   let $m = -999
 end
@@ -115,18 +115,18 @@ foreach m i_prst q_hold1 q_hold0 i_pre_pk q_pre edge_w0 edge_w1
   let $m = -999
 end
 
-* -- reads: Q at rise + 3 ns against the stored value (row 0: 1, row 1: 0, row 2 after write: 0, row 3: 1) --
+* Reads: Q at rise + 3 ns against the stored value
 meas tran q_r0 find v(q) at=43n
 meas tran q_r1 find v(q) at=83n
 meas tran q_r2 find v(q) at=163n
 meas tran q_r3 find v(q) at=243n
 let read_errors = (q_r0 lt vh) + (q_r1 gt vh) + (q_r2 gt vh) + (q_r3 lt vh)
-* -- Q valid: within 10% of its final level, from the rise --
+* Q valid: within 10% of its final level
 meas tran tq_r0 trig at=40n  targ v(q) val=$&v90 rise=1 td=40n
 meas tran tq_r1 trig at=80n  targ v(q) val=$&v10 fall=1 td=80n
 meas tran tq_r3 trig at=240n targ v(q) val=$&v90 rise=1 td=240n
 meas tran qmax_r2 max v(q) from=160n to=170n
-* Q held: at 1 from the read of row 0 until the next read evaluates, at 0 through the writes and the read of 0
+* Q held until the next read evaluates
 meas tran q_hold1 min v(q) from=43n to=80.4n
 meas tran q_hold0 max v(q) from=83n to=240.4n
 let hold_errors = (q_hold1 lt v90) + (q_hold0 gt v10)
@@ -143,7 +143,7 @@ echo "tq_max_ns = $&tq_max_ns"
 echo "qmax_r2_v = $&qmax_r2  (read of 0 after a 0: Q must stay below 10%)"
 echo "hold_errors = $&hold_errors  (Q min while holding 1: $&q_hold1, Q max while holding 0: $&q_hold0)"
 
-* -- precharge: the bitline that was low, 8 ns after PREB falls (rise + 2 ns), i.e. at the next fall --
+* Precharge: the low bitline at the next fall
 meas tran blb_p0 find v(blb) at=50n
 meas tran bl_p1  find v(bl)  at=90n
 meas tran bl_p2  find v(bl)  at=130n
@@ -152,14 +152,14 @@ meas tran blb_p4 find v(blb) at=210n
 meas tran blb_p5 find v(blb) at=250n
 let bl_def_mv = 1000*(vddc - min(min(min(blb_p0, bl_p1), min(bl_p2, bl_p3)), min(blb_p4, blb_p5)))
 echo "bl_def_mv = $&bl_def_mv  (VDDP minus the lowest restored bitline; budget 50)"
-* recovery time of the low bitline to VDDP - 50 mV after precharge restarts
+* Recovery to VDDP - 50 mV
 meas tran trc_p0 trig v(preb) val=$&vh fall=1 td=41n  targ v(blb) val=$&v50 rise=1 td=42n
 meas tran trc_p1 trig v(preb) val=$&vh fall=1 td=81n  targ v(bl)  val=$&v50 rise=1 td=82n
 meas tran trc_p2 trig v(preb) val=$&vh fall=1 td=121n targ v(bl)  val=$&v50 rise=1 td=122n
 meas tran trc_p4 trig v(preb) val=$&vh fall=1 td=201n targ v(blb) val=$&v50 rise=1 td=202n
 let trc_max_ns = 1e9*max(max(trc_p0, trc_p1), max(trc_p2, trc_p4))
 echo "trc_max_ns = $&trc_max_ns  (precharge restart to VDDP - 50 mV, 8 ns allowed)"
-* current and charge one column and its sense amplifier draw from VDDP when precharge restarts (for cavrix_psw)
+* VDDP current and charge at a precharge restart (for cavrix_psw)
 let ivddp = -i(vvddp)
 meas tran i_pre_pk max ivddp from=41.5n to=50n
 meas tran q_pre integ ivddp from=41.5n to=50n
@@ -168,7 +168,7 @@ let q_pre_fc = 1e15*q_pre
 echo "i_pre_pk_ua = $&i_pre_pk_ua  (peak current from VDDP at a precharge restart after a read, one column)"
 echo "q_pre_fc = $&q_pre_fc  (charge drawn from VDDP by that restart, one column)"
 
-* -- writes: success, flip time from the wordline's 50% to the crossing of q and qb --
+* Writes: success, and flip time from the wordline's 50% to q = qb
 let dq2 = v(xc2.q) - v(xc2.qb)
 let dq3 = v(xc3.q) - v(xc3.qb)
 meas tran tf_w0 trig v(wl2) val=$&vh rise=1 td=100n targ dq2 val=0 fall=1 td=100n
@@ -181,7 +181,7 @@ let tf_w0_ns = 1e9*tf_w0
 let tf_w1_ns = 1e9*tf_w1
 echo "t_flip_w0_ns = $&tf_w0_ns  (wordline 50% to q = qb, write 0 over 1)"
 echo "t_flip_w1_ns = $&tf_w1_ns  (write 1 over 0)"
-* driven bitline level and held-bitline dip while the wordline is high
+* Driven bitline and held-bitline dip
 meas tran bl_lo_w0  max v(bl)  from=112n to=120n
 meas tran blb_lo_w1 max v(blb) from=192n to=200n
 meas tran blb_hi_w0 min v(blb) from=110.5n to=120n
@@ -190,18 +190,18 @@ let drv_lo_mv = 1000*max(bl_lo_w0, blb_lo_w1)
 let hold_dip_mv = 1000*(vddc - min(blb_hi_w0, bl_hi_w1))
 echo "drv_lo_mv = $&drv_lo_mv  (driven bitline, highest while the wordline is high)"
 echo "hold_dip_mv = $&hold_dip_mv  (held bitline, largest dip during the write)"
-* budgets: the driven line below the addressed cell's write trip point with 3-sigma mismatch (0.13 V at
+* Budgets: the driven line below the cell's 3-sigma write trip (0.13 V at
 * sf_cold), the held line within 65 mV of VDDP
 let drive_errors = (drv_lo_mv gt 130) + (hold_dip_mv gt 65)
 echo "drive_errors = $&drive_errors  (driven bitline above 130 mV, held bitline dip over 65 mV)"
-* held bitline from WEN rising to the wordline rising (D and WEN switch together; no cell is accessed yet)
+* Held bitline before the wordline rises
 meas tran edge_w0 min v(blb) from=110.3n to=112n
 meas tran edge_w1 min v(bl)  from=190.3n to=192n
 let edge_dip_mv = 1000*(vddc - min(edge_w0, edge_w1))
 echo "edge_dip_mv = $&edge_dip_mv  (held bitline, largest dip before the wordline rises, for information)"
 
-* -- disturbance: largest dip of a high node of a cell not being accessed --
-* (from 5 ns, after the uic start has settled, to 250 ns, before VDDP is switched off)
+* Disturbance: high nodes of unaccessed cells
+* From 5 ns, after the uic start settles, to 250 ns, before VDDP goes off
 meas tran hi_c4  min v(xc4.q)   from=5n to=250n
 meas tran hi_c5  min v(xc5.qb)  from=5n to=250n
 meas tran hi_c6  min v(xc6.q)   from=5n to=250n
@@ -216,18 +216,18 @@ meas tran hi_c14 min v(xc14.qb) from=5n to=250n
 meas tran hi_c15 min v(xc15.qb) from=5n to=250n
 let hi_u = min(min(min(hi_c4, hi_c5), min(hi_c6, hi_c7)), min(min(hi_c8, hi_c9), min(hi_c10, hi_c11)))
 let hi_u = min(hi_u, min(min(hi_c12, hi_c13), min(hi_c14, hi_c15)))
-* rows 0 and 1 (read earlier) while rows 2 and 3 are written and read
+* Rows 0 and 1 while rows 2 and 3 are accessed
 meas tran hi_c0 min v(xc0.q)  from=100n to=250n
 meas tran hi_c1 min v(xc1.qb) from=100n to=250n
 let dip_mv = 1000*(vddc - min(hi_u, min(hi_c0, hi_c1)))
 echo "dip_mv = $&dip_mv  (largest dip of a high node of an unaccessed cell on the column)"
-* read bump of the accessed cell's low node (the bitcell's read stability, for information)
+* Read bump of the accessed cell
 meas tran bump_r0 max v(xc0.qb) from=32n to=40.2n
 meas tran bump_r1 max v(xc1.q)  from=72n to=80.2n
 let bump_mv = 1000*max(bump_r0, bump_r1)
 echo "read_bump_mv = $&bump_mv"
 
-* -- sense amplifier kickback on the bitlines at the SAE rise (precharge still off) --
+* Sense amplifier kickback at the SAE rise
 meas tran kb_hi0 min v(bl)  from=40.3n to=41.9n
 meas tran kb_lo0 max v(blb) from=40.3n to=41.9n
 meas tran kb_hi1 min v(blb) from=80.3n to=81.9n
@@ -235,7 +235,7 @@ meas tran kb_lo1 max v(bl)  from=80.3n to=81.9n
 let kick_mv = 1000*max(vddc - min(kb_hi0, kb_hi1), max(kb_lo0, kb_lo1))
 echo "kick_mv = $&kick_mv  (largest bitline move at the SAE rise)"
 
-* -- reset and isolation --
+* Reset and isolation
 meas tran q_rst0 max v(q) from=0 to=3n
 meas tran q_rst1 find v(q) at=254n
 meas tran qi_rst find v(xsa.qi) at=255n

@@ -1,79 +1,80 @@
-* power_tb: block bench of cavrix_header, cavrix_bleed and cavrix_psw (wake, awake, power-down)
-*
-* Proves: the wake (SLEEP fall to VVDD within 5% of VDD) and its ramp, break-before-make between the header and
-*   the strong bleed in both directions, VVDD below 20 mV after power-down entry, VDDP rise, PRST release and
-*   VDDP droop under precharge pulses, and the power-down current of the VDD and IBIAS pins split by block.
-* Feeds: architecture budgets of cavrix_header, cavrix_bleed, cavrix_psw; i_pd_na shares (header <= 20 nA,
-*   periphery switch <= 40 nA, always-on cells <= 40 nA, strong bleed and clamps <= 20 nA, at ff_hot).
-* Stimulus: starts in power-down (SLEEP = BLEED = 1, every always-on node at its sleep value by .ic),
-*   SLEEP falls at 200 ns (BLEED stays 1: the macro must ignore it), 1.2 us awake with precharge pulses of
-*   150 uA for 2 ns every 20 ns on VDDP from 700 ns, SLEEP rises at 1400 ns, 2.5 us of power-down; the pin
-*   currents are averaged over its last 200 ns (3700 to 3900 ns).
-* Environment: VDD from an ideal {vdd} source through 1 ohm + 1 nH, then one 0 V source per block (VHDR, VBLD,
-*   VPSW) so each block's share shows; IBIAS from a PMOS mirror (L = 1 um) on the bench's own ideal supply,
-*   1 uA reference. Loads: VVDD carries 16 cavrix_bitcell (WL, BL, BLB at VSS) plus 420 fF for the other 240
-*   cells (1.75 fF a cell); VDDP carries 0.4 pF for the periphery and 250 kohm standing in for its leakage (so
-*   VDDP decays to VSS in sleep within ~1 us, as the real periphery's leakage takes it, and the switch is
-*   measured at its full off-state voltage); PRST and PRSTB carry 50 fF each (clamp gates, SA isolation,
-*   flip-flop resets).
-* Start: `.ic` without `uic`. ngspice then holds the .ic nodes during the initial operating point and starts
-*   the transient from it. With `uic` the PSP model's internal gate nodes (behind its gate resistance) start at
-*   0 V whatever .ic says: every gate is at 0 V for the first picoseconds, VDDP charges to ~0.36 V and HG dips
-*   to ~0.2 V, which is not a defined power-down state. The guard figures below check the start.
-* Corners: `python3 benches/blocks/run.py power_tb --corner CORNER` adds the kit header: tt 27 C 1.2 V, ss -20 C 1.08 V,
-*   ff 85 C 1.32 V, sf -20 C 1.08 V, fs 85 C 1.32 V.
+Cavrix power block bench
+*==========================================================================
+* power_tb.sp   header, bleed and periphery switch: wake to power-down
+*==========================================================================
+
 .option method=gear reltol=1e-4
 
-* --- supply: ideal source, 1 ohm + 1 nH, one 0 V branch per block
-VSUP vsup 0 {vdd}
-RSUP vsup vsl 1
-LSUP vsl vdd 1n
-CVSL vsl 0 1f       ; for the solver only: the R-L node has no capacitance ('timestep too small')
-VHDR vdd vdd_h 0
-VBLD vdd vdd_b 0
-VPSW vdd vdd_p 0
+*--------------------------------------------------------------------------
+* Supply
+*--------------------------------------------------------------------------
+* Ideal source through 1 ohm and 1 nH, one 0 V branch per block
+VSUP  vsup  0      {vdd}
+RSUP  vsup  vsl    1
+LSUP  vsl   vdd    1n
+CVSL  vsl   0      1f     ; for the solver only: the R-L node has no capacitance ('timestep too small')
+VHDR  vdd   vdd_h  0
+VBLD  vdd   vdd_b  0
+VPSW  vdd   vdd_p  0
 
-* --- IBIAS: bench-side PMOS mirror, L = 1 um, on its own ideal supply, 1 uA reference
-VBS  vbs 0 {vdd}
-IREF pref 0 1u
-XMBR pref pref vbs vbs sg13_lv_pmos w=2u l=1u
-XMBO ibo  pref vbs vbs sg13_lv_pmos w=2u l=1u
-VIB  ibo ibias 0
+*--------------------------------------------------------------------------
+* Bias current
+*--------------------------------------------------------------------------
+* Bench-side PMOS mirror, L = 1 um, on its own supply
+VBS   vbs   0  {vdd}
+IREF  pref  0  1u
+XMBR  pref  pref  vbs  vbs  sg13_lv_pmos  w=2u  l=1u
+XMBO  ibo   pref  vbs  vbs  sg13_lv_pmos  w=2u  l=1u
+VIB  ibo  ibias  0
 
-* --- stimulus: 100 ps edges
+*--------------------------------------------------------------------------
+* Stimulus
+*--------------------------------------------------------------------------
+* 100 ps edges; BLEED stays high, which the awake macro must ignore
 VSLP sleep 0 PWL(0 {vdd} 200n {vdd} 200.1n 0 1400n 0 1400.1n {vdd})
-VBLD_IN bleed 0 {vdd}
+VBLD_IN  bleed  0  {vdd}
 
-* --- blocks
-XHDR vdd_h 0 vvdd ibias sleep bleed hg nbias cavrix_header
-XBLD vdd_b 0 vvdd sleep bleed hg nbias cavrix_bleed
-XPSW vdd_p 0 vddp sleep prst prstb cavrix_psw
+*--------------------------------------------------------------------------
+* Blocks
+*--------------------------------------------------------------------------
+XHDR  vdd_h  0  vvdd  ibias  sleep  bleed  hg  nbias  cavrix_header
+XBLD  vdd_b  0  vvdd  sleep  bleed  hg  nbias  cavrix_bleed
+XPSW  vdd_p  0  vddp  sleep  prst  prstb  cavrix_psw
 
-* --- stand-in loads
-XC0  0 0 0 vvdd 0 cavrix_bitcell
-XC1  0 0 0 vvdd 0 cavrix_bitcell
-XC2  0 0 0 vvdd 0 cavrix_bitcell
-XC3  0 0 0 vvdd 0 cavrix_bitcell
-XC4  0 0 0 vvdd 0 cavrix_bitcell
-XC5  0 0 0 vvdd 0 cavrix_bitcell
-XC6  0 0 0 vvdd 0 cavrix_bitcell
-XC7  0 0 0 vvdd 0 cavrix_bitcell
-XC8  0 0 0 vvdd 0 cavrix_bitcell
-XC9  0 0 0 vvdd 0 cavrix_bitcell
-XC10 0 0 0 vvdd 0 cavrix_bitcell
-XC11 0 0 0 vvdd 0 cavrix_bitcell
-XC12 0 0 0 vvdd 0 cavrix_bitcell
-XC13 0 0 0 vvdd 0 cavrix_bitcell
-XC14 0 0 0 vvdd 0 cavrix_bitcell
-XC15 0 0 0 vvdd 0 cavrix_bitcell
-CARR vvdd 0 420f
-CPER vddp 0 0.4p
-RPER vddp 0 250k
+*--------------------------------------------------------------------------
+* Loads
+*--------------------------------------------------------------------------
+* 16 cells and 420 fF for the other 240 on VVDD; 0.4 pF and 250 kohm for the
+* periphery on VDDP, so that VDDP decays to VSS in sleep as the periphery's
+* leakage takes it; 50 fF on each reset line
+XC0   0  0  0  vvdd  0  cavrix_bitcell
+XC1   0  0  0  vvdd  0  cavrix_bitcell
+XC2   0  0  0  vvdd  0  cavrix_bitcell
+XC3   0  0  0  vvdd  0  cavrix_bitcell
+XC4   0  0  0  vvdd  0  cavrix_bitcell
+XC5   0  0  0  vvdd  0  cavrix_bitcell
+XC6   0  0  0  vvdd  0  cavrix_bitcell
+XC7   0  0  0  vvdd  0  cavrix_bitcell
+XC8   0  0  0  vvdd  0  cavrix_bitcell
+XC9   0  0  0  vvdd  0  cavrix_bitcell
+XC10  0  0  0  vvdd  0  cavrix_bitcell
+XC11  0  0  0  vvdd  0  cavrix_bitcell
+XC12  0  0  0  vvdd  0  cavrix_bitcell
+XC13  0  0  0  vvdd  0  cavrix_bitcell
+XC14  0  0  0  vvdd  0  cavrix_bitcell
+XC15  0  0  0  vvdd  0  cavrix_bitcell
+CARR  vvdd  0  420f
+CPER  vddp  0  0.4p
+RPER  vddp  0  250k
 IPRE vddp 0 PULSE(0 150u 700n 0.1n 0.1n 1.8n 20n 35)
-CPRST prst 0 50f
-CPRSTB prstb 0 50f
+CPRST   prst   0  50f
+CPRSTB  prstb  0  50f
 
-* --- defined power-down start: every always-on node at its sleep value (held in the initial operating point)
+*--------------------------------------------------------------------------
+* Defined power-down start (R6)
+*--------------------------------------------------------------------------
+* .ic without uic: ngspice holds these nodes through the initial operating
+* point. With uic the PSP models' inner gate nodes start at 0 V.
 .ic v(vdd)={vdd} v(vdd_h)={vdd} v(vdd_b)={vdd} v(vdd_p)={vdd} v(hg)={vdd} v(nbias)=0 v(vvdd)=0 v(vddp)=0
 + v(xhdr.pdb)=0 v(xhdr.pd)={vdd} v(xhdr.sleepb)=0 v(xhdr.nst)=0
 + v(xbld.pdb)=0 v(xbld.en)=0 v(xbld.en1)={vdd} v(xbld.sbg)={vdd} v(xbld.sg1)={vdd} v(xbld.lx)=0
@@ -83,12 +84,17 @@ CPRSTB prstb 0 50f
 + v(xpsw.en)=0 v(xpsw.vupl)=0 v(xpsw.ly)={vdd} v(xpsw.ly1)={vdd} v(prst)={vdd} v(prstb)=0
 + v(xpsw.qa)={vdd} v(xpsw.qb)=0 v(xpsw.rsv)={vdd}
 
+*--------------------------------------------------------------------------
+* Saved nodes
+*--------------------------------------------------------------------------
 .save v(vdd) v(vvdd) v(hg) v(nbias) v(vddp) v(prst) v(prstb) v(xbld.sbg) v(ibias)
 + i(VSUP) i(VIB) i(VHDR) i(VBLD) i(VPSW)
 
+*--------------------------------------------------------------------------
+* Simulation and measures
+*--------------------------------------------------------------------------
 .tran 0.1n 3900n
-* guards: a defined power-down start (VVDD, VDDP at VSS; HG, strong bleed gate and PRST at VDD) just before
-* the wake, and no excursion of HG or VDDP in the first 199 ns
+* Guards: the power-down state just before the wake
 .meas tran vvdd_prewake find v(vvdd) at=199n
 .meas tran vvdd_prewake_mv param='vvdd_prewake*1e3'
 .meas tran vddp_prewake_max max v(vddp) from=0 to=199n
@@ -97,13 +103,13 @@ CPRSTB prstb 0 50f
 .meas tran hg_prewake_drop_mv param='(vdd-hg_prewake_min)*1e3'
 .meas tran sbg_prewake find v(xbld.sbg) at=199n
 .meas tran prst_prewake find v(prst) at=199n
-* wake: SLEEP falls at 200.05 ns
+* Wake: SLEEP falls at 200.05 ns
 .meas tran t_w95 when v(vvdd)='0.95*vdd' rise=1 td=200n
 .meas tran t_r10 when v(vvdd)='0.1*vdd' rise=1 td=200n
 .meas tran t_r90 when v(vvdd)='0.9*vdd' rise=1 td=200n
 .meas tran wake_ns param='(t_w95-200.05n)*1e9'
 .meas tran ramp_ns param='(t_r90-t_r10)*1e9'
-* break-before-make at wake: strong bleed gate below 0.3 V, then HG 0.1 V below VDD
+* Break-before-make at wake
 .meas tran t_sboff when v(xbld.sbg)=0.3 fall=1 td=200n
 .meas tran t_hg100 when v(hg)='vdd-0.1' fall=1 td=200n
 .meas tran bbm_wake_ns param='(t_hg100-t_sboff)*1e9'
@@ -114,7 +120,7 @@ CPRSTB prstb 0 50f
 .meas tran vddp_rise_ns param='(t_p90-200.05n)*1e9'
 .meas tran vddp_ramp_ns param='(t_p90-t_p10)*1e9'
 .meas tran prst_release_ns param='(t_prst-200.05n)*1e9'
-* droop under precharge pulses (from 700 ns), against VDDP just before them
+* VDDP droop under precharge pulses
 .meas tran vddp_pre avg v(vddp) from=680n to=700n
 .meas tran vddp_min min v(vddp) from=700n to=1400n
 .meas tran vddp_droop_mv param='(vddp_pre-vddp_min)*1e3'
@@ -122,7 +128,7 @@ CPRSTB prstb 0 50f
 .meas tran hg_awake avg v(hg) from=1300n to=1400n
 .meas tran nbias_awake avg v(nbias) from=1300n to=1400n
 .meas tran ib_awake avg i(VIB) from=1300n to=1400n
-* power-down entry: SLEEP rises at 1400.05 ns
+* Power-down entry: SLEEP rises at 1400.05 ns
 .meas tran t_prst_hi when v(prst)='vdd/2' rise=1 td=1400n
 .meas tran prst_set_ns param='(t_prst_hi-1400.05n)*1e9'
 .meas tran t_sbon when v(xbld.sbg)=0.3 rise=1 td=1400n
@@ -132,7 +138,7 @@ CPRSTB prstb 0 50f
 .meas tran hg_sense_mv param='(vdd_at_sbon-hg_at_sbon)*1e3'
 .meas tran t_v20 when v(vvdd)=0.02 fall=1 td=1400n
 .meas tran t_vvdd20_ns param='(t_v20-1400.05n)*1e9'
-* power-down currents, last 200 ns
+* Power-down currents, last 200 ns
 .meas tran i_vsup avg i(VSUP) from=3700n to=3900n
 .meas tran i_vib avg i(VIB) from=3700n to=3900n
 .meas tran i_hdr avg i(VHDR) from=3700n to=3900n

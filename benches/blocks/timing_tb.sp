@@ -1,108 +1,66 @@
-* timing_tb: block bench of cavrix_timing and cavrix_decoder (capture, clock gating, phases, wordlines)
-*
-* Proves: inputs captured at the CLK fall (setup 2 ns, hold 1 ns) and held a whole cycle; a cycle with
-* neither RE nor WE clocks no flip-flop or latch (R12), the cycle after an access clocks only the RE/WE
-* pair; the addressed wordline high within 2 ns of the fall and low within about 0.3 ns of the rise; no
-* glitch above 10% of VDD on any unaddressed wordline (also across address changes between accesses); SAE
-* rises after the wordline has fallen and gives a full pulse after a read followed by an idle cycle (R5);
-* PREB high from the capturing fall until >= 1 ns after SAE has risen, low otherwise and in reset; energy
-* from VDDP.
-* Feeds: architecture rows cavrix_timing and cavrix_decoder (first cut), energy breakdown "decode and clocks".
-* Stimulus: VDDP an ideal {vdd} source, off for the first 30 ns and ramped over 30 ns inside reset as at a
-* wake (the clamps alone hold the wordlines until then; the glitch figure covers it); CLK 50 MHz, 50% duty,
-* from an sg13g2_buf_4 on the bench's own supply, its input a PULSE with 100 ps edges (a cycle starts at
-* the rise at 20k ns); PRST high (PRSTB low) for the first 100 ns; RE, WE, A, D from PWL sources with 100 ps
-* edges. Cycle k (rise at 20k ns) and what it carries (inputs change 1 ns after the rise unless noted):
-*   0-4  reset (RE = 1 with row 9 in cycle 3: must do nothing)   5, 6  idle (A and D change)
-*   7, 8, 9  read rows 0, 5, 15          10  idle after a read (R5: full SAE for row 15), 11 idle
-*   12  write row 3, D = A5C3            13  write row 12, D = 5A3C, inputs change 2 ns before the fall
-*   14  idle after a write               15  read row 3, inputs change 2 ns before the fall (setup)
-*   16  read row 12 (all address bits change)   17  read row 6, then at fall + 1 ns (hold) the inputs
-*   change to those of 18  write row 9, D = FFFF             19  read row 10 (write then read)
-*   20  idle after a read                21-23  idle, inputs quiet (idle energy without input activity)
-*   24  write row 5, D = 3C96, then at fall + 1 ns (hold) the inputs change to those of   25  write row 10,
-*   D = C369, then at fall + 1 ns to those of   26  read row 10, D changing at rise + 1 ns and fall - 2 ns
-*   27  idle after a read (A and D change)   28-30  idle, inputs quiet
-* Loads: each wordline 10 fF; WL0 and WL15 also the gates of 32 pass gates sg13_lv_nmos 0.15u/0.13u
-* (source, drain and bulk at VSS: full channel capacitance when on, the heaviest case). Estimates until
-* cavrix_column and cavrix_sa exist: SAE 40 fF (16 sense amplifiers), PREB 60 fF (16 precharge and
-* equaliser PMOS sets), WEN 30 fF (16 write drivers), DQ 3 fF each.
-* Corners: this deck is tt; for another corner change the .lib section, .temp and vdd (ss_cold: mos_ss,
-* -20, 1.08; ff_hot: mos_ff, 85, 1.32; sf_cold: mos_sf, -20, 1.08; fs_hot: mos_fs, 85, 1.32).
-* Figures (name = value; ns from the 50% point of CLK at the macro pin; worst over the accesses):
-*   wl_rise_ns, wl_rise50_ns     addressed wordline at 90%, 50% of VDD after the fall (2 ns at ss_cold)
-*   wl_fall_ns, wl_fall10_ns     addressed wordline at 50%, 10% after the rise (about 0.3 ns)
-*   wlen_fall_ns                 WLEN at 50% after the rise
-*   sae_rise_min_ns, _max_ns     SAE at 50% after the rise (reads)
-*   sae_after_wl_ns              SAE rising through 10% minus the wordline falling through 10% (> 0)
-*   sae_width_ns                 SAE 50% to 50%, to the next fall (also for row 15 followed by idle, R5)
-*   preb_rise_ns, preb_to_wl_ns  PREB at 50% after the capturing fall; wordline 50% after PREB 50%
-*   preb_after_sae_ns            PREB falling 50% minus SAE rising 50% (>= 1 ns)
-*   precharge_ns                 PREB low (50%) until the next fall
-*   decode_margin_ns             WLEN at 10% after the last falling predecode line at 50%
-*   wen_rise_ns                  WEN at 50% after the fall (writes)
-*   clk_to_gck_ns                clock pins of the address flip-flops rising, data latch gate GCKDB rising
-*                                (closing), at 50% after the fall; hold_margin_ns: 1 ns (hold) minus that
-*   glitch_max_mv, glitch_where  largest voltage on a wordline outside its own access (< 10% of VDD)
-*   idle_clock_edges             clock-pin edges (RE/WE, A, D latch gate) in a cycle with no access in it or
-*                                the one before (0 expected)
-*   after_clock_edges_ad, _rw    the same in the cycle after an access: A and D pins (0), RE/WE pins (2)
-*   read_clock_edges_d           data latch gate edges in a read cycle (0 expected)
-*   e_idle_fj, e_idle_quiet_fj   energy from VDDP per idle cycle (window: 1 ns before a fall to 1 ns before
-*                                the next) with the bench's A and D changes, and with quiet inputs
-*   e_after_max_fj               the same for the cycle after an access
-*   e_read_fj, e_write_fj        per access, same window (mean; _max_fj the largest)
-*   capture_errors, wl_miss, sae_errors, wen_errors, preb_errors, meas_failures   0 expected
-*   dq_*                         the data latch path, in its section of the control block below
+Cavrix timing block bench
+*==========================================================================
+* timing_tb.sp   capture, clock gates, phases and wordlines
+*==========================================================================
+
 .csparam vdd={vdd}
 .option method=gear reltol=1e-4
 
-* The 32 pass-gate gates of one wordline (16 cells, two pass gates each), as load.
+*--------------------------------------------------------------------------
+* Wordline load
+*--------------------------------------------------------------------------
+* The 32 pass-gate gates of one wordline
 .subckt tb_wl_cells WL
-XPG00 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG01 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG02 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG03 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG04 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG05 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG06 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG07 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG08 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG09 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG10 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG11 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG12 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG13 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG14 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG15 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG16 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG17 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG18 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG19 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG20 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG21 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG22 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG23 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG24 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG25 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG26 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG27 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG28 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG29 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG30 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
-XPG31 0 WL 0 0 sg13_lv_nmos w=0.15u l=0.13u
+XPG00  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG01  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG02  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG03  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG04  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG05  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG06  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG07  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG08  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG09  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG10  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG11  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG12  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG13  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG14  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG15  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG16  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG17  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG18  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG19  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG20  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG21  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG22  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG23  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG24  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG25  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG26  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG27  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG28  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG29  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG30  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
+XPG31  0  WL  0  0  sg13_lv_nmos  w=0.15u  l=0.13u
 .ends tb_wl_cells
 
+*--------------------------------------------------------------------------
 * Supplies
+*--------------------------------------------------------------------------
+* VDDP ramps inside reset, as at a wake
 VDDP VDDP 0 PWL(0 0 30n 0 60n {vdd})
-VCK  VCK  0 {vdd}
+VCK  VCK  0  {vdd}
+
 * Clock: bench-side buffer on its own supply
 VCKIN CKIN 0 PULSE(0 {vdd} 0 100p 100p 9.9n 20n)
-XCKBUF CLK CKIN VCK 0 sg13g2_buf_4
-* Reset (always-on, VDD levels)
+XCKBUF  CLK  CKIN  VCK  0  sg13g2_buf_4
+
+* Reset on VDD levels
 VPRST  PRST  0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 VPRSTB PRSTB 0 PWL(0 0 100n 0 100.1n {vdd})
-* Inputs (generated from the cycle table above)
+
+* Inputs, cycle by cycle as kind, row and edq in the control block
 VRE RE 0 PWL(0n 0 61n 0 61.1n {vdd} 81n {vdd} 81.1n 0 141n 0 141.1n {vdd} 201n {vdd} 201.1n 0 308n 0 308.1n
 + {vdd} 351n {vdd} 351.1n 0 381n 0 381.1n {vdd} 401n {vdd} 401.1n 0 511n 0 511.1n {vdd} 541n {vdd} 541.1n 0)
 VWE WE 0 PWL(0n 0 241n 0 241.1n {vdd} 281n {vdd} 281.1n 0 351n 0 351.1n {vdd} 381n {vdd} 381.1n 0 481n 0 481.1n
@@ -179,51 +137,61 @@ VD15 D15 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 
 + {vdd} 481.1n 0 491n 0 491.1n {vdd} 511n {vdd} 511.1n 0 521n 0 521.1n {vdd} 528n {vdd} 528.1n 0 541n 0 541.1n
 + {vdd})
 
-* The blocks
+
+*--------------------------------------------------------------------------
+* Device under test
+*--------------------------------------------------------------------------
 XT CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PRSTB
 + AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + WLEN PREB WEN SAE VDDP 0 cavrix_timing
 XD AQ0 AQ1 AQ2 AQ3 WLEN PRST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDP 0 cavrix_decoder
-* Loads
-XL0  WL0  tb_wl_cells
-XL15 WL15 tb_wl_cells
-CWL0 WL0 0 10f
-CWL1 WL1 0 10f
-CWL2 WL2 0 10f
-CWL3 WL3 0 10f
-CWL4 WL4 0 10f
-CWL5 WL5 0 10f
-CWL6 WL6 0 10f
-CWL7 WL7 0 10f
-CWL8 WL8 0 10f
-CWL9 WL9 0 10f
-CWL10 WL10 0 10f
-CWL11 WL11 0 10f
-CWL12 WL12 0 10f
-CWL13 WL13 0 10f
-CWL14 WL14 0 10f
-CWL15 WL15 0 10f
-CSAE SAE 0 40f
-CPREB PREB 0 60f
-CWEN WEN 0 30f
-CDQ0 DQ0 0 3f
-CDQ1 DQ1 0 3f
-CDQ2 DQ2 0 3f
-CDQ3 DQ3 0 3f
-CDQ4 DQ4 0 3f
-CDQ5 DQ5 0 3f
-CDQ6 DQ6 0 3f
-CDQ7 DQ7 0 3f
-CDQ8 DQ8 0 3f
-CDQ9 DQ9 0 3f
-CDQ10 DQ10 0 3f
-CDQ11 DQ11 0 3f
-CDQ12 DQ12 0 3f
-CDQ13 DQ13 0 3f
-CDQ14 DQ14 0 3f
-CDQ15 DQ15 0 3f
 
+*--------------------------------------------------------------------------
+* Loads
+*--------------------------------------------------------------------------
+* Estimates for SAE (16 sense amplifiers), PREB (16 columns), WEN and DQ
+XL0   WL0   tb_wl_cells
+XL15  WL15  tb_wl_cells
+CWL0   WL0   0  10f
+CWL1   WL1   0  10f
+CWL2   WL2   0  10f
+CWL3   WL3   0  10f
+CWL4   WL4   0  10f
+CWL5   WL5   0  10f
+CWL6   WL6   0  10f
+CWL7   WL7   0  10f
+CWL8   WL8   0  10f
+CWL9   WL9   0  10f
+CWL10  WL10  0  10f
+CWL11  WL11  0  10f
+CWL12  WL12  0  10f
+CWL13  WL13  0  10f
+CWL14  WL14  0  10f
+CWL15  WL15  0  10f
+CSAE   SAE   0  40f
+CPREB  PREB  0  60f
+CWEN   WEN   0  30f
+CDQ0   DQ0   0  3f
+CDQ1   DQ1   0  3f
+CDQ2   DQ2   0  3f
+CDQ3   DQ3   0  3f
+CDQ4   DQ4   0  3f
+CDQ5   DQ5   0  3f
+CDQ6   DQ6   0  3f
+CDQ7   DQ7   0  3f
+CDQ8   DQ8   0  3f
+CDQ9   DQ9   0  3f
+CDQ10  DQ10  0  3f
+CDQ11  DQ11  0  3f
+CDQ12  DQ12  0  3f
+CDQ13  DQ13  0  3f
+CDQ14  DQ14  0  3f
+CDQ15  DQ15  0  3f
+
+*--------------------------------------------------------------------------
+* Saved nodes
+*--------------------------------------------------------------------------
 .save v(clk) v(wlen) v(sae) v(preb) v(wen) v(aq0) v(aq1) v(aq2) v(aq3)
 .save v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(dq9) v(dq10) v(dq11) v(dq12)
 .save v(dq13) v(dq14) v(dq15)
@@ -232,6 +200,9 @@ CDQ15 DQ15 0 3f
 .save v(xd.pl0) v(xd.pl1) v(xd.pl2) v(xd.pl3) v(xd.ph0) v(xd.ph1) v(xd.ph2) v(xd.ph3)
 .save v(xt.req) v(xt.weq) v(xt.gckrw) v(xt.gcka) v(xt.gckdb) i(vddp)
 
+*--------------------------------------------------------------------------
+* Simulation and measures
+*--------------------------------------------------------------------------
 .control
 tran 20p 630n 0 100p uic
 let vh = 0.5*vdd
@@ -239,8 +210,8 @@ let vlo = 0.1*vdd
 let vhi = 0.9*vdd
 let tstop = 630e-9
 let ncyc = 31
-* What the macro captures at the fall of cycle c: kind 0 idle, 1 read, 2 write (cycles 0-4 in reset);
-* the address and data held after that fall; dq as an integer (bit i = DQi).
+* Per cycle, what the fall captures: kind 0 idle, 1 read, 2 write; the row;
+* the data held, bit i = DQi
 compose kind values 0 0 0 0 0 0 0 1 1 1 0 0 2 2 0 1 1 1 2 1 0 0 0 0 2 2 1 0 0 0 0
 compose row  values 0 0 0 0 0 0 0 0 5 15 15 15 3 12 12 3 12 6 9 10 10 10 10 10 5 10 10 10 10 10 10
 compose edq  values 0 0 0 0 0 0 0 0 0 0 0 0 42435 23100 23100 23100 23100 23100 65535 65535 65535 65535 65535 65535
