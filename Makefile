@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath clean
+.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath crossings clean
 
 all: build
 
@@ -39,6 +39,19 @@ cost-startup: build
 	$(PYTHON) benches/cost.py startup
 cost-readpath: build
 	$(PYTHON) benches/cost.py readpath
+
+# Crossings outside the sign-off corners, run once before the corners count as closed (doc/crossings.md):
+# each block's shortest bench at ss_cold and ff_hot_low, as design runs. make -j2 crossings runs two at once.
+CROSSINGS := ss_cold ff_hot_low
+crossings: $(addprefix crossings-blocks-,$(CROSSINGS)) $(addprefix crossings-readpath-,$(CROSSINGS))
+crossings-blocks-%: build
+	$(PYTHON) benches/blocks/run.py --corner $* --rundir build/crossings/blocks
+crossings-readpath-%: build
+	$(PYTHON) benches/design_run.py benches/readpath.sp build/crossings/readpath_$*_seed1 --corner $* --seed 1
+	SIGNOFF_DIR=build/crossings/readpath_$*_seed1 \
+	SIGNOFF_VDD=$$($(PYTHON) -c "from benches import kit; print(kit.CORNERS['$*'][1])") \
+	$(PYTHON) -m benches.post.readpath > build/crossings/readpath_$*_seed1/figures.txt; \
+	status=$$?; cat build/crossings/readpath_$*_seed1/figures.txt; exit $$status
 
 clean:
 	rm -rf build
