@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Design runs of the Cavrix benches outside sign-off: the T_B sweep and quick looks while designing.
-
-    python3 benches/design_run.py DECK RUNDIR [--corner tt] [--seed N] [--tstop 400n] [--option 'reltol=1e-3']
-
-Writes RUNDIR/run.sp: the kit's models at the corner (benches/kit.py; with mismatch when --seed is given), the
-project's cells (ip/*.spice), then the deck with $ROOT set to the project; runs ngspice there on one thread.
-Sign-off never uses this script: signoff supplies its own models, cells, seeds and corners.
-"""
+# =========================================================================
+# design_run.py   design runs of the benches outside sign-off
+# =========================================================================
+"""Design runs: a deck with the kit's models at a corner, run by ngspice on one thread."""
 import argparse
 import re
 import subprocess
@@ -16,12 +12,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import kit  # noqa: E402
 
+# Sign-off never uses this script: signoff supplies its own models, cells, seeds and corners.
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cavrix_bitcell", "cavrix_array", "cavrix_array_wires", "cavrix_straps", "cavrix_header",
          "cavrix_bleed", "cavrix_psw", "cavrix_column", "cavrix_sa", "cavrix_timing", "cavrix_decoder"]
 
 
 def assemble(deck, corner, seed, tstop=None, options=()):
+    """Text of run.sp: the kit header at the corner, the project's cells, then the deck with its paths resolved."""
     head, _ = kit.header(kit.KIT, corner, seed)
     text = Path(deck).read_text().replace("$ROOT", str(ROOT))
     lines = text.splitlines()
@@ -41,6 +39,7 @@ def assemble(deck, corner, seed, tstop=None, options=()):
 
 
 def main():
+    """Writes RUNDIR/run.sp and .spiceinit, runs ngspice there and exits non-zero on a failed run."""
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
     ap.add_argument("rundir")

@@ -1,11 +1,11 @@
-"""The process kit of Cavrix's own design runs (the T_B sweep, the block benches): the deck header that loads
-the kit's models at a corner of the specification. Sign-off runs take theirs from signoff itself.
-
-Only the IHP SG13G2 kit under $PDK_ROOT serves; any other name fails, as does a kit that is not installed.
-"""
+# =========================================================================
+# kit.py   process kit and corners of the design runs
+# =========================================================================
+"""Deck headers that load the IHP SG13G2 kit at a corner, for the design runs."""
 import os
 from pathlib import Path
 
+# Sign-off runs take their models from signoff itself.
 KIT = "ihp-sg13g2"
 # name: (process section of cornerMOSlv.lib, vdd, temp); the first five as signoff/cavrix.limits.toml sets them
 CORNERS = {
@@ -30,6 +30,7 @@ class KitError(Exception):
 
 
 def kit_root(kit):
+    """The kit's path under $PDK_ROOT; any other kit, or one without its ngspice models, fails."""
     if kit != KIT:
         raise KitError(f"unknown kit '{kit}': Cavrix is designed on {KIT} only")
     root = os.environ.get("PDK_ROOT")
@@ -42,8 +43,7 @@ def kit_root(kit):
 
 
 def header(kit, corner, seed=None):
-    """Deck lines that load the MOS models (with mismatch when seed is given), the standard cells, the
-    temperature and the vdd parameter of a corner."""
+    """Deck lines of a corner: MOS models (with mismatch when seeded), standard cells, temperature, vdd."""
     if corner not in CORNERS:
         raise KitError(f"unknown corner '{corner}'")
     root = kit_root(kit)

@@ -1,3 +1,7 @@
+# =========================================================================
+# conftest.py   path setup of the tests
+# =========================================================================
+"""Puts the project root on sys.path for the tests."""
 import sys
 from pathlib import Path
 

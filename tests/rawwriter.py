@@ -1,4 +1,7 @@
-"""Writes small ngspice-format binary raw files for the tests of the measurement scripts."""
+# =========================================================================
+# rawwriter.py   binary raw files for the tests
+# =========================================================================
+"""Writer of small ngspice binary raw files for the tests of the measurement scripts."""
 import numpy as np
 
 

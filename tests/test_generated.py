@@ -1,5 +1,7 @@
-"""The committed generated files equal their generators' output, and every deck runs long enough for the
-stimulus it reads."""
+# =========================================================================
+# test_generated.py   generated files and stimulus coverage
+# =========================================================================
+"""Committed generated files equal their generators' output; decks cover their stimulus."""
 import json
 import re
 import subprocess

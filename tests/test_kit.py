@@ -1,3 +1,7 @@
+# =========================================================================
+# test_kit.py   the design runs' kit and corners
+# =========================================================================
+"""Tests of the design runs' kit header and corners."""
 import pytest
 
 from benches import kit

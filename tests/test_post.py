@@ -1,5 +1,7 @@
-"""The measurement scripts on synthetic runs: right figures from a known waveform, and a void run (exit 1,
-no figure) when a vector is missing or a guard trips."""
+# =========================================================================
+# test_post.py   measurement scripts on synthetic runs
+# =========================================================================
+"""The measurement scripts on synthetic runs: known figures, and void runs."""
 import json
 import subprocess
 import sys
@@ -16,8 +18,7 @@ STRAPS = ["vm_hdr", "vm_bld", "vm_psw", "vm_sa", "vmp_tim", "vmp_dec", "vmp_col"
 
 
 def synthetic_startup(bits, guard_mv=0.0, drop=None, changed=None):
-    """A startup run: VVDD ramps 201 to 601 ns, cells take `bits` at 450 ns, the checkerboard after its
-    writes, Q follows each read, power-down pulls VVDD to 0 from 2201 to 2251 ns."""
+    """A synthetic startup run whose cells take `bits` at 450 ns, with known wake, energy and entry."""
     m = json.loads((ROOT / "benches" / "stim" / "startup.json").read_text())
     t = np.arange(0.0, 2500.5, 1.0) * 1e-9
     ns = t * 1e9
@@ -119,8 +120,7 @@ def test_missing_raw_voids_the_run(tmp_path):
 
 
 def synthetic_readpath(wrong_column=None, drop=None):
-    """A readpath run: cells quiet before the wake, each read's bitlines split by 1.1 V when SAE rises 0.5 ns
-    after the clock rise, Q showing the written word (column `wrong_column` inverted)."""
+    """A synthetic readpath run: a 1.1 V split at each sense, Q showing the word (`wrong_column` inverted)."""
     m = json.loads((ROOT / "benches" / "stim" / "readpath.json").read_text())
     t = np.arange(0.0, m["stop_ns"] + 0.5, 0.05) * 1e-9
     ns = t * 1e9

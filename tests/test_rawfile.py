@@ -1,3 +1,7 @@
+# =========================================================================
+# test_rawfile.py   the raw file reader
+# =========================================================================
+"""Tests of the raw file reader."""
 import numpy as np
 import pytest
 

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Runs the block benches of benches/blocks (design runs, which sign-off does not judge).
-
-    python3 benches/blocks/run.py [DECK ...] [--corner tt] [--rundir build/blocks]
-
-Each deck is a plain ngspice deck without models; benches/design_run.py adds the kit's models at the corner
-and the project's cells. power_skew_tb runs on the mismatch draw of seed 1 (its cells need their own offsets).
-A deck whose run fails, or that prints a non-zero `*_fails` figure, makes this script exit non-zero.
-"""
+# =========================================================================
+# run.py   block benches as design runs
+# =========================================================================
+"""Runs the block benches under benches/blocks as design runs, which sign-off does not judge."""
 import argparse
 import re
 import subprocess
@@ -15,10 +11,13 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+# Each deck is plain ngspice without models; design_run.py adds the kit at the corner and the cells.
+# power_skew_tb's identical cells need offsets of their own: the mismatch draw of seed 1.
 SEEDED = {"power_skew_tb": 1}
 
 
 def main():
+    """Runs each deck at the corner; exits non-zero when one fails or prints a non-zero *_fails figure."""
     ap = argparse.ArgumentParser()
     ap.add_argument("decks", nargs="*")
     ap.add_argument("--corner", default="tt")

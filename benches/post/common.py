@@ -1,9 +1,7 @@
-"""Shared parts of the Cavrix measurement scripts: where a run's data is, the stimulus marks, the cell states,
-the guard figures of R6, and printing figures as `name = value`.
-
-A script collects every figure first and prints them only at the end, so a run that fails part-way (a guard
-trips, a vector or a mark is missing) prints no figure at all and exits non-zero: signoff then voids the run.
-"""
+# =========================================================================
+# common.py   shared parts of the measurement scripts
+# =========================================================================
+"""Run data, stimulus marks, cell states, the R6 guards and figure printing."""
 import json
 import os
 import sys
@@ -81,8 +79,7 @@ def guards(raw, wake_ns):
 
 
 def macro_run(bench):
-    """The marks, supply, raw file and first figures of a macro bench's run: the guard figures of R6, which
-    void the run when the deck did not start from the defined power-down state."""
+    """Marks, supply, raw data and R6 guard figures of a macro bench's run; a tripped guard voids it."""
     m = marks(bench)
     raw = rawfile.read(run_dir() / f"{bench}.raw")
     g_vvdd, g_q = guards(raw, m["sleep_fall_ns"])
@@ -116,6 +113,8 @@ def emit(figures, notes=()):
     print("\n".join(lines))
 
 
+# Figures are printed only at the end: a run that fails part-way prints none and exits 1, so that signoff
+# voids it.
 def main(measure):
     """Runs measure() -> (figures, notes); on any failure prints the reason and exits 1 with no figure."""
     try:

@@ -1,12 +1,7 @@
-"""Figures of benches/idle.sp (architecture, Budgets; R1): i_pd_na, the sum of the VDD and IBIAS pin currents
-averaged over the last 200 ns of a 2.6 us power-down, CLK low, and each block's share of it.
-
-    python3 -m benches.post.idle         (as the bench's post step; reads $SIGNOFF_DIR/idle.raw)
-
-Shares: header (with the array behind it), bleed, psw_logic (cavrix_psw's always-on part), periphery (what
-leaks through the periphery switch into the gated blocks), sa_iso (the Q isolation gates), ibias (the IBIAS
-pin). Their sum is the total.
-"""
+# =========================================================================
+# idle.py   figures of the idle bench
+# =========================================================================
+"""Powered-down current of the idle bench and each block's share."""
 import numpy as np
 
 from . import common, rawfile
@@ -15,6 +10,7 @@ from .startup import STRAPS_VDDP, strap, supply_current
 
 
 def average(raw, current, t0, t1):
+    """Mean current over [t0, t1]: integral of I dt / (t1 - t0)."""
     time = raw["time"]
     inside = (time > t0) & (time < t1)
     ts = np.concatenate(([t0], time[inside], [t1]))
@@ -23,6 +19,7 @@ def average(raw, current, t0, t1):
 
 
 def measure():
+    """i_pd_na, the VDD and IBIAS pin currents, and each block's share, over the marked average."""
     m = common.marks("idle")
     raw = rawfile.read(common.run_dir() / "idle.raw")
     t0, t1 = (x * NS for x in m["average_ns"])
@@ -30,6 +27,8 @@ def measure():
         raise MeasureError("the average must start at least 2 us into power-down")
     na = 1e9
     periphery = sum(strap(raw, b, True) for b in STRAPS_VDDP)
+    # header with the array behind it, bleed, the switch's always-on logic, leakage through the switch into
+    # the gated blocks, the Q isolation gates, the IBIAS pin: they sum to the total
     shares = {
         "i_header_na": strap(raw, "hdr"),
         "i_bleed_na": strap(raw, "bld"),

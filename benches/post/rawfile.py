@@ -1,8 +1,7 @@
-"""Reader of ngspice raw files (binary or ASCII, real transient data), and sampling helpers.
-
-A missing file, a truncated data block or a missing vector raises RawError, so that no figure is printed from
-a run whose data is incomplete.
-"""
+# =========================================================================
+# rawfile.py   reader of ngspice raw files
+# =========================================================================
+"""Reader of ngspice raw files (binary or ASCII transients) and sampling helpers."""
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,7 @@ class RawError(Exception):
 
 
 def read(path):
-    """Returns {vector name (lower case): numpy array}; 'time' is the scale of a transient."""
+    """{vector name in lower case: numpy array} of the last plot; 'time' is a transient's scale."""
     path = Path(path)
     if not path.exists():
         raise RawError(f"{path}: no raw file (did the simulation run?)")
@@ -112,8 +111,7 @@ def integral(raw, name, t0, t1):
 
 
 def crossing(raw, name, level, t0, rising, t1=None):
-    """First time after t0 (and before t1) at which vector `name` crosses `level` in the given direction;
-    None if it never does."""
+    """First time in [t0, t1] at which vector `name` crosses `level` in the given direction, or None."""
     time = raw["time"]
     t1 = time[-1] if t1 is None else t1
     y = vector(raw, name)

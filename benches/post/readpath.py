@@ -1,4 +1,7 @@
-"""readpath.py   figures of the readpath bench"""
+# =========================================================================
+# readpath.py   figures of the readpath bench
+# =========================================================================
+"""Wrong bits and the smallest bitline split of the readpath bench."""
 import numpy as np
 
 from . import common, rawfile
@@ -16,6 +19,7 @@ def bitline_split_mv(raw, t_rise, supply):
 
 
 def measure():
+    """readpath_errors and split_min_mv of one readpath run."""
     m, supply, raw, figures = common.macro_run("readpath")
     errors = 0
     splits = []

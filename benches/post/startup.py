@@ -1,9 +1,7 @@
-"""Figures of benches/startup.sp (architecture, Benches): wake_ns, read_errors, ones_pct, energy_pj,
-rw_errors, with the guard figures of R6, the wordline glitch probe (R5), the energy by block (R12) and the
-power-down entry from the awake state.
-
-    python3 -m benches.post.startup      (as the bench's post step; reads $SIGNOFF_DIR/startup.raw)
-"""
+# =========================================================================
+# startup.py   figures of the startup bench
+# =========================================================================
+"""Wake, readout, checkerboard, energy, guards and power-down entry of the startup bench."""
 import numpy as np
 
 from . import common, rawfile
@@ -22,6 +20,7 @@ def supply_current(raw):
 
 
 def energy_pj(raw, t0, t1, supply, current):
+    """E = VDD * integral of I dt from t0 to t1 (pJ)."""
     time = raw["time"]
     inside = (time > t0) & (time < t1)
     ts = np.concatenate(([t0], time[inside], [t1]))
@@ -30,10 +29,12 @@ def energy_pj(raw, t0, t1, supply, current):
 
 
 def strap(raw, name, vddp=False):
+    """Current of one cavrix_straps monitor, on VDD or on VDDP (A)."""
     return rawfile.vector(raw, f"i(v.xdut.xstraps.{'vmp' if vddp else 'vm'}_{name})")
 
 
 def wake_ns(raw, t_sleep_fall, supply, t_limit):
+    """SLEEP fall to VVDD within 5% of VDD (ns)."""
     t = rawfile.crossing(raw, "xdut.vvdd", WAKE_FRACTION * supply, t_sleep_fall, rising=True, t1=t_limit)
     if t is None:
         raise MeasureError("VVDD never came within 5% of VDD before the first access")
@@ -41,16 +42,14 @@ def wake_ns(raw, t_sleep_fall, supply, t_limit):
 
 
 def glitches(raw, m, supply):
-    """Count of (cycle, wordline) pairs in which a wordline that the cycle does not address rose above 10% of
-    VDD, over every cycle from the snapshot to the end of the checkerboard reads, and the largest such level
-    (mV). A cycle's window runs from 2 ns after its rise to 2 ns after the next rise, which holds the whole
-    wordline pulse of an access (fall to next rise) and its falling edge."""
+    """(cycle, wordline) pairs with an unaddressed wordline above 10% of VDD, and the largest level (mV)."""
     time = raw["time"]
     addressed = {round(rise): row for rise, row, _ in m["accesses"]}
     count = 0
     worst = 0.0
     rise = m["snapshot_ns"]
     while rise < m["checker_end_ns"]:
+        # 2 ns after this rise to 2 ns after the next: a whole wordline pulse and its fall
         t0, t1 = (rise + 2.0) * NS, (rise + 22.0) * NS
         sel = (time >= t0) & (time < t1)
         for r in range(ROWS):
@@ -65,6 +64,7 @@ def glitches(raw, m, supply):
 
 
 def measure():
+    """Figures and notes of one startup run."""
     m, supply, raw, figures = common.macro_run("startup")
     notes = []
 
