@@ -62,7 +62,7 @@ listed below.
 | cavrix_timing | timing_tb | ff_hot_low | 0 capture errors; 0 idle clock edges; hold margin 0.58 ns; every error count 0 | as above | met | blocks/timing_tb_ff_hot_low |
 | cavrix_header | power_tb | ss_cold | wake 260.9 ns; ramp 121.8 ns; off current 0.004 nA | <= 600 ns; >= 50 ns; <= 20 nA | met | blocks/power_tb_ss_cold |
 | cavrix_header | power_tb | ff_hot_low | wake 207.8 ns; ramp 116.7 ns; off current 8.2 nA | <= 600 ns; >= 50 ns; <= 20 nA | met | blocks/power_tb_ff_hot_low |
-| cavrix_header | none | both | VVDD drop while accessing | < 20 mV | not measured | none |
+| cavrix_header | readpath | ss_cold, ff_hot_low | VVDD 11.9 and 12.0 mV below its level before the first access, largest over the four writes and four reads (read from the run's saved VVDD) | < 20 mV while accessing | met | readpath_CORNER_seed1 |
 | cavrix_bleed | power_tb | ss_cold | VVDD below 20 mV 22.5 ns after power-down; HG 7.7 mV below VDD at strong-bleed turn-on; bleed off 19.7 ns before HG falls | <= 200 ns; < 100 mV; > 0 | met | blocks/power_tb_ss_cold |
 | cavrix_bleed | power_tb | ff_hot_low | 18.5 ns; 5.8 mV; 16.4 ns; off current 6.1 nA | <= 200 ns; < 100 mV; > 0; <= 20 nA | met | blocks/power_tb_ff_hot_low |
 | cavrix_bleed | power_skew_tb | ss_cold | high nodes above VVDD by 3.4 to 14.5 mV at 0.3 V, 31.2 to 60.8 mV at 0.2 V, 56.4 to 91.2 mV at 0.15 V; descent 8.7 to 14.4 mV/us | within 5 mV of VVDD at V_B | **not met** | blocks/power_skew_tb_ss_cold |
@@ -79,9 +79,11 @@ and 32.7 nA at ff_hot_low in power-down (power_tb).
 Every block works at both crossings, and every budget that its bench measures is met, except the skew bleed.
 The skew bleed misses at both points. At ss_cold the high nodes stop following VVDD below about 0.3 V, and
 these runs do not show why. At ff_hot_low VVDD descends about seven times faster than the 10 mV/us of the slow
-sink, as design review R18 found at ff_hot and fs_hot, where the array's leakage outweighs the sink. Enrollment, and with it the skew test, runs at
-27 C and 1.2 V only (architecture, section 4), so neither point is one where the skew test must work. The
-cases stay as rows above and belong to the corner study of the skew test, with r2-skew-corners in
-`signoff/pending`. No block was mended, and no bench was rerun at the sign-off corners.
+sink, as design review R18 found at ff_hot and fs_hot, where the array's leakage outweighs the sink.
+Enrollment, and with it the skew test, runs at 27 C and 1.2 V only (architecture, section 4), so neither point
+is one where the skew test must work. The cases stay as rows above and belong to the corner study of the skew
+test, with r2-skew-corners in `signoff/pending`. No block was mended, and no bench was rerun at the sign-off
+corners.
 
-The header's budget for the VVDD drop while accessing is measured by no block bench at either point.
+No block bench measures the header's VVDD drop while accessing. The figure above was read from the VVDD
+that the readpath runs save, and no measurement script prints it yet.
