@@ -9,10 +9,10 @@ of the schematic (`benches/design_run.py`), which sign-off does not judge. They 
 
     make -j2 -k crossings
 
-which runs the block benches (`benches/blocks/run.py --corner CORNER`) and the readpath bench on mismatch
-draw 1 with its measurement script at both points, two ngspice runs at a time. The record below was made on
-2026-12-25 from the netlists and benches of commit a4bdf9b of branch `style`. It took 14.3 min of wall time and 25.4 CPU-min in all, with
-other runs sharing the machine.
+which runs the block benches (`benches/blocks/run.py --corner CORNER`) and the readpath bench on mismatch draw
+1 with its measurement script at both points, two ngspice runs at a time. The record below was made on
+2026-12-25 from the netlists and benches of commit a4bdf9b of branch `style`. It took 14.3 min of wall time
+and 25.4 CPU-min in all, with other runs sharing the machine.
 
 The bitcell, the sense amplifier and the decoder have no bench of their own, so the readpath bench stands for
 them. The column bench also holds one sense amplifier and 16 bitcells, and the timing bench holds the decoder,
