@@ -2,10 +2,11 @@
 
 ## 1. The crossings
 
-Sign-off pairs each process corner with one end of supply and temperature. The crossings try the pairs it
-leaves out, once, before the corners count as closed. Each block's shortest bench is run at two points of
-`benches/kit.py`: `ss_cold` (ss, -20 C, 1.08 V) and `ff_hot_low` (ff, 85 C, 1.08 V). The runs are design runs
-of the schematic (`benches/design_run.py`), which sign-off does not judge. They are made by
+Sign-off pairs each process corner with one end of supply and temperature, and runs only the macro benches.
+The crossings run each block's shortest bench once, before the corners count as closed, at two points of
+`benches/kit.py`: `ss_cold` (ss, -20 C, 1.08 V) and `ff_hot_low` (ff, 85 C, 1.08 V). The second is a pair that
+sign-off leaves out, fast and hot at the low supply. The runs are design runs of the schematic
+(`benches/design_run.py`), which sign-off does not judge. They are made by
 
     make -j2 -k crossings
 
