@@ -1,0 +1,178 @@
+=====================
+Cavrix design review
+=====================
+
+The findings of the three reviews of Cavrix are held in the table below: R1 to R12 from the review of the plan,
+cases 1 to 5 from its second review, R13 to R20 from the review of the first cut, and R21 to R25 from the review
+of the revised plan (design review, sections of those names). Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. "Sign-off" is ``signoff run
+signoff/cavrix.toml`` as recorded in the README (section 2, Results), which names the run and date of every
+figure. A finding whose cover is not built yet is listed in ``signoff/pending``.
+
+Severity is *binding* where a binding row of the specification would fail or be judged wrongly, *major* where a
+figure, a check or the sign-off's cover is wrong, and *minor* for cost and documentation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - Always-on periphery leaks 0.2 to 2 uA at ff_hot, against 300 nA.
+     - binding
+     - Decoder, timing, columns and sense amplifiers on VDDP behind ``cavrix_psw``; only the SLEEP and BLEED
+       logic, the header-gate pull-up, break-before-make, wordline clamps and Q isolation on VDD.
+     - ``idle`` bench at ff_hot, row ``powerdown_current`` with each block's share (sign-off).
+   * - R2
+     - A hard bleed strands each high node at its own level, so the tilt carries pull-up mismatch.
+     - binding
+     - Slow skew sink mirrored from IBIAS with a VVDD decap, so high nodes follow VVDD to one floor.
+     - ``skew`` bench, rows ``skew_node_lag`` and ``kept_fraction`` (sign-off); ``benches/blocks/power_skew_tb.sp``.
+   * - R3
+     - One fixed T_B keeps nearly all cells at ff and almost none at ss.
+     - binding
+     - T_B searched per die by the controller, with the same rule in the model.
+     - Not built: the model and controller (listed).
+   * - R4
+     - A bulk write of all rows fails at sf_cold and inflates the kept share.
+     - binding
+     - Rows written one a cycle; the write driver holds the other bitline at VDDP.
+     - ``startup`` row ``checkerboard_errors`` at every corner; ``skew`` row ``skew_write_errors``;
+       ``readpath`` row ``readpath_errors`` (sign-off).
+   * - R5
+     - Input latches open in the high phase cut the previous read; a new address glitches a wordline.
+     - binding
+     - Inputs captured in flip-flops at the CLK fall and held a cycle; WLEN after the decode settles.
+     - ``startup`` bench: the read of row 15 followed by an idle cycle, row ``wordline_glitches`` (sign-off).
+   * - R6
+     - A ``uic`` start powers the array up at t = 0, so the fingerprint is the simulator's start-up.
+     - binding
+     - Every always-on node at its sleep value by ``.ic`` through the operating point.
+     - Guard rows ``startup_guard_vvdd``, ``startup_guard_qdiff``, ``skew_guard_vvdd``, ``skew_guard_qdiff``
+       (sign-off); ``tests/test_post.py`` plants a tripped guard.
+   * - R7
+     - A reference probed at read time hides a cell overwritten before its read.
+     - binding
+     - Snapshot of all 256 cells at the end of the wake wait; reads compared with it, cells checked after.
+     - ``startup`` row ``startup_read_errors`` (sign-off); ``tests/test_post.py`` plants a changed cell.
+   * - R8
+     - The model's kept set differs from the skew test's.
+     - binding
+     - The model takes each cell's flip floor from slow-bleed transients and applies the controller's rule.
+     - Not built: the model, kept_agree_pct (listed).
+   * - R9
+     - Noise at the metastable point reads zero or comes from a latched state.
+     - major
+     - Bias held through a 1 H inductor, every operating point checked, sigma bounded by kT/C.
+     - Not built: the model (listed).
+   * - R10
+     - The first planted model fault cannot be caught.
+     - major
+     - A fault in a block that the model's runs simulate (see R24).
+     - Not built: the model fault (listed).
+   * - R11
+     - CI time was budgeted per bench, not per run.
+     - minor
+     - Checkerboard folded into the startup deck; the read-path fault on a short bench; run budgets (R21).
+     - Per-phase run times in the README (section 4, Run times).
+   * - R12
+     - Clocking every input latch every cycle costs about 40 pJ.
+     - major
+     - Clock gates: cycles with neither RE nor WE clock nothing inside.
+     - ``startup`` row ``wake_read_energy`` with the energy by block; ``benches/blocks/timing_tb.sp``.
+   * - Case 1
+     - The kept row and the error row can pass on two different masks.
+     - binding
+     - At tt the model computes error_ppm on the transistor mask at the skew bench's T_B, failing below 50%.
+     - Not built: the model (listed as review2-case1).
+   * - Case 2
+     - Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.
+     - major
+     - The search runs both passes at each step and stops on the total kept share.
+     - ``make tb-sweep`` (``doc/skew_sweep.md``); the controller and model not built (listed as review2-case2).
+   * - Case 3
+     - No bench entered power-down from the awake state.
+     - binding
+     - The startup bench ends with a power-down entry from the awake state.
+     - ``startup`` rows ``powerdown_entry``, ``bbm_hg_drop``, ``bbm_wake_lead`` at every corner (sign-off).
+   * - Case 4
+     - The model drops kept cells whose skew value opposes their start-up value.
+     - binding
+     - The model keeps a cell whichever pass flipped it and counts its error against the enrolled value.
+     - ``skew`` prints kept_differs; the model not built (listed as review2-case4).
+   * - Case 5
+     - No one owns the power-down that must precede the enrolled fingerprint.
+     - major
+     - Every enrollment starts with SLEEP = BLEED = 1 for the swept minimum power-down time.
+     - Not built: the controller and the sweep (listed as review2-case5).
+   * - R13
+     - Simulation cost: startup 41 CPU-min at tt, skew about 2 h, so sign-off judged 1 row of 24.
+     - major
+     - R13_FIX
+     - R13_COVER
+   * - R14
+     - Inputs came from ``dac_bridge`` outputs wired to the pins, with ideal 100 ps edges.
+     - major
+     - Every digital input through 2 kohm and 10 fF of wire to its pin (``benches/environment.inc``), as a
+       minimum-size kit buffer of the system drives it; CLK through a kit buffer as before.
+     - R14_COVER
+   * - R15
+     - VDDP floated at 0.36 to 0.39 V in the skew bleed, and high nodes lagged VVDD by 21.6 and 24.6 mV.
+     - binding
+     - VDDP clamped to VSS by a 0.15/1 um NMOS gated by SLEEP, so the bitlines discharge through the precharge
+       devices and no bitline leaks into a cell whose supply descends (``ip/cavrix_psw.spice``).
+     - R15_COVER
+   * - R16
+     - The read-path fault reran the costliest row at ten runs.
+     - minor
+     - A short ``readpath`` bench at tt with its own row; the fault targets it.
+     - Sign-off: the read-path fault caught by ``readpath_errors``.
+   * - R17
+     - The T_B sweep judged a cell by its state at T_B, not by the read after the wake.
+     - major
+     - R17_FIX
+     - R17_COVER
+   * - R18
+     - The skew test's corner study looked at 85 C, where enrollment never runs.
+     - major
+     - Skew design runs at ss, ff, sf and fs at 27 C and 1.2 V, the enrollment point.
+     - R18_COVER
+   * - R19
+     - ``make sim`` ran two startup benches, about 40 minutes to a fingerprint.
+     - minor
+     - ``make sim`` is one startup run at tt that prints the fingerprint and the figures.
+     - README (section 4, Run times): the time of ``make sim``.
+   * - R20
+     - The review table was ``docs/review.md``, and every source opened with a long summary.
+     - minor
+     - This table in ``doc/``, and every source file restyled to the house style.
+     - The files themselves.
+   * - R21
+     - The CI budget did not fit a 2-core machine (356 CPU-min at the first targets).
+     - major
+     - The whole sign-off held to 200 CPU-min, with per-run targets (architecture, section 6).
+     - R21_COVER
+   * - R22
+     - Judging a cell by its state at T_B caps kept_agree_pct near 80%; waking at every step costs 17 CPU-min.
+     - binding
+     - One rule that predicts the read after the wake from each cell's residual differential at T_B.
+     - Not built: the model (listed).
+   * - R23
+     - A controller-driven skew bench would run the whole enrollment, about 156 CPU-min.
+     - major
+     - A one-step entry of the controller at a given T_B; the skew bench uses it at the design T_B.
+     - Not built: the controller (listed).
+   * - R24
+     - The model fault was planted in the bitcell schematic, which the extracted array replaces.
+     - major
+     - The fault goes in a schematic block that the model's runs still simulate, such as the skew sink.
+     - Not built: the model fault (listed as fault-model-figure).
+   * - R25
+     - The cell probes vanish on the extracted array, so every startup and skew run would void.
+     - binding
+     - R25_FIX
+     - R25_COVER
