@@ -4,11 +4,12 @@
 #   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (doc/skew_sweep.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
 #   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
+#   make layout    the drawn array, build/layout/cavrix_array.gds; make layout-rules measures LU.b and wide-metal spacing
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath clean
+.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath layout layout-rules clean
 
 all: build
 
@@ -39,6 +40,14 @@ cost-startup: build
 	$(PYTHON) benches/cost.py startup
 cost-readpath: build
 	$(PYTHON) benches/cost.py readpath
+
+# The drawn array with the kit's PCells, and the latch-up and wide-metal rules measured on it.
+KLAYOUT ?= klayout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/array.py \
+	  -rd out=build/layout/cavrix_array.gds -rd png=build/layout/cavrix_array.png
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/cavrix_array.gds
 
 clean:
 	rm -rf build

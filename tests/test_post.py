@@ -42,8 +42,8 @@ def synthetic_startup(bits, guard_mv=0.0, drop=None, changed=None):
             q = np.where(ns > 2201, 0.0, q)
             qb = np.where(ns < 450, 0.0, VDD - q)
             qb = np.where(ns > 2201, 0.0, qb)
-            v[f"v(xdut.xarr.xr{r}c{c}.q)"] = q
-            v[f"v(xdut.xarr.xr{r}c{c}.qb)"] = qb
+            v[f"v(xdut.xarr.xr{r}c{c}_q)"] = q
+            v[f"v(xdut.xarr.xr{r}c{c}_qb)"] = qb
     for c in range(16):
         qc = np.zeros_like(ns)
         for r, tq in enumerate(m["fingerprint_q_ns"]):
@@ -127,8 +127,8 @@ def synthetic_readpath(wrong_column=None, drop=None):
     v = {"time": t, "v(xdut.vvdd)": np.where(ns < 250, 0.0, VDD)}
     for r in range(16):
         for c in range(16):
-            v[f"v(xdut.xarr.xr{r}c{c}.q)"] = np.zeros_like(ns)
-            v[f"v(xdut.xarr.xr{r}c{c}.qb)"] = np.zeros_like(ns)
+            v[f"v(xdut.xarr.xr{r}c{c}_q)"] = np.zeros_like(ns)
+            v[f"v(xdut.xarr.xr{r}c{c}_qb)"] = np.zeros_like(ns)
     sae = np.zeros_like(ns)
     for rise in m["read_sense_ns"]:
         sae = np.where((ns >= rise + 0.5) & (ns < rise + 10), VDD, sae)

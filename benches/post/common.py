@@ -45,7 +45,8 @@ def vdd():
 
 
 def cell_nodes(r, c):
-    return f"xdut.xarr.xr{r}c{c}.q", f"xdut.xarr.xr{r}c{c}.qb"
+    """Storage nodes of cell r, c: the flat array's (and the extracted layout's) names."""
+    return f"xdut.xarr.xr{r}c{c}_q", f"xdut.xarr.xr{r}c{c}_qb"
 
 
 def cell_diff(raw, t):
