@@ -192,27 +192,30 @@ def ties(cell, top_only=False):
     box(cell, "Cont", C - 80, H - 80, C + 80, H + 80)
 
 
-def crossing(cell):
-    """Cross-coupling in Metal2: Q low at Y_A, QB high at Y_B. A crossing cannot
-    be its own mirror, so this is the cell's one departure from it; the two
-    wires have equal lengths, layers and vias."""
-    xq, xg = X0 + 705, X0 + 1250            # left strip, left gate contact
-    xqb, xgr = W - xq, W - xg               # right strip, right gate contact
-    # Q: left strip to right gate
+def crossing(cell, q_low=True):
+    """Cross-coupling in Metal2, one node low at Y_A, the other high at Y_B. A
+    crossing cannot be its own mirror: the low wire passes the NMOS row and the
+    high one the PMOS row and its well, which tilts the cell toward the high
+    node (1 to 2% of a node's wiring capacitance, extracted). q_low chooses
+    which node crosses low; the array alternates it in a checkerboard."""
+    left, right = (X0 + 705, X0 + 1250), (W - X0 - 705, W - X0 - 1250)
+    (xq, xg), (xqb, xgr) = (left, right) if q_low else (right, left)
+    sign = 1 if q_low else -1               # direction from strip to gate
+    # low node: its strip to the far gate
     box(cell, "Metal1", xq - 105, Y_A - 145, xq + 105, Y_A + 145)
     box(cell, "Via1", xq - 95, Y_A - 95, xq + 95, Y_A + 95)
-    box(cell, "Metal2", xq - 145, Y_A - 100, xgr + 100, Y_A + 100)
+    box(cell, "Metal2", xq - sign * 145, Y_A - 100, xgr + sign * 100, Y_A + 100)
     box(cell, "Metal2", xgr - 100, Y_A - 100, xgr + 100, Y_G + 145)
     box(cell, "Via1", xgr - 95, Y_G - 95, xgr + 95, Y_G + 95)
-    # QB: right strip to left gate
+    # high node: its strip to the other gate
     box(cell, "Metal1", xqb - 105, Y_B - 145, xqb + 105, Y_B + 145)
     box(cell, "Via1", xqb - 95, Y_B - 95, xqb + 95, Y_B + 95)
-    box(cell, "Metal2", xg - 100, Y_B - 100, xqb + 145, Y_B + 100)
+    box(cell, "Metal2", xg - sign * 100, Y_B - 100, xqb + sign * 145, Y_B + 100)
     box(cell, "Metal2", xg - 100, Y_G - 145, xg + 100, Y_B + 100)
     box(cell, "Via1", xg - 95, Y_G - 95, xg + 95, Y_G + 95)
 
 
-def bitcell(name):
+def bitcell(name, q_low=True):
     """The active cell: two halves and the crossing."""
     cell = ly.create_cell(name)
     left = ly.create_cell(name + "_half")
@@ -220,7 +223,7 @@ def bitcell(name):
     place(cell, left, 0, 0)
     place(cell, left, W, 0, mirror_x=True)
     ties(cell)
-    crossing(cell)
+    crossing(cell, q_low)
     return cell
 
 
@@ -245,6 +248,7 @@ def edge(name, kind, halves, top_only):
 # row. It gives every active cell the same drawn surroundings for 164 MOS
 # instead of the 408 of whole dummies.
 ACTIVE     = bitcell("cavrix_bitcell")
+ACTIVE_QB  = bitcell("cavrix_bitcell_qb_low", q_low=False)
 EDGE_COL   = edge("cavrix_edge_col", "edge_col", ["right"], False)
 EDGE_ROW   = edge("cavrix_edge_row", "edge_row", ["left", "right"], True)
 EDGE_CORNER = edge("cavrix_edge_corner", "edge_row", ["right"], True)
@@ -254,7 +258,8 @@ NJ, NK = COLS + 2, ROWS + 2
 for k in range(NK):
     for j in range(NJ):
         side, end = j in (0, NJ - 1), k in (0, NK - 1)
-        cell = EDGE_CORNER if side and end else EDGE_COL if side else EDGE_ROW if end else ACTIVE
+        active = ACTIVE if (j + k) % 2 == 0 else ACTIVE_QB
+        cell = EDGE_CORNER if side and end else EDGE_COL if side else EDGE_ROW if end else active
         mx, my = j % 2 == 1, k % 2 == 1
         place(top, cell, (j + mx) * W, (k + my) * H, mirror_x=mx, mirror_y=my)
 
