@@ -37,7 +37,7 @@ RWL15 wl15  VSS   1k
 *--------------------------------------------------------------------------
 * Supply ramp
 *--------------------------------------------------------------------------
-* 150 ns from 0 to VDD, the header's ramp at tt (README, Results: wake_time).
+* 150 ns from 0 to VDD, about the header's ramp at tt (README, Results: wake_time).
 VSUP  vsup  0  PWL(0 0 50n 0 200n {vdd})
 
 *--------------------------------------------------------------------------
@@ -52,7 +52,7 @@ VSUP  vsup  0  PWL(0 0 50n 0 200n {vdd})
 * The step stays below 0.1 ns, short against the cells' regeneration, as the
 * macro benches' governor holds it during their wake.
 .option method=gear reltol=1e-3
-.tran 0.1n 400n uic
+.tran 0.1n 300n uic
 .control
 run
 write array_startup.raw

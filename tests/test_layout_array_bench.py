@@ -58,6 +58,7 @@ def test_every_cell_resolved(tmp_path, bits):
     assert f["unresolved_cells"] == 0
     assert f["min_split_pct"] == pytest.approx(100, abs=0.1)
     assert f["ones_pct"] == pytest.approx(100 * bits.mean(), abs=0.01)
+    assert f["resolve_ns"] == pytest.approx(149.5 - 50, abs=1.0)    # split at half the supply at 149.5 ns
 
 
 def test_a_weak_cell_sets_the_split(tmp_path, bits):

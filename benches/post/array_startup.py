@@ -10,7 +10,22 @@ from .common import NS, MeasureError
 # Sample times (ns), as benches/array_startup.sp ramps the supply
 #------------------------------------------------------------------------------
 RAMP_START_NS = 50.0
-SETTLED_NS = 390.0
+SETTLED_NS = 290.0
+
+
+def resolve_ns(raw, supply):
+    """Latest time, after the ramp starts, at which a cell's |q - qb| first reaches half the supply;
+    the run's end for a cell that never does."""
+    time = raw["time"]
+    latest = time[-1]
+    last = 0.0
+    for r in range(common.ROWS):
+        for c in range(common.COLS):
+            q, qb = common.cell_nodes(r, c)
+            split = np.abs(rawfile.vector(raw, q) - rawfile.vector(raw, qb))
+            hits = np.nonzero(split >= 0.5 * supply)[0]
+            last = max(last, time[hits[0]] if len(hits) else latest)
+    return last / NS - RAMP_START_NS
 
 
 def measure():
@@ -29,6 +44,7 @@ def measure():
         "unresolved_cells": int(np.sum(~resolved)),
         "min_split_pct": 100.0 * float(np.min(split)) / supply,
         "ones_pct": 100.0 * float(np.mean(bits)),
+        "resolve_ns": resolve_ns(raw, supply),
     }
     return figures, []
 
