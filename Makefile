@@ -1,10 +1,6 @@
-# Cavrix: power-gated 16x16 SRAM start-up fingerprint macro on IHP SG13G2.
-#   make sim       one startup run at tt: the 256-bit fingerprint in hex and the figures
-#   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
-#   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (doc/skew_sweep.md)
-#   make blocks    the block benches under benches/blocks (design runs, not sign-off)
-#   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
-#   make layout    the drawn array, build/layout/cavrix_array.gds; make layout-rules measures LU.b and wide-metal spacing
+#==========================================================================
+# Makefile   build, sign-off and design runs of Cavrix
+#==========================================================================
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,17 +9,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-# The generated netlists and stimulus are committed; rebuilding them from their generators is the build.
-build:
+#--------------------------------------------------------------------------
+# Build and sign-off
+#--------------------------------------------------------------------------
+# The generated netlists and stimulus are committed and rebuilt from their
+# generators; the array's GDS is drawn from its script.
+build: layout
 	$(PYTHON) ip/generate.py
 	$(PYTHON) benches/stimulus.py
 
-# One startup run at tt on mismatch draw 1, as a design run (benches/design_run.py): the fingerprint and figures.
+#--------------------------------------------------------------------------
+# Design runs
+#--------------------------------------------------------------------------
+# One startup run at tt on mismatch draw 1 (benches/design_run.py).
 sim: build
 	$(PYTHON) benches/design_run.py benches/startup.sp build/sim/tt_seed1 --corner tt --seed 1
 	SIGNOFF_DIR=build/sim/tt_seed1 SIGNOFF_VDD=1.2 $(PYTHON) -m benches.post.startup
 
-test: build
+test: build layout-rules
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests

@@ -97,6 +97,34 @@ def array():
 
 
 #------------------------------------------------------------------------------
+# Array wire loads
+#------------------------------------------------------------------------------
+# Lumped to VSS from the extraction of the drawn array (signoff extract
+# signoff/cavrix_array.toml cavrix_array): used while the macro's benches
+# simulate the array's schematic, and dropped with it once they simulate
+# the extraction.
+C_BL_FF   = 14.1
+C_WL_FF   = 22.7
+C_VVDD_FF = 176
+
+
+def wires():
+    ports = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VSS"
+    lines = banner("cavrix_array_wires.spice", "extracted array wire loads, lumped")
+    lines.append(f".subckt cavrix_array_wires {ports}")
+    lines += section("Bitlines")
+    for c in range(COLS):
+        lines.append(f"{'CBL' + str(c):<7} BL{c:<3} VSS  {C_BL_FF}f")
+        lines.append(f"{'CBLB' + str(c):<7} BLB{c:<2} VSS  {C_BL_FF}f")
+    lines += section("Wordlines and supply")
+    for r in range(ROWS):
+        lines.append(f"{'CWL' + str(r):<7} WL{r:<3} VSS  {C_WL_FF}f")
+    lines.append(f"{'CVVDD':<7} VVDD  VSS  {C_VVDD_FF}f")
+    lines.append(".ends cavrix_array_wires")
+    return "\n".join(lines) + "\n"
+
+
+#------------------------------------------------------------------------------
 # Supply straps
 #------------------------------------------------------------------------------
 STRAPS_VDD = ["HDR", "BLD", "PSW", "SA"]
@@ -126,6 +154,7 @@ def macro():
     lines.append(f".subckt cavrix_macro {pins}")
     lines += section("Array (first, so each cell draws the same mismatch in every deck)")
     lines.append(f"XARR {arr} cavrix_array")
+    lines.append(f"XWIRES {arr} cavrix_array_wires")
     lines += section("Supplies: straps, header, bleed, periphery switch")
     lines += [
         "XSTRAPS VDD VDDP " + " ".join(f"VDD_{b}" for b in STRAPS_VDD) + " "
@@ -152,6 +181,7 @@ def macro():
 #------------------------------------------------------------------------------
 FILES = {
     "cavrix_array.spice": array,
+    "cavrix_array_wires.spice": wires,
     "cavrix_straps.spice": straps,
     "cavrix_macro.spice": macro,
 }
