@@ -2,13 +2,14 @@
 #   make sim       one startup run at tt: the 256-bit fingerprint in hex and the figures
 #   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
 #   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (doc/skew_sweep.md)
+#   make skew-corners  skew design runs at the enrollment point of each process corner (doc/skew_corners.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
 #   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath clean
+.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath clean
 
 all: build
 
@@ -27,8 +28,18 @@ test: build
 	@echo "== signoff/pending"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 
+# Design runs of the whole macro, three at a time; kept out of CI.
 tb-sweep: build
-	$(PYTHON) benches/tb_sweep.py
+	$(PYTHON) benches/tb_sweep.py --jobs 3
+
+# Skew design runs at 27 C and 1.2 V on each process corner, seed 1 (make -j3 skew-corners), with their cost.
+SKEW_CORNERS := ss_enroll ff_enroll sf_enroll fs_enroll
+skew-corners: $(SKEW_CORNERS:%=build/skew/%/figures.txt)
+	$(PYTHON) -m benches.post.skew --record doc/skew_corners.md $(SKEW_CORNERS:%=build/skew/%)
+build/skew/%/figures.txt: benches/skew.sp benches/stim/skew.vec
+	mkdir -p build/skew/$*
+	$(PYTHON) benches/cost.py skew --corner $* --seed 1 --rundir build/skew/$* > build/skew/$*/cost.txt
+	-SIGNOFF_DIR=build/skew/$* SIGNOFF_VDD=1.2 $(PYTHON) -m benches.post.skew > $@
 
 blocks:
 	$(PYTHON) benches/blocks/run.py

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""cost.py   simulation cost of a bench, phase by phase
-
-    python3 benches/cost.py BENCH [--corner tt] [--seed 1]
+#==========================================================================
+# cost.py   simulation cost of a bench, phase by phase
+#==========================================================================
+"""python3 benches/cost.py BENCH [--corner tt] [--seed 1] [--rundir DIR]
 
 Copies the deck and its phase commands to build/cost/BENCH, with a stop and an `rusage` after each phase of
-the bench, runs it as a design run (benches/design_run.py), and prints each phase's time points, iterations
-and ngspice analysis time. The stops fall on the bench's own marks and change no tolerance.
+the bench, runs it as a design run (benches/design_run.py) in DIR (build/cost/BENCH/run by default), and
+prints each phase's time points, iterations and ngspice analysis time. The stops fall on the bench's own marks
+and change no tolerance, so the run's raw file serves the bench's post step as a design run's does.
 """
 import argparse
+import json
 import re
 import subprocess
 import sys
@@ -22,6 +25,24 @@ PHASE_ENDS = {
     "readpath": [201.0, 500.0, 1200.0, 1290.0],
 }
 USAGE = "rusage totiter tranpoints accept rejected time"
+PERIOD_NS = 20.0
+WAKE_NS = 300.0           # a wake's phase: from the SLEEP fall until VVDD is up and the cells have resolved
+RESTART_NS = 65.0         # the clock restart: the last cycles of the wake wait
+
+
+def skew_phase_ends():
+    """Phase ends (ns) of the skew bench from its marks: each wake, wake wait and clock restart, then a
+    pass's writes, its bleed, and the reads after its wake."""
+    m = json.loads((ROOT / "benches" / "stim" / "skew.json").read_text())
+    ends = []
+    for wake, snapshot in ((m["sleep_fall_ns"], m["snapshot_ns"]), (m["pass1_wake_ns"], m["pass1_snapshot_ns"]),
+                           (m["pass2_wake_ns"], m["pass2_snapshot_ns"])):
+        ends += [wake, wake + WAKE_NS, snapshot - RESTART_NS, snapshot]
+    ends += [m["pass1_written_ns"], m["pass2_written_ns"], m["pass1_snapshot_ns"] + 16 * PERIOD_NS]
+    return sorted(ends)
+
+
+PHASE_ENDS["skew"] = skew_phase_ends()
 
 
 def instrumented_phases(bench):
@@ -56,14 +77,15 @@ def main():
     ap.add_argument("bench", choices=sorted(PHASE_ENDS))
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--rundir")
     a = ap.parse_args()
-    work = ROOT / "build" / "cost" / a.bench
+    work = Path(a.rundir).resolve() / "cost" if a.rundir else ROOT / "build" / "cost" / a.bench
     work.mkdir(parents=True, exist_ok=True)
     (work / "phases.inc").write_text(instrumented_phases(a.bench))
     deck = (ROOT / "benches" / f"{a.bench}.sp").read_text()
     deck = deck.replace(f".include benches/stim/{a.bench}_phases.inc", f".include {work / 'phases.inc'}")
     (work / f"{a.bench}.sp").write_text(deck)
-    run = work / "run"
+    run = Path(a.rundir) if a.rundir else work / "run"
     subprocess.run([sys.executable, str(ROOT / "benches" / "design_run.py"), str(work / f"{a.bench}.sp"),
                     str(run), "--corner", a.corner, "--seed", str(a.seed)], check=True)
     rows = phase_table((run / "run.log").read_text(errors="replace"))

@@ -1,6 +1,6 @@
 Cavrix skew testbench
 *==========================================================================
-* skew.sp   fingerprint, then both skew passes at the design T_B
+* skew.sp   both skew passes at the design T_B
 *==========================================================================
 
 *--------------------------------------------------------------------------
@@ -13,8 +13,9 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .model stim d_source(input_file="$ROOT/benches/stim/skew.vec")
 .include benches/stim/skew_clk.inc
 
-* Step governor, as in benches/startup.sp; it also caps the step through
-* each wake from a skew bleed.
+* Step governor, as in benches/startup.sp. While SLEEP is low it also caps
+* the step at about 1 ns, as the startup deck's .tran does, so that only
+* the two skew bleeds take the long steps that .tran allows.
 .include benches/stim/skew_governor.inc
 
 *--------------------------------------------------------------------------
@@ -23,11 +24,14 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .include benches/stim/save_array.inc
 .include benches/save_common.inc
 
+* Bitlines of the outer columns: their level through the bleed (R15)
+.save v(xdut.bl0) v(xdut.blb0) v(xdut.bl15) v(xdut.blb15)
+
 *--------------------------------------------------------------------------
 * Simulation
 *--------------------------------------------------------------------------
 .option method=gear
-.tran 5n 303540n 0 5n
+.tran 1n 296541n 0 500n
 .control
 set xtrtol=7
 .include benches/stim/skew_phases.inc

@@ -1,19 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the digital stimulus of the Cavrix benches, as XSPICE d_source vector files.
+#==========================================================================
+# stimulus.py   digital stimulus of the macro benches
+#==========================================================================
+"""python3 benches/stimulus.py            writes benches/stim/*
+python3 benches/stimulus.py --check    fails if a committed file differs from what this script writes
 
-    python3 benches/stimulus.py          writes benches/stim/*.vec, *.json and save_array.inc
-    python3 benches/stimulus.py --check  fails if a committed file differs from what this script writes
-
-Each bench drives the macro as a system would (architecture, Ports and Operation): CLK at 50 MHz (to the bench's
-sg13g2_buf_4), inputs changed 1 ns after a CLK rise and captured by the macro at the fall, SLEEP changed after a
-CLK rise, CLK stopped low while SLEEP is high. The .json beside each .vec names the times at which the
-measurement scripts sample (benches/post), so that stimulus and measurement cannot drift apart.
-
-Column order of every .vec (one d_source with this many outputs, through one dac_bridge):
-    SLEEP BLEED RE WE A0 A1 A2 A3 D0 .. D15
-The clock is not in the .vec: its input to the bench's sg13g2_buf_4 is a PWL voltage source with the same
-100 ps edges (benches/stim/NAME_clk.inc), because ngspice stopped ("timestep too small") at clock edges when
-the clock came through the dac_bridge (doc/failures.md, simulator notes).
+The clock is a PWL source, not a column of the .vec: ngspice stopped ("timestep too small") at clock edges
+that came through the dac_bridge (doc/failures.md, simulator notes).
 """
 import json
 import sys
@@ -28,12 +21,9 @@ SAMPLE_Q_NS = 3.0         # Q is valid 3 ns after the rise that ends a read (arc
 WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls before the first access
 WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
-# The skew bleed time T_B: the one design constant of the skew test at tt (architecture, Skew test), chosen by
-# the recorded sweep `make tb-sweep` (doc/skew_sweep.md) for 60 to 65% of cells kept.
-# The sweep's closest step (no step up to 150 us kept 60 to 65% on both seeds by its count); the skew bench at
-# this T_B keeps 71.5 and 73.0% (design runs skew tt 1, tt 2): the sweep's count misses the wake (doc/failures.md,
-# skew test), so T_B is to be swept again.
-T_B_NS = 149000.0
+# The skew bleed time T_B at tt, the design constant of the skew test (architecture, Skew test), chosen by the
+# recorded sweep `make tb-sweep` (doc/skew_sweep.md) for 60 to 65% of cells kept.
+T_B_NS = 146000.0
 
 EDGE_NS = 0.1             # 100 ps edges, as the dac_bridge gives the other inputs
 COLUMNS = ["SLEEP", "BLEED", "RE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
@@ -157,50 +147,67 @@ def startup():
 
 
 def skew():
-    """Fingerprint read, then pass 1 (ones) and pass 2 (zeros): each writes its value to all 16 rows one row a
-    cycle (R4), reads back (write check), sleeps for T_B with BLEED = 0 and CLK stopped (slow skew bleed),
-    wakes, waits 50 cycles and reads."""
+    """Pass 1 (ones) and pass 2 (zeros) at the design T_B after the first wake: each writes its value to all 16
+    rows one row a cycle (R4), sleeps for T_B with BLEED = 0 and CLK stopped (slow skew bleed), wakes, waits 50
+    cycles and reads the 16 rows. The fingerprint and the written states are probed from the cell nodes."""
     s = Sequence()
     s.t = POWERDOWN_NS
     m = {"powerdown_ns": [0.0, POWERDOWN_NS], "t_b_ns": T_B_NS}
     m["sleep_fall_ns"] = s.wake()
     m["snapshot_ns"] = s.t
-    m["fingerprint_q_ns"] = s.read_rows()
-    s.cycle()
     for name, value in (("pass1", 0xFFFF), ("pass2", 0x0000)):
         s.write_rows(lambda r, v=value: v)
-        m[f"{name}_write_q_ns"] = s.read_rows()
-        s.cycle()
+        s.cycle()                                   # its rise ends the last write
+        m[f"{name}_written_ns"] = s.t
         m[f"{name}_bleed_ns"] = [s.t + INPUT_DELAY_NS, s.t + INPUT_DELAY_NS + T_B_NS]
         s.sleep(T_B_NS, bleed=0)
         m[f"{name}_wake_ns"] = s.wake()
-        m[f"{name}_q_ns"] = s.read_rows()
-        s.cycle()
-    m["stop_ns"] = s.t
-    m["accesses"] = s.accesses
-    return s, m
-
-
-SWEEP_BLEED_NS = 150000.0   # the T_B sweep's bleed: longer than any T_B it may choose
-
-
-def sweep(value):
-    """The T_B sweep of benches/tb_sweep.py: wake, write `value` (all ones or all zeros) to the 16 rows one row a
-    cycle, read back, then one long skew bleed (SLEEP = 1, BLEED = 0, CLK stopped) during which the cells'
-    states are sampled: a cell's state at bleed time T_B stands for what a wake after T_B would read."""
-    s = Sequence()
-    s.t = POWERDOWN_NS
-    m = {"powerdown_ns": [0.0, POWERDOWN_NS]}
-    m["sleep_fall_ns"] = s.wake()
-    s.write_rows(lambda r: value)
-    m["write_q_ns"] = s.read_rows()
+        m[f"{name}_snapshot_ns"] = s.t
+        m[f"{name}_q_ns"] = s.read_rows()           # row 15 is evaluated by the next rise
     s.cycle()
-    start = s.t + INPUT_DELAY_NS
-    s.sleep(SWEEP_BLEED_NS, bleed=0)
-    m["bleed_ns"] = [start, s.t]
+    m["skew_wakes_ns"] = [m["pass1_wake_ns"], m["pass2_wake_ns"]]
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
     return s, m
+
+
+SWEEP_PROBE_NS = 400.0      # from the SLEEP fall to the cell probe of a sweep step: VVDD up, cells resolved
+
+
+def sweep(t_b_ns):
+    """One step of the T_B sweep (benches/tb_sweep.py): the deck starts in the skew bleed (SLEEP = 1, BLEED = 0,
+    CLK low) with the written state set by benches/stim/sweep_VALUE_ic.inc, bleeds for t_b_ns, and wakes as
+    the skew bench does; the cells are probed SWEEP_PROBE_NS after the SLEEP fall."""
+    s = Sequence()
+    s.set(0.0, {"BLEED": 0})
+    s.t = t_b_ns - INPUT_DELAY_NS
+    m = {"t_b_ns": t_b_ns, "bleed_ns": [0.0, t_b_ns]}
+    fall = s.t + INPUT_DELAY_NS
+    s.cycle()
+    s.set(fall, {"SLEEP": 0})
+    m["wake_ns"] = fall
+    m["skew_wakes_ns"] = [fall]
+    m["probe_ns"] = fall + SWEEP_PROBE_NS
+    m["stop_ns"] = m["probe_ns"] + 1.0
+    s.t = m["stop_ns"]
+    m["accesses"] = s.accesses
+    return s, m
+
+
+def sweep_ic(value, title):
+    """The .ic of a sweep step's start: the skew bleed state of the always-on nodes (after those of
+    benches/environment.inc, which it overrides) and every cell holding `value`."""
+    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
+             ".ic v(xdut.vvdd)={vdd} v(xdut.nbias)=0.3 v(xdut.xhdr.pdb)={vdd} v(xdut.xhdr.pd)=0",
+             "+ v(xdut.xbld.pdb)={vdd} v(xdut.xbld.en1)=0 v(xdut.xbld.sbg)=0 v(xdut.xbld.sg1)=0",
+             "+ v(xdut.xbld.lx)={vdd} v(xdut.xbld.slb)=0 v(xdut.xbld.sk)={vdd} v(xdut.xbld.skb)=0",
+             "+ v(xdut.xbld.vcw)={vdd}"]
+    high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+    for r in range(16):
+        cells = [f"v(xdut.xarr.xr{r}c{c}.q)={high} v(xdut.xarr.xr{r}c{c}.qb)={low}" for c in range(16)]
+        for k in range(0, 16, 4):
+            lines.append(("+ " if lines[-1].startswith(("+", ".ic")) else ".ic ") + " ".join(cells[k:k + 4]))
+    return "\n".join(lines) + "\n"
 
 
 # Rows and patterns of the readpath bench: every column reads both values, and the four rows differ in every
@@ -241,8 +248,7 @@ def idle():
     return s, {"average_ns": [2400.0, 2600.0], "stop_ns": 2600.0}
 
 
-BENCHES = {"startup": startup, "skew": skew, "readpath": readpath, "idle": idle,
-           "sweep_ones": lambda: sweep(0xFFFF), "sweep_zeros": lambda: sweep(0x0000)}
+BENCHES = {"startup": startup, "skew": skew, "readpath": readpath, "idle": idle}
 
 
 # Simulator tolerance levels of the decks' phases (doc/failures.md, simulator notes). Newton diverges when a
@@ -262,6 +268,14 @@ def phases(marks):
     first wake until 5 ns before the clock restarts, 'latch' from there to the end."""
     first_clock = marks["sleep_fall_ns"] - INPUT_DELAY_NS + WAKE_QUIET_CYCLES * PERIOD_NS
     return [(0.0, first_clock - 5.0, "array"), (first_clock - 5.0, marks["stop_ns"], "latch")]
+
+
+def sweep_control(title):
+    """The control commands of a sweep step: the clocked level throughout, as the skew bench's bleeds and
+    later wakes run."""
+    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
+             f"option {LEVELS['latch']}", "run", "rusage totiter tranpoints accept rejected time"]
+    return "\n".join(lines) + "\n"
 
 
 def control(marks, title):
@@ -288,15 +302,24 @@ RISE_WINDOW_NS = (0.15, 1.4)             # after the rise that ends an access: t
 #                                          (a run stopped there: ss_cold, seed 2, 1861.1 ns)
 WRITE_WINDOW_NS = (0.8, 3.2)             # after a write's capturing fall: the wordline rises, the cells flip
 ENTRY_WINDOW_NS = (-0.5, 25.0)           # SLEEP rising from the awake state, through the strong bleed
+WAKE_WINDOW_NS = (0.5, 30.0)             # after a SLEEP fall from a skew bleed: VDDP rises and the periphery's
+#                                          latches power up under reset (a sweep step at clocked tolerances
+#                                          stopped there: tt, seed 1, 13 ns after the SLEEP fall)
+GOVERNOR_AWAKE_HZ = 87e6                 # ~1 ns while SLEEP is low: the cap of the startup deck's .tran, in a
+#                                          deck whose .tran lets a skew bleed take long steps
 
 
-def governor(marks, title):
-    """The step governor of a deck: on while VVDD crosses between the rails, and over each access window."""
+def governor(marks, title, awake_cap=False):
+    """The step governor of a deck: on while VVDD crosses between the rails, and over each access window; with
+    awake_cap, also about 1 ns whenever SLEEP is low."""
     lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand."]
     # The VVDD term acts while SLEEP is low, so that a skew bleed's slow descent does not switch it on.
     expression = ("0.25*(tanh((v(xdut.vvdd)-0.15*{vdd})/0.01)-tanh((v(xdut.vvdd)-0.92*{vdd})/0.01))"
                   "*(1-tanh((v(sleep)-0.5*{vdd})/0.05))"
                   f"*sin({6.283185 * GOVERNOR_ARRAY_HZ:.6g}*time)")
+    if awake_cap:
+        expression += (" + 0.5*(1-tanh((v(sleep)-0.5*{vdd})/0.05))"
+                       f"*sin({6.283185 * GOVERNOR_AWAKE_HZ:.6g}*time)")
     windows = []
     for rise, _, kind in marks["accesses"]:
         spans = [tuple(rise + PERIOD_NS + x for x in RISE_WINDOW_NS)]
@@ -306,6 +329,9 @@ def governor(marks, title):
             windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     if "powerdown_entry_ns" in marks:
         a, b = (marks["powerdown_entry_ns"] + x for x in ENTRY_WINDOW_NS)
+        windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
+    for fall in marks.get("skew_wakes_ns", []):
+        a, b = (fall + x for x in WAKE_WINDOW_NS)
         windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     lines.append(f"BGOV gov 0 V = {expression}")
     if windows:
@@ -333,7 +359,7 @@ def main(argv):
     stale = []
     for name, make in BENCHES.items():
         seq, marks = make()
-        deck = "tb_sweep" if name.startswith("sweep") else name
+        deck = name
         outputs = {
             STIM / f"{name}.vec": seq.write_vec(f"stimulus of benches/{name}.sp"),
             STIM / f"{name}_clk.inc": seq.write_clock(f"clock input of benches/{name}.sp", marks["stop_ns"]),
@@ -342,13 +368,22 @@ def main(argv):
         if "sleep_fall_ns" in marks:
             outputs[STIM / f"{name}_phases.inc"] = control(marks, f"simulator phases of benches/{deck}.sp ({name})")
         if name in ("startup", "readpath", "skew"):
-            outputs[STIM / f"{name}_governor.inc"] = governor(marks, f"step governor of benches/{deck}.sp")
+            outputs[STIM / f"{name}_governor.inc"] = governor(marks, f"step governor of benches/{deck}.sp",
+                                                              awake_cap=name == "skew")
         for path, text in outputs.items():
             if check:
                 if not path.exists() or path.read_text() != text:
                     stale.append(path.name)
             else:
                 path.write_text(text)
+    for name, value in (("ones", 1), ("zeros", 0)):
+        path = STIM / f"sweep_{name}_ic.inc"
+        text = sweep_ic(value, f"start of a step of benches/tb_sweep.sp, {name} written")
+        if check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(path.name)
+        else:
+            path.write_text(text)
     path = STIM / "save_array.inc"
     if check:
         if not path.exists() or path.read_text() != probes():

@@ -1,21 +1,18 @@
-* power_skew_tb: block bench of the skew bleed (cavrix_header, cavrix_bleed, cavrix_psw), ones written
-*
-* Proves: the slow skew sink and the VVDD decap give about 10 mV/us of descent at tt and <= 20 mV/us below 0.3 V,
-*   and the written-high nodes follow VVDD down (node lag < 5 mV); then the wake from the skew floor.
-* Feeds: architecture budget of cavrix_bleed (skew descent, node lag) and R2.
-* Stimulus: starts awake (SLEEP = BLEED = 0, every always-on node and every cell's Q = VDD, QB = 0 by .ic, held
-*   in the initial operating point), SLEEP rises at 100 ns with BLEED = 0 (skew bleed), SLEEP falls at 140 us
-*   (wake from wherever VVDD has reached).
-* Environment: as benches/blocks/power_tb.sp (1 ohm + 1 nH supply, one 0 V branch per block, bench PMOS mirror
-*   for IBIAS). Array load: 16 cavrix_bitcell plus one cavrix_bitcell instance with m=240 standing for the
-*   other 240 cells (their leakage matters here: at ff_hot ~0.7 nA a cell even at 0.1 V, pass gate into the
-*   bitline at VSS), all with WL, BL, BLB at VSS. VDDP: 0.4 pF and 250 kohm (periphery leakage stand-in).
-* Corners: benches/blocks/run.py adds the kit header, with the mismatch sections and seed 1 (for this deck), so
-*   that every cell (and the m=240 instance, one draw for all 240) has its own offset: without it the
-*   identical cells power up exactly at their metastable point at the wake and draw crowbar current there.
+Cavrix skew bleed block bench
+*==========================================================================
+* power_skew_tb.sp   skew descent, node lag and wake of the power blocks
+*==========================================================================
+
+* The 240 cells that are not probed are one m=240 instance: their leakage
+* sets the descent at the fast corners. The deck runs on the mismatch draw
+* of seed 1 (benches/blocks/run.py): identical cells would power up at
+* their metastable point at the wake and draw crowbar current there.
 .option method=gear reltol=1e-4
 
-* --- supply: ideal source, 1 ohm + 1 nH, one 0 V branch per block
+*--------------------------------------------------------------------------
+* Supply and bias
+*--------------------------------------------------------------------------
+* supply: 1 ohm and 1 nH, one 0 V branch per block
 VSUP vsup 0 {vdd}
 RSUP vsup vsl 1
 LSUP vsl vdd 1n
@@ -24,23 +21,28 @@ VHDR vdd vdd_h 0
 VBLD vdd vdd_b 0
 VPSW vdd vdd_p 0
 
-* --- IBIAS: bench-side PMOS mirror, L = 1 um, on its own ideal supply, 1 uA reference
+* IBIAS: bench-side PMOS mirror, L = 1 um, 1 uA
 VBS  vbs 0 {vdd}
 IREF pref 0 1u
 XMBR pref pref vbs vbs sg13_lv_pmos w=2u l=1u
 XMBO ibo  pref vbs vbs sg13_lv_pmos w=2u l=1u
 VIB  ibo ibias 0
 
-* --- stimulus: skew bleed from 100 ns, wake at 140 us
+*--------------------------------------------------------------------------
+* Stimulus
+*--------------------------------------------------------------------------
+* skew bleed from 100 ns, wake at 140 us
 VSLP sleep 0 PWL(0 0 100n 0 100.1n {vdd} 140u {vdd} 140.0001u 0)
 VBLD_IN bleed 0 0
 
-* --- blocks
+*--------------------------------------------------------------------------
+* Blocks and array
+*--------------------------------------------------------------------------
 XHDR vdd_h 0 vvdd ibias sleep bleed hg nbias cavrix_header
 XBLD vdd_b 0 vvdd sleep bleed hg nbias cavrix_bleed
 XPSW vdd_p 0 vddp sleep prst prstb cavrix_psw
 
-* --- array: 16 cells probed, 240 as one m=240 instance
+* 16 cells probed, 240 as one instance; VDDP load a periphery stand-in
 XC0  0 0 0 vvdd 0 cavrix_bitcell
 XC1  0 0 0 vvdd 0 cavrix_bitcell
 XC2  0 0 0 vvdd 0 cavrix_bitcell
@@ -63,7 +65,9 @@ RPER vddp 0 250k
 CPRST prst 0 50f
 CPRSTB prstb 0 50f
 
-* --- defined awake start, ones written (held in the initial operating point)
+*--------------------------------------------------------------------------
+* Awake start, ones written
+*--------------------------------------------------------------------------
 .ic v(vdd)={vdd} v(vdd_h)={vdd} v(vdd_b)={vdd} v(vdd_p)={vdd} v(hg)=0 v(vvdd)={vdd} v(vddp)={vdd}
 + v(xhdr.pdb)={vdd} v(xhdr.pd)=0 v(xhdr.sleepb)={vdd}
 + v(xbld.pdb)={vdd} v(xbld.en)=0 v(xbld.sbg)=0 v(xbld.lx)={vdd} v(xbld.hgs)=0 v(xbld.db)={vdd}
@@ -81,6 +85,9 @@ CPRSTB prstb 0 50f
 + v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q)
 + v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
 
+*--------------------------------------------------------------------------
+* Simulation and measures
+*--------------------------------------------------------------------------
 .tran 20n 141u 0 50n
 * guard: awake start, header on, ones held
 .meas tran vvdd_start find v(vvdd) at=90n

@@ -1,26 +1,45 @@
-"""Figures of benches/skew.sp (architecture, Skew test; R2, R4): kept_pct, write_errors, kept_differs,
-v_floor_mv and the largest lag of a high node behind VVDD at the floor, with the guard figures of R6.
+#==========================================================================
+# skew.py   figures of the skew bench
+#==========================================================================
+"""python3 -m benches.post.skew    (the bench's post step; reads $SIGNOFF_DIR/skew.raw)
+python3 -m benches.post.skew --record doc/skew_corners.md RUNDIR ...   (make skew-corners)
 
-    python3 -m benches.post.skew         (as the bench's post step; reads $SIGNOFF_DIR/skew.raw)
-
-Kept: a cell that returns the same value after both passes (mask bit 1). kept_differs: kept cells whose kept
-value differs from their fingerprint value. write_errors: bits of the write checks (all ones, all zeros) that
-read wrong or whose cell does not hold the written value.
+Kept: a cell whose reads after the two wakes agree (mask bit 1). The fingerprint and the written states come
+from the cell nodes (architecture, Benches).
 """
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from . import common, rawfile
 from .common import NS, ROWS, COLS
 
+#--------------------------------------------------------------------------
+# Limits of the measures
+#--------------------------------------------------------------------------
+DESCENT_V = (0.9, 0.3)          # descent rate through the upper bleed
+DESCENT_LOW_V = (0.3, 0.1)      # and below 0.3 V, where the cells begin to turn
+BITLINES = ("xdut.bl0", "xdut.blb0", "xdut.bl15", "xdut.blb15")
+
 
 def read_rows(raw, times, supply):
+    """Bits of the 16 reads sampled at `times` (ns); raises MeasureError where Q is not at a rail."""
     bits = np.zeros((ROWS, COLS), dtype=int)
-    invalid = np.zeros((ROWS, COLS), dtype=bool)
     for r, tq in enumerate(times):
         b, valid = common.read_word_bits(raw, tq * NS, supply)
+        if not valid.all():
+            raise common.MeasureError(f"read of row {r} at {tq:.1f} ns: Q not at a rail")
         bits[r] = b
-        invalid[r] = ~valid
-    return bits, invalid
+    return bits
+
+
+def resolved_cells(raw, t_ns, supply, what):
+    bits, resolved = common.cell_states(raw, t_ns * NS, supply)
+    if not resolved.all():
+        raise common.MeasureError(f"{what}: {int((~resolved).sum())} cells unresolved at {t_ns:.1f} ns")
+    return bits
 
 
 def node_lag_mv(raw, t):
@@ -34,37 +53,101 @@ def node_lag_mv(raw, t):
     return worst * 1e3
 
 
+def crossing_s(time, v, level, start):
+    """First time after `start` (s) at which v falls through level; MeasureError if it never does."""
+    k = np.nonzero((time > start) & (v <= level))[0]
+    if not len(k) or k[0] == 0:
+        raise common.MeasureError(f"VVDD does not fall through {level} V in the bleed")
+    i = k[0]
+    return time[i - 1] + (level - v[i - 1]) * (time[i] - time[i - 1]) / (v[i] - v[i - 1])
+
+
+def descent_mv_us(raw, start_s, levels):
+    time, v = raw["time"], rawfile.vector(raw, "xdut.vvdd")
+    t_high, t_low = (crossing_s(time, v, level, start_s) for level in levels)
+    return (levels[0] - levels[1]) * 1e3 / ((t_low - t_high) * 1e6)
+
+
+#--------------------------------------------------------------------------
+# Figures
+#--------------------------------------------------------------------------
 def measure():
     m, supply, raw, figures = common.macro_run("skew")
-
-    finger, finger_bad = read_rows(raw, m["fingerprint_q_ns"], supply)
-    passes = {}
+    finger = resolved_cells(raw, m["snapshot_ns"], supply, "fingerprint")
+    reads = {}
     write_errors = 0
+    read_errors = 0
     for k, (name, value) in enumerate((("pass1", 1), ("pass2", 0)), start=1):
-        wbits, wbad = read_rows(raw, m[f"{name}_write_q_ns"], supply)
-        t_end_writes = (m[f"{name}_bleed_ns"][0] - 1.0) * NS
-        cells, _ = common.cell_states(raw, t_end_writes, supply)
-        write_errors += int(np.sum((wbits != value) | wbad | (cells != value)))
-        bits, bad = read_rows(raw, m[f"{name}_q_ns"], supply)
-        if np.any(bad):
-            raise common.MeasureError(f"{name}: {int(np.sum(bad))} reads after the wake are not at a rail")
-        passes[name] = bits
-        t_floor = m[f"{name}_bleed_ns"][1] * NS
+        written, resolved = common.cell_states(raw, m[f"{name}_written_ns"] * NS, supply)
+        write_errors += int(np.sum((written != value) | ~resolved))
+        after = resolved_cells(raw, m[f"{name}_snapshot_ns"], supply, f"{name} after the wake")
+        reads[name] = read_rows(raw, m[f"{name}_q_ns"], supply)
+        read_errors += int(np.sum(reads[name] != after))
+        start, end = (t * NS for t in m[f"{name}_bleed_ns"])
+        t_floor = end - 1.0 * NS
         figures[f"v_floor{k}_mv"] = rawfile.at(raw, "xdut.vvdd", t_floor) * 1e3
         figures[f"node_lag{k}_mv"] = node_lag_mv(raw, t_floor)
-    if np.any(finger_bad):
-        raise common.MeasureError("fingerprint reads not at a rail")
-    kept = passes["pass1"] == passes["pass2"]
-    figures["kept_pct"] = 100.0 * float(np.sum(kept)) / (ROWS * COLS)
-    figures["turned1_pct"] = 100.0 * float(np.sum(passes["pass1"] == 0)) / (ROWS * COLS)
-    figures["turned2_pct"] = 100.0 * float(np.sum(passes["pass2"] == 1)) / (ROWS * COLS)
+        figures[f"descent{k}_mv_us"] = descent_mv_us(raw, start, DESCENT_V)
+        figures[f"descent_low{k}_mv_us"] = descent_mv_us(raw, start, DESCENT_LOW_V)
+        figures[f"bitline_floor{k}_mv"] = max(rawfile.at(raw, b, t_floor) for b in BITLINES) * 1e3
+    kept = reads["pass1"] == reads["pass2"]
+    figures["kept_pct"] = 100.0 * float(np.mean(kept))
+    figures["turned1_pct"] = 100.0 * float(np.mean(reads["pass1"] == 0))
+    figures["turned2_pct"] = 100.0 * float(np.mean(reads["pass2"] == 1))
     figures["write_errors"] = write_errors
-    figures["kept_differs"] = int(np.sum(kept & (passes["pass1"] != finger)))
+    figures["read_errors"] = read_errors
+    figures["kept_differs"] = int(np.sum(kept & (reads["pass1"] != finger)))
     figures["v_floor_mv"] = min(figures["v_floor1_mv"], figures["v_floor2_mv"])
     figures["node_lag_mv"] = max(figures["node_lag1_mv"], figures["node_lag2_mv"])
     mask = "".join(f"{common.hexword(kept[r].astype(int)):04x}" for r in range(ROWS))
-    return figures, [f"mask: {mask}  (rows 0 to 15; bit c is column c)"]
+    values = "".join(f"{common.hexword(reads['pass1'][r]):04x}" for r in range(ROWS))
+    return figures, [f"mask: {mask}  (rows 0 to 15; bit c is column c)",
+                     f"pass 1 reads: {values}"]
+
+
+#--------------------------------------------------------------------------
+# Record of the enrollment corners
+#--------------------------------------------------------------------------
+RECORD_FIGURES = [("kept_pct", "kept %", ".1f"), ("turned1_pct", "turned 1 %", ".1f"),
+                  ("turned2_pct", "turned 2 %", ".1f"), ("write_errors", "write errors", ".0f"),
+                  ("kept_differs", "kept, differs", ".0f"), ("v_floor_mv", "floor mV", ".1f"),
+                  ("node_lag_mv", "node lag mV", ".2f"), ("descent1_mv_us", "descent mV/us", ".1f"),
+                  ("descent_low1_mv_us", "below 0.3 V mV/us", ".1f")]
+
+
+def record(path, rundirs):
+    """Writes the corner record from each run folder's figures.txt and cost.txt; exits 1 on a void run."""
+    m = common.marks("skew")
+    lines = ["# Skew test at the enrollment point of each process corner", "",
+             "Generated by `make skew-corners` (benches/post/skew.py); do not edit by hand.", "",
+             "Each row is a transistor run of the skew bench on the whole macro (schematic, 27 C, 1.2 V, the "
+             "mismatch draw of sample 1) at the design T_B of "
+             f"{m['t_b_ns'] / 1000:g} us, a design run through `benches/cost.py`. The descent rates are those of "
+             "the ones pass, from 0.9 to 0.3 V and from 0.3 to 0.1 V. CPU is ngspice's analysis time.", "",
+             "| run | " + " | ".join(label for _, label, _ in RECORD_FIGURES) + " | CPU min |",
+             "|---|" + "---:|" * (len(RECORD_FIGURES) + 1)]
+    void = []
+    for run in map(Path, rundirs):
+        text = (run / "figures.txt").read_text() if (run / "figures.txt").exists() else "void run: no figures"
+        figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+        cost = (run / "cost.txt").read_text() if (run / "cost.txt").exists() else ""
+        whole = re.search(r"whole run\s+\d+\s+\d+\s+(\S+)", cost)
+        minutes = f"{float(whole.group(1)) / 60:.1f}" if whole else "none"
+        if "void run" in text or not figures:
+            reason = re.search(r"void run: (.*)", text)
+            void.append(run.name)
+            lines.append(f"| {run.name} | void: {reason.group(1) if reason else 'no figures'} |"
+                         + " |" * (len(RECORD_FIGURES) - 1) + f" {minutes} |")
+            continue
+        lines.append(f"| {run.name} | " + " | ".join(format(figures[k], f) for k, _, f in RECORD_FIGURES)
+                     + f" | {minutes} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+    if void:
+        sys.exit(f"void runs: {', '.join(void)}")
 
 
 if __name__ == "__main__":
-    common.main(measure)
+    if len(sys.argv) > 2 and sys.argv[1] == "--record":
+        record(sys.argv[2], sys.argv[3:])
+    else:
+        common.main(measure)
