@@ -89,8 +89,9 @@ def main():
     subprocess.run([sys.executable, str(ROOT / "benches" / "design_run.py"), str(work / f"{a.bench}.sp"),
                     str(run), "--corner", a.corner, "--seed", str(a.seed)], check=True)
     rows = phase_table((run / "run.log").read_text(errors="replace"))
-    if len(rows) != len(PHASE_ENDS[a.bench]) + 2:
-        sys.exit(f"cost: {len(rows)} phases in {run / 'run.log'}, expected {len(PHASE_ENDS[a.bench]) + 2}")
+    expected = len(re.findall(r"^echo phase_end", instrumented_phases(a.bench), re.M))
+    if len(rows) != expected:
+        sys.exit(f"cost: {len(rows)} phases in {run / 'run.log'}, expected {expected}")
     start, p0, i0, s0 = "0", 0, 0, 0.0
     print(f"{a.bench}, {a.corner}, seed {a.seed}: phase (ns), time points, iterations, analysis time (s)")
     for end, points, iters, seconds in rows:

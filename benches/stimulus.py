@@ -305,8 +305,9 @@ ENTRY_WINDOW_NS = (-0.5, 25.0)           # SLEEP rising from the awake state, th
 WAKE_WINDOW_NS = (0.5, 30.0)             # after a SLEEP fall from a skew bleed: VDDP rises and the periphery's
 #                                          latches power up under reset (a sweep step at clocked tolerances
 #                                          stopped there: tt, seed 1, 13 ns after the SLEEP fall)
-GOVERNOR_AWAKE_HZ = 87e6                 # ~1 ns while SLEEP is low: the cap of the startup deck's .tran, in a
-#                                          deck whose .tran lets a skew bleed take long steps
+GOVERNOR_AWAKE_HZ = 160e6                # under 1 ns while SLEEP is low, the cap of the startup deck's .tran, in a
+#                                          deck whose .tran lets a skew bleed take long steps (at 87 MHz steps
+#                                          reached 1.8 ns and a read stopped: tt, sample 2, at a rise, 148.66 us)
 
 
 def governor(marks, title, awake_cap=False):

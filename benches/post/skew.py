@@ -115,6 +115,18 @@ RECORD_FIGURES = [("kept_pct", "kept %", ".1f"), ("turned1_pct", "turned 1 %", "
                   ("descent_low1_mv_us", "below 0.3 V mV/us", ".1f")]
 
 
+def verdict(figures):
+    """'works', or the criteria of the skew test that a corner's run misses."""
+    misses = []
+    if figures["write_errors"] or figures["read_errors"]:
+        misses.append("write or read errors")
+    if not (figures["turned1_pct"] > 0 and figures["turned2_pct"] > 0):
+        misses.append("a pass turns no cell")
+    if figures["node_lag_mv"] > 5.0:
+        misses.append(f"node lag {figures['node_lag_mv']:.1f} mV")
+    return "works" if not misses else "misses: " + ", ".join(misses)
+
+
 def record(path, rundirs):
     """Writes the corner record from each run folder's figures.txt and cost.txt; exits 1 on a void run."""
     m = common.marks("skew")
@@ -123,9 +135,12 @@ def record(path, rundirs):
              "Each row is a transistor run of the skew bench on the whole macro (schematic, 27 C, 1.2 V, the "
              "mismatch draw of sample 1) at the design T_B of "
              f"{m['t_b_ns'] / 1000:g} us, a design run through `benches/cost.py`. The descent rates are those of "
-             "the ones pass, from 0.9 to 0.3 V and from 0.3 to 0.1 V. CPU is ngspice's analysis time.", "",
-             "| run | " + " | ".join(label for _, label, _ in RECORD_FIGURES) + " | CPU min |",
-             "|---|" + "---:|" * (len(RECORD_FIGURES) + 1)]
+             "the ones pass, from 0.9 to 0.3 V and from 0.3 to 0.1 V. Analysis is ngspice's analysis time in minutes, with other runs sharing the cores. The skew test "
+             "works at a corner when every write holds, every read after a wake agrees with the cells, both passes "
+             "turn cells and no high node lags VVDD by more than 5 mV at the floor (architecture, Skew test; R2, "
+             "R4); T_B itself is searched per die, so the kept share at the design T_B is not judged here.", "",
+             "| run | " + " | ".join(label for _, label, _ in RECORD_FIGURES) + " | analysis min | skew test |",
+             "|---|" + "---:|" * (len(RECORD_FIGURES) + 1) + "---|"]
     void = []
     for run in map(Path, rundirs):
         text = (run / "figures.txt").read_text() if (run / "figures.txt").exists() else "void run: no figures"
@@ -137,10 +152,10 @@ def record(path, rundirs):
             reason = re.search(r"void run: (.*)", text)
             void.append(run.name)
             lines.append(f"| {run.name} | void: {reason.group(1) if reason else 'no figures'} |"
-                         + " |" * (len(RECORD_FIGURES) - 1) + f" {minutes} |")
+                         + " |" * (len(RECORD_FIGURES) - 1) + f" {minutes} | void |")
             continue
         lines.append(f"| {run.name} | " + " | ".join(format(figures[k], f) for k, _, f in RECORD_FIGURES)
-                     + f" | {minutes} |")
+                     + f" | {minutes} | {verdict(figures)} |")
     Path(path).write_text("\n".join(lines) + "\n")
     if void:
         sys.exit(f"void runs: {', '.join(void)}")
