@@ -44,7 +44,8 @@ def write_step(run, t_b_us, name, tight=False):
     title = f"sweep step T_B = {t_b_us:g} us"
     (run / "sweep.vec").write_text(seq.write_vec(f"stimulus of {title}"))
     (run / "sweep_clk.inc").write_text(seq.write_clock(f"clock input of {title}", marks["stop_ns"]))
-    (run / "sweep_governor.inc").write_text(stimulus.governor(marks, f"step governor of {title}", awake_cap=True))
+    (run / "sweep_governor.inc").write_text(stimulus.governor(marks, f"step governor of {title}", awake_cap=True,
+                                                                    awake_hz=stimulus.SWEEP_AWAKE_HZ))
     phases = stimulus.sweep_control(f"simulator phases of {title}")
     if tight:
         phases = phases.replace(f"option {stimulus.LEVELS['latch']}", f"option {TIGHT['options']}")
