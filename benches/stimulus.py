@@ -166,6 +166,7 @@ def skew():
         m[f"{name}_q_ns"] = s.read_rows()           # row 15 is evaluated by the next rise
     s.cycle()
     m["skew_wakes_ns"] = [m["pass1_wake_ns"], m["pass2_wake_ns"]]
+    m["skew_entries_ns"] = [m["pass1_bleed_ns"][0], m["pass2_bleed_ns"][0]]
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
     return s, m
@@ -333,6 +334,11 @@ def governor(marks, title, awake_cap=False, awake_hz=GOVERNOR_AWAKE_HZ):
             windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     if "powerdown_entry_ns" in marks:
         a, b = (marks["powerdown_entry_ns"] + x for x in ENTRY_WINDOW_NS)
+        windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
+    # SLEEP rising into a skew bleed: the periphery goes down as at the power-down entry (a run stopped 1 ns
+    # after it without this window: tt, sample 1, 149.20 us).
+    for rise in marks.get("skew_entries_ns", []):
+        a, b = (rise + x for x in ENTRY_WINDOW_NS)
         windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     for fall in marks.get("skew_wakes_ns", []):
         a, b = (fall + x for x in WAKE_WINDOW_NS)

@@ -48,3 +48,11 @@ def test_skew_governor_covers_each_later_wake():
     for fall in (m["pass1_wake_ns"], m["pass2_wake_ns"]):
         a, b = (fall + x for x in stimulus.WAKE_WINDOW_NS)
         assert f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)" in text
+
+
+def test_skew_governor_covers_each_bleed_entry():
+    m = json.loads((ROOT / "benches" / "stim" / "skew.json").read_text())
+    text = (ROOT / "benches" / "stim" / "skew_governor.inc").read_text()
+    for name in ("pass1", "pass2"):
+        a, b = (m[f"{name}_bleed_ns"][0] + x for x in stimulus.ENTRY_WINDOW_NS)
+        assert f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)" in text
