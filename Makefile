@@ -2,7 +2,7 @@
 #   make sim       one startup run at tt: the 256-bit fingerprint in hex and the figures
 #   make test      build, signoff run on every configuration in signoff/, the pending list, pytest
 #   make tb-sweep  the recorded sweep that chose the skew bleed time T_B at tt (doc/skew_sweep.md)
-#   make skew-corners  skew design runs at the enrollment point of each process corner (doc/skew_corners.md)
+#   make skew-corners  the skew bleed and wake at the enrollment point of each process corner (doc/skew_corners.md)
 #   make blocks    the block benches under benches/blocks (design runs, not sign-off)
 #   make cost      time points, iterations and time of each phase of the startup and readpath benches at tt
 PYTHON ?= python3
@@ -32,14 +32,9 @@ test: build
 tb-sweep: build
 	$(PYTHON) benches/tb_sweep.py --jobs 3
 
-# Skew design runs at 27 C and 1.2 V on each process corner, seed 1 (make -j3 skew-corners), with their cost.
-SKEW_CORNERS := ss_enroll ff_enroll sf_enroll fs_enroll
-skew-corners: $(SKEW_CORNERS:%=build/skew/%/figures.txt)
-	$(PYTHON) -m benches.post.skew --record doc/skew_corners.md $(SKEW_CORNERS:%=build/skew/%)
-build/skew/%/figures.txt: benches/skew.sp benches/stim/skew.vec
-	mkdir -p build/skew/$*
-	$(PYTHON) benches/cost.py skew --corner $* --seed 1 --rundir build/skew/$* > build/skew/$*/cost.txt
-	-SIGNOFF_DIR=build/skew/$* SIGNOFF_VDD=1.2 $(PYTHON) -m benches.post.skew > $@
+# The bleed and wake at the design T_B at 27 C and 1.2 V on each process corner, seed 1 (R18).
+skew-corners: build
+	$(PYTHON) benches/tb_sweep.py --corners --jobs 3
 
 blocks:
 	$(PYTHON) benches/blocks/run.py
