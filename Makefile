@@ -1,11 +1,8 @@
-#==========================================================================
-# Makefile   build, sign-off and design runs of Cavrix
-#==========================================================================
-PYTHON ?= python3
+#===================================================================PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep blocks cost cost-startup cost-readpath crossings layout layout-rules clean
+.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean
 
 all: build
 
@@ -31,8 +28,13 @@ test: build layout-rules
 	@echo "== signoff/pending"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 
+# Design runs of the whole macro, three at a time; kept out of CI.
 tb-sweep: build
-	$(PYTHON) benches/tb_sweep.py
+	$(PYTHON) benches/tb_sweep.py --jobs 3
+
+# The bleed and wake at the design T_B at 27 C and 1.2 V on each process corner, seed 1 (R18).
+skew-corners: build
+	$(PYTHON) benches/tb_sweep.py --corners --jobs 3
 
 blocks:
 	$(PYTHON) benches/blocks/run.py
