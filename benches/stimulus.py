@@ -205,7 +205,7 @@ def sweep_ic(value, title):
              "+ v(xdut.xbld.vcw)={vdd}"]
     high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
     for r in range(16):
-        cells = [f"v(xdut.xarr.xr{r}c{c}.q)={high} v(xdut.xarr.xr{r}c{c}.qb)={low}" for c in range(16)]
+        cells = [f"v(xdut.xarr.xr{r}c{c}_q)={high} v(xdut.xarr.xr{r}c{c}_qb)={low}" for c in range(16)]
         for k in range(0, 16, 4):
             lines.append(("+ " if lines[-1].startswith(("+", ".ic")) else ".ic ") + " ".join(cells[k:k + 4]))
     return "\n".join(lines) + "\n"

@@ -11,6 +11,9 @@ import pytest
 
 from rawwriter import write_raw
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.post import common  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 RATE_V_US = 0.010               # bleed descent, 10 mV/us
@@ -47,8 +50,9 @@ def synthetic_skew(finger, pass1, pass2, unreadable=False):
             value = np.where(ns > b2[1] + 200, pass2[r, c], value)
             # the high node follows VVDD in each bleed, and at the floor
             high = np.where((ns > 450), v["v(xdut.vvdd)"], 0.0)
-            v[f"v(xdut.xarr.xr{r}c{c}.q)"] = np.where(value == 1, high, 0.0)
-            v[f"v(xdut.xarr.xr{r}c{c}.qb)"] = np.where(value == 0, high, 0.0)
+            q, qb = common.cell_nodes(r, c)
+            v[f"v({q})"] = np.where(value == 1, high, 0.0)
+            v[f"v({qb})"] = np.where(value == 0, high, 0.0)
     for c in range(16):
         qc = np.zeros_like(ns)
         for name, bits in (("pass1", pass1), ("pass2", pass2)):
