@@ -39,7 +39,7 @@ def test_sweep_start_sets_every_cell():
     for name, value in (("ones", 1), ("zeros", 0)):
         text = (ROOT / "benches" / "stim" / f"sweep_{name}_ic.inc").read_text()
         high = "q" if value else "qb"
-        assert len(re.findall(rf"xr\d+c\d+\.{high}\)=\{{vdd\}}", text)) == 256
+        assert len(re.findall(rf"xr\d+c\d+_{high}\)=\{{vdd\}}", text)) == 256
 
 
 def test_skew_governor_covers_each_later_wake():
