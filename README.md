@@ -173,5 +173,5 @@ chose the skew bleed time T_B, written to `doc/skew_sweep.md`) and `make blocks`
   every shorter step from the diverged point (`doc/failures.md`, simulator notes). During the first 47 cycles of
   the 50-cycle wake wait the system holds CLK low, so that the wake has no clock edges.
 
-More: `doc/review.md` (the review findings and what closes each), `doc/failures.md` (design failures, cause
+More: `doc/design_review.rst` (the review findings and what closes each), `doc/failures.md` (design failures, cause
 and fix), `doc/skew_sweep.md` (the T_B sweep).
