@@ -1,4 +1,7 @@
-#===================================================================PYTHON ?= python3
+#==========================================================================
+# Makefile   build, sign-off and design runs of Cavrix
+#==========================================================================
+PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
