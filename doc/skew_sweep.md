@@ -10,3 +10,10 @@ Each step is a transistor run of the whole macro (schematic, tt, 27 C, 1.2 V) on
 | 146 | 68.0 | 30.1 | 37.9 | 24.0 | 3.3 | 60.9 | 28.1 | 32.8 | 24.7 | 1.3 |
 
 chosen T_B = 146 us: the shortest step whose mean kept share over the seeds is 60 to 65%.
+
+The sweep's deck starts in the bleed from a set state, where the skew bench writes the rows and enters the bleed from the awake state. The comparison below takes the cells of a skew bench run, probed at the same time after each of its two wakes, against the sweep step of the same T_B and seed.
+
+| skew run | T_B (us) | seed | cells differing, ones | zeros | kept % skew | kept % sweep | mask bits differing |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| `build/skew/signoff_tt/spec/skew/tt_sample_1` | 146 | 1 | 1 | 1 | 68.0 | 68.0 | 2 |
+| `build/skew/signoff_tt/spec/skew/tt_sample_2` | 146 | 2 | 2 | 3 | 60.5 | 60.9 | 5 |
