@@ -6,6 +6,7 @@ Each step is a transistor run of the whole macro (schematic, tt, 27 C, 1.2 V) on
 
 | T_B (us) | seed 1 kept % | turned 1 % | turned 2 % | VVDD mV | lag mV | seed 2 kept % | turned 1 % | turned 2 % | VVDD mV | lag mV |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 138 | 54.3 | 23.4 | 30.9 | 24.1 | 9.7 | 46.5 | 21.5 | 25.0 | 24.9 | 6.3 |
 | 142 | 61.3 | 27.3 | 34.0 | 24.0 | 6.3 | 55.5 | 25.0 | 30.5 | 24.8 | 3.6 |
 | 146 | 68.0 | 30.1 | 37.9 | 24.0 | 3.3 | 60.9 | 28.1 | 32.8 | 24.7 | 1.3 |
 
