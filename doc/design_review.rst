@@ -6,7 +6,7 @@ The findings of the three reviews of Cavrix are held in the table below: R1 to R
 cases 1 to 5 from its second review, R13 to R20 from the review of the first cut, and R21 to R25 from the review
 of the revised plan (design review, sections of those names). Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "Sign-off" is ``signoff run
-signoff/cavrix.toml`` as recorded in the README (section 2, Results), which names the run and date of every
+signoff/cavrix.toml`` as recorded in the README (section 4, Results), which names the run and date of every
 figure. A finding whose cover is not built yet is listed in ``signoff/pending``.
 
 Severity is *binding* where a binding row of the specification would fail or be judged wrongly, *major* where a
@@ -78,7 +78,7 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - CI time was budgeted per bench, not per run.
      - minor
      - Checkerboard folded into the startup deck; the read-path fault on a short bench; run budgets (R21).
-     - Per-phase run times in the README (section 4, Run times).
+     - Per-phase run times in the README (section 5, Run times).
    * - R12
      - Clocking every input latch every cycle costs about 40 pJ.
      - major
@@ -112,20 +112,31 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R13
      - Simulation cost: startup 41 CPU-min at tt, skew about 2 h, so sign-off judged 1 row of 24.
      - major
-     - R13_FIX
-     - R13_COVER
+     - The cause of the Newton failures was found (the first failed iteration leaves NaN at every node, and the
+       kit's OSDI models restart each shorter step from it); a step governor over the wake, each sense, each
+       write and each entry into sleep, and tolerances that only loosen. The skew bleeds take steps of up to
+       500 ns. The tolerances were shown not to move the startup figures against a tight run at tt and
+       ss_cold. The per-run targets are still missed after three recorded attempts (``doc/failures.md``,
+       simulator notes).
+     - Every transistor row judged by sign-off (README, section 4); per-phase cost in the README (section 5);
+       ``benches/tolerance.py`` at tt and ss_cold (README, section 3). The run-time targets are listed as
+       run-time-startup, run-time-readpath, run-time-skew and run-time-signoff.
    * - R14
      - Inputs came from ``dac_bridge`` outputs wired to the pins, with ideal 100 ps edges.
      - major
      - Every digital input through 2 kohm and 10 fF of wire to its pin (``benches/environment.inc``), as a
        minimum-size kit buffer of the system drives it; CLK through a kit buffer as before.
-     - R14_COVER
+     - Startup and readpath at tt, seed 1, with the source impedance (design runs of 2026-12-25) against
+       sign-off's sample 1 without it (2026-12-24): the same fingerprint and errors, wake 224.3 ns, energy
+       34.1 pJ, readpath 0 errors and smallest split 1172.5 mV in both.
    * - R15
      - VDDP floated at 0.36 to 0.39 V in the skew bleed, and high nodes lagged VVDD by 21.6 and 24.6 mV.
      - binding
      - VDDP clamped to VSS by a 0.15/1 um NMOS gated by SLEEP, so the bitlines discharge through the precharge
        devices and no bitline leaks into a cell whose supply descends (``ip/cavrix_psw.spice``).
-     - R15_COVER
+     - ``skew`` row ``skew_node_lag`` at tt on both samples, and ``idle`` row ``powerdown_current`` at ff_hot
+       with each block's share (sign-off). VDDP and the bitlines at most 0.29 and 0.14 mV at ff_hot in
+       power-down (idle deck with the bitlines saved, design run, seed 1).
    * - R16
      - The read-path fault reran the costliest row at ten runs.
      - minor
@@ -134,18 +145,21 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R17
      - The T_B sweep judged a cell by its state at T_B, not by the read after the wake.
      - major
-     - R17_FIX
-     - R17_COVER
+     - Each sweep step starts in the skew bleed with every cell written, bleeds for T_B, wakes as the skew bench
+       does and probes the cells after the wake, on both passes; T_B = 146 us for 60 to 65% kept.
+     - ``make tb-sweep`` (``doc/skew_sweep.md``: 138 to 146 us, 46.5 to 68.0% kept) and ``skew`` row
+       ``kept_fraction`` at the new T_B (sign-off).
    * - R18
      - The skew test's corner study looked at 85 C, where enrollment never runs.
      - major
      - Skew design runs at ss, ff, sf and fs at 27 C and 1.2 V, the enrollment point.
-     - R18_COVER
+     - ``make skew-corners`` (``doc/skew_corners.md``): ff and fs work; ss and sf miss the node lag and are listed
+       as skew-corners. The model's kept set at every corner waits for the model.
    * - R19
      - ``make sim`` ran two startup benches, about 40 minutes to a fingerprint.
      - minor
      - ``make sim`` is one startup run at tt that prints the fingerprint and the figures.
-     - README (section 4, Run times): the time of ``make sim``.
+     - README (section 5, Run times): the time of ``make sim``.
    * - R20
      - The review table was ``docs/review.md``, and every source opened with a long summary.
      - minor
@@ -155,7 +169,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The CI budget did not fit a 2-core machine (356 CPU-min at the first targets).
      - major
      - The whole sign-off held to 200 CPU-min, with per-run targets (architecture, section 6).
-     - R21_COVER
+     - The CI run's time per run and in all (README, section 5); the sign-off misses 200 CPU-min (listed as
+       run-time-signoff).
    * - R22
      - Judging a cell by its state at T_B caps kept_agree_pct near 80%; waking at every step costs 17 CPU-min.
      - binding
@@ -174,5 +189,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R25
      - The cell probes vanish on the extracted array, so every startup and skew run would void.
      - binding
-     - R25_FIX
-     - R25_COVER
+     - The array's schematic is written flat, with the extracted layout's net names (``xr0c0_q``), so schematic
+       and extracted runs probe the same nodes ``xdut.xarr.xr0c0_q``.
+     - ``signoff sim signoff/cavrix.toml startup --corner tt`` with the array's layout key: every figure
+       printed and met on the extraction (2026-12-25). The models configuration does not yet simulate the
+       extraction in sign-off (listed as extracted-array-benches).

@@ -73,17 +73,46 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   count); the skew bench at that T_B kept 71.5 and 73.0% (design runs skew tt 1 and tt 2, 2026-12-24). Cause:
   the sweep counts a cell as kept by its state (the sign of q - qb) at T_B, but at the 25 mV floor the two
   nodes lie within about 20 mV of each other and the wake, not the state at T_B, decides what is read. The
-  kept_fraction row (>= 50%) is met; the design target is not. Fix, not made yet: the sweep takes each step's
-  kept share from a wake and a read, as the skew bench does, over a range past 150 us; listed in
-  `signoff/pending` (tb-sweep-criterion).
+  kept_fraction row (>= 50%) is met; the design target is not. Fix: each sweep step starts in the skew bleed
+  with every cell written, bleeds, wakes as the skew bench does and probes the cells after the wake, on both
+  passes (`make tb-sweep`, `doc/skew_sweep.md`). It chose T_B = 146 us (68.0 and 60.9% kept), and the skew
+  bench at that T_B kept 68.0 and 60.5% (`signoff sim signoff/cavrix.toml skew --corner tt` on the netlist
+  before the drawn array, 2026-12-25).
 - **High nodes lag VVDD by 19 to 25 mV at the skew floor (R2; row skew_node_lag, limit 5 mV).** Symptom: at the
   end of each 149 us bleed at tt, VVDD is at 25 mV and the cells' nodes lie from about 10 mV below to 22 mV
   above it (skew tt 1: 21.6 and 19.4 mV in the two passes; tt 2: 23.4 and 24.6 mV). In the same runs the gated
   periphery rail VDDP is still at 0.36 to 0.39 V at the floor: in the skew bleed (SLEEP = 1, BLEED = 0) nothing
   discharges it. Likely cause (the bitlines were not saved in these runs, so it is not shown): the bitlines,
   precharged from VDDP, leak through the access transistors into the cells and give each cell a tilt by its
-  column and data, which R2 asks to avoid. Fix, not made yet: hold the bitlines (or VDDP) low while SLEEP is
-  high, then rerun the skew bench; listed in `signoff/pending` with the figures.
+  column and data, which R2 asks to avoid. Fix: a weak clamp holds VDDP at VSS while SLEEP is high, and the
+  bitlines follow it through the precharge devices (R15, `ip/cavrix_psw.spice`). The high nodes then lag VVDD
+  by at most 3.97 and 1.83 mV, with the bitlines at 7.8 to 8.9 mV at the floor (the skew run named above).
+- **The skew bench and the sweep stopped in the simulator three times on their way to sign-off** ("timestep
+  too small"). Two sweep steps at 142 us stopped 9 to 14 ns after the SLEEP fall, as VDDP rose: the governor now
+  holds the step to about 22 ps from 0.5 to 30 ns after each later wake. `signoff sim` sample 2 stopped at
+  148.66 us at a clock rise, after steps of 1.37 ns: the awake phases now keep the step under 1 ns, as the
+  startup deck's `.tran` does. Sample 1 then stopped at 149.20 us, 1 ns after SLEEP rose into the pass-2 bleed:
+  the governor now has a window from -0.5 to 25 ns around each entry into a bleed, as at the power-down entry.
+  The bleeds themselves take steps of up to 500 ns (`benches/stim/skew_governor.inc`). With these the skew
+  bench ran through on both samples (`signoff sim signoff/cavrix.toml skew --corner tt`, 2026-12-25).
+- **The skew test stops working at ss and sf at the enrollment point** (R18; `make skew-corners`,
+  `doc/skew_corners.md`, mismatch draw 1, T_B = 146 us). At ss_enroll the high nodes stop following VVDD below
+  0.3 V (lag 133 mV at T_B, median 87 mV) and no cell turns in either pass, so the cells decay through their own
+  leakage, the hard-bleed case of R2. At sf_enroll the lag is 9.0 mV against 5. Cause not isolated yet; not
+  mended, listed in `signoff/pending` (skew-corners).
+
+## Drawn array (layout/array.py)
+
+- **Ones fell to 37.1 and 30.1% at tt on the first extraction** (ones_fraction row 40 to 60%; `signoff sim` of
+  the startup bench with the array's layout key, samples 1 and 2, 2026-12-25). Cause: the two storage-node
+  wires of a cross-coupled pair must cross, and in the Metal2 crossing the wire that crosses high passes the
+  PMOS row and its well. It gains about 47 aF more coupling to VVDD, while the other gains about 30 aF to VSS
+  and 22 aF to the wordline, so every cell leans the same way by about 0.4 to 0.6 offset sigma. A larger gap
+  and a crossing in Metal3, or in Metal3 and Metal4, did not help enough without a large cell. Fix for the
+  population: the crossing's orientation alternates in a checkerboard, and ones are then 51.2 and 48.4% (36
+  bits of sample 1 changed, all from 0 to 1, 30 of them in flipped cells). Each cell keeps its lean, against the
+  budget of 0.1 sigma; a point-symmetric cell is the fix proposed, listed in `signoff/pending`
+  (array-systematic-offset).
 
 ## Simulator notes (macro benches)
 
