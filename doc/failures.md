@@ -95,6 +95,14 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   the governor now has a window from -0.5 to 25 ns around each entry into a bleed, as at the power-down entry.
   The bleeds themselves take steps of up to 500 ns (`benches/stim/skew_governor.inc`). With these the skew
   bench ran through on both samples (`signoff sim signoff/cavrix.toml skew --corner tt`, 2026-12-25).
+- **The array's extracted loads moved the skew test off its T_B** (rows kept_fraction and skew_node_lag; sign-off
+  in `.ci/run` on a clean clone, 2026-12-25). Symptom: at T_B = 146 us the skew bench kept 50.8 and 32.8% of
+  cells (samples 1 and 2), and the high nodes lagged VVDD by 11.0 and 9.1 mV, where `signoff sim` of the netlist
+  before had kept 68.0 and 60.5% with a lag of 4.0 and 1.8 mV. Cause: the wire loads of the drawn array, lumped
+  into `cavrix_array_wires` (VVDD 176 fF against the estimate of 30, bitlines 14.1 fF against 6), slow the skew
+  descent from 9.3 to 9.5 mV/us to 8.4 to 8.8, so VVDD reaches its floor later and the high nodes have not yet
+  settled to it at T_B. The sweep shows the same sensitivity (at 142 us it kept 61.3 and 55.5% with lags of 6.3
+  and 3.6 mV). Fix, not made yet: sweep T_B again on the present netlist; listed in `signoff/pending`.
 - **The skew test stops working at ss and sf at the enrollment point** (R18; `make skew-corners`,
   `doc/skew_corners.md`, mismatch draw 1, T_B = 146 us). At ss_enroll the high nodes stop following VVDD below
   0.3 V (lag 133 mV at T_B, median 87 mV) and no cell turns in either pass, so the cells decay through their own
