@@ -28,7 +28,7 @@ from benches.post import common, rawfile  # noqa: E402
 SEEDS = (1, 2)                          # the skew bench's samples 1 and 2
 PASSES = {"ones": 1, "zeros": 0}
 TARGET = (60.0, 65.0)                   # kept %, architecture, Budgets
-STEPS_US = (138, 142, 146)
+STEPS_US = (146, 152, 158)
 VDD = 1.2                               # tt
 TIGHT = {"tmax": "50n", "options": "reltol=1e-4 chgtol=1e-16"}   # the tolerance check of a step (R13)
 

@@ -136,7 +136,7 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
        devices and no bitline leaks into a cell whose supply descends (``ip/cavrix_psw.spice``).
      - ``skew`` row ``skew_node_lag`` at tt on both samples: met at 4.0 and 1.8 mV by ``signoff sim`` on the
        netlist before the array's lumped loads, missed at 11.0 and 9.1 mV by sign-off on the present one
-       (listed, T_B to be swept again); ``idle`` row ``powerdown_current`` at ff_hot with each block's share,
+       (listed: the sweep run again chose 158 us, not yet run in the bench); ``idle`` row ``powerdown_current`` at ff_hot with each block's share,
        met (sign-off). VDDP and the bitlines at most 0.29 and 0.14 mV at ff_hot in
        power-down (idle deck with the bitlines saved, design run, seed 1).
    * - R16
@@ -149,9 +149,10 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - major
      - Each sweep step starts in the skew bleed with every cell written, bleeds for T_B, wakes as the skew bench
        does and probes the cells after the wake, on both passes; T_B = 146 us for 60 to 65% kept.
-     - ``make tb-sweep`` (``doc/skew_sweep.md``: 138 to 146 us, 46.5 to 68.0% kept) and ``skew`` row
+     - ``make tb-sweep`` (``doc/skew_sweep.md``: 146 to 158 us, 34.0 to 69.9% kept on the present netlist) and ``skew`` row
        ``kept_fraction`` at the new T_B: 68.0 and 60.5% by ``signoff sim`` on the netlist before the array's
-       lumped loads, 50.8 and 32.8% by sign-off on the present one (listed, T_B to be swept again).
+       lumped loads, 50.8 and 32.8% by sign-off on the present one (listed: the sweep run again chose 158
+       us, where it kept 69.9 and 58.2%, not yet run in the bench).
    * - R18
      - The skew test's corner study looked at 85 C, where enrollment never runs.
      - major

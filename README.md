@@ -118,12 +118,13 @@ mismatch samples 1 and 2, the skew and readpath benches at tt and the idle bench
 the read-path fault. Of its 25 spec items 16 passed. Of the nine that failed, seven are the model's and the
 controller's rows, listed in `signoff/pending`, and two are kept_fraction and skew_node_lag, which the lumped
 extracted loads moved (`doc/failures.md`, skew test). That run therefore ended SIGNOFF FAIL, and the two rows
-are listed now. The macro's benches simulate the array's schematic, with the wire loads of its extraction lumped
-to VSS (`cavrix_array_wires`). On the extraction itself, `signoff sim signoff/cavrix.toml startup --corner tt`
-with the array's layout key met every startup row (2026-12-25, before the lumped loads were added): wake 220.2
-and 224.3 ns, ones 51.2 and 48.4%, energy 36.6 and 36.5 pJ, no wrong bit, largest wordline glitch 17.0 mV. The
-model and the controller are not built, so their rows stand in `signoff/pending`. The specification's rows are
-listed below.
+are listed now. The sweep run again on the present netlist chose T_B = 158 us (`doc/skew_sweep.md`), not yet run
+in the skew bench. The macro's benches simulate the array's schematic, with the wire loads of its extraction
+lumped to VSS (`cavrix_array_wires`). On the extraction itself, `signoff sim signoff/cavrix.toml startup
+--corner tt` with the array's layout key met every startup row (2026-12-25, before the lumped loads were added):
+wake 220.2 and 224.3 ns, ones 51.2 and 48.4%, energy 36.6 and 36.5 pJ, no wrong bit, largest wordline glitch
+17.0 mV. The model and the controller are not built, so their rows stand in `signoff/pending`. The
+specification's rows are listed below.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|

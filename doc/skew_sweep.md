@@ -6,15 +6,15 @@ Each step is a transistor run of the whole macro (schematic, tt, 27 C, 1.2 V) on
 
 | T_B (us) | seed 1 kept % | turned 1 % | turned 2 % | VVDD mV | lag mV | seed 2 kept % | turned 1 % | turned 2 % | VVDD mV | lag mV |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 138 | 54.3 | 23.4 | 30.9 | 24.1 | 9.7 | 46.5 | 21.5 | 25.0 | 24.9 | 6.3 |
-| 142 | 61.3 | 27.3 | 34.0 | 24.0 | 6.3 | 55.5 | 25.0 | 30.5 | 24.8 | 3.6 |
-| 146 | 68.0 | 30.1 | 37.9 | 24.0 | 3.3 | 60.9 | 28.1 | 32.8 | 24.7 | 1.3 |
+| 146 | 52.7 | 22.7 | 30.1 | 24.7 | 10.2 | 34.0 | 15.6 | 18.4 | 26.5 | 8.6 |
+| 152 | 61.7 | 27.0 | 34.8 | 24.5 | 5.2 | 48.8 | 22.3 | 26.6 | 26.1 | 4.4 |
+| 158 | 69.9 | 30.9 | 39.1 | 24.4 | 2.1 | 58.2 | 26.6 | 31.6 | 25.9 | 0.9 |
 
-chosen T_B = 146 us: the shortest step whose mean kept share over the seeds is 60 to 65%.
+chosen T_B = 158 us: the shortest step whose mean kept share over the seeds is 60 to 65%.
 
 The sweep's deck starts in the bleed from a set state, where the skew bench writes the rows and enters the bleed from the awake state. The comparison below takes the cells of a skew bench run, probed at the same time after each of its two wakes, against the sweep step of the same T_B and seed.
 
 | skew run | T_B (us) | seed | cells differing, ones | zeros | kept % skew | kept % sweep | mask bits differing |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| `build/skew/signoff_tt/spec/skew/tt_sample_1` | 146 | 1 | 1 | 1 | 68.0 | 68.0 | 2 |
-| `build/skew/signoff_tt/spec/skew/tt_sample_2` | 146 | 2 | 2 | 3 | 60.5 | 60.9 | 5 |
+| `build/ci_signoff_64ac65f/skew/tt_sample_1` | 146 | 1 | 4 | 3 | 50.8 | 52.7 | 7 |
+| `build/ci_signoff_64ac65f/skew/tt_sample_2` | 146 | 2 | 3 | 2 | 32.8 | 34.0 | 5 |
