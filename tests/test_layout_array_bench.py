@@ -1,16 +1,11 @@
 #==============================================================================
 # test_layout_array_bench.py   figures of the array start-up bench
 #==============================================================================
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from rawwriter import write_raw
+import rawwriter
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 
 
@@ -35,16 +30,7 @@ def synthetic(bits, weak=None, guard_mv=0.0, drop=None):
 
 
 def run_post(tmp_path, vectors):
-    write_raw(tmp_path / "array_startup.raw", vectors)
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
-    p = subprocess.run([sys.executable, "-m", "benches.post.array_startup"], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    figures = {}
-    for line in p.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return p, figures
+    return rawwriter.run_post(tmp_path, vectors, "array_startup", VDD)
 
 
 @pytest.fixture

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rawwriter import write_raw
+import rawwriter
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -64,16 +64,7 @@ def synthetic_startup(bits, guard_mv=0.0, drop=None, changed=None):
 
 
 def run_post(tmp_path, vectors, module="startup"):
-    write_raw(tmp_path / f"{module}.raw", vectors)
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
-    p = subprocess.run([sys.executable, "-m", f"benches.post.{module}"], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    figures = {}
-    for line in p.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return p, figures
+    return rawwriter.run_post(tmp_path, vectors, module, VDD)
 
 
 @pytest.fixture

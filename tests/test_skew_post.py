@@ -2,14 +2,13 @@
 # test_skew_post.py   skew figures from a known waveform
 #==========================================================================
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rawwriter import write_raw
+import rawwriter
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.post import common  # noqa: E402
@@ -67,16 +66,7 @@ def synthetic_skew(finger, pass1, pass2, unreadable=False):
 
 
 def run_post(tmp_path, vectors):
-    write_raw(tmp_path / "skew.raw", vectors)
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
-    p = subprocess.run([sys.executable, "-m", "benches.post.skew"], cwd=ROOT, env=env, capture_output=True,
-                       text=True)
-    figures = {}
-    for line in p.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name] = float(value)
-    return p, figures
+    return rawwriter.run_post(tmp_path, vectors, "skew", VDD)
 
 
 @pytest.fixture
