@@ -229,6 +229,10 @@ CPU-min, so it does not fit CI's 120 minutes on a 2-core machine. Its `make test
 configuration's verdict, so `signoff run signoff/cavrix_array.toml` (5 min, SIGNOFF PASS) and pytest (53 passed)
 were run on the same clean clone after it.
 
+Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28 min,
+ss_cold), skew 85 (42 min), readpath 16 (8 min), idle 1 (under a minute) and array_startup 4 (91 to 107 s in the
+array configuration's run of 2026-12-25).
+
 ## 6. Layout
 
 The array is drawn by `layout/array.py`, a KLayout script that places the kit's `nmos` and `pmos` PCells of
