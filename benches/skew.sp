@@ -31,7 +31,7 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 * Simulation
 *--------------------------------------------------------------------------
 .option method=gear
-.tran 1n 296541n 0 500n
+.tran 1n 320541n 0 500n
 .control
 set xtrtol=7
 .include benches/stim/skew_phases.inc

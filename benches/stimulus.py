@@ -23,7 +23,7 @@ WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the syste
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
 # The skew bleed time T_B at tt, the design constant of the skew test (architecture, Skew test), chosen by the
 # recorded sweep `make tb-sweep` (doc/skew_sweep.md) for 60 to 65% of cells kept.
-T_B_NS = 146000.0
+T_B_NS = 158000.0
 
 EDGE_NS = 0.1             # 100 ps edges, as the dac_bridge gives the other inputs
 COLUMNS = ["SLEEP", "BLEED", "RE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]

@@ -116,10 +116,11 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
        kit's OSDI models restart each shorter step from it); a step governor over the wake, each sense, each
        write and each entry into sleep, and tolerances that only loosen. The skew bleeds take steps of up to
        500 ns. The tolerances were shown not to move the startup figures against a tight run at tt and
-       ss_cold. The per-run targets are still missed after three recorded attempts (``doc/failures.md``,
+       ss_cold, nor the bleed and wake of the skew test at 158 us (no cell differs). The per-run targets are still missed after three recorded attempts (``doc/failures.md``,
        simulator notes).
      - Every transistor row judged by sign-off (README, section 4); per-phase cost in the README (section 5);
-       ``benches/tolerance.py`` at tt and ss_cold (README, section 3). The run-time targets are listed as
+       ``benches/tolerance.py`` at tt and ss_cold (README, section 3); ``tb_sweep.py --tight`` at 158 us
+       (``doc/skew_sweep.md``). The run-time targets are listed as
        run-time-startup, run-time-readpath, run-time-skew and run-time-signoff.
    * - R14
      - Inputs came from ``dac_bridge`` outputs wired to the pins, with ideal 100 ps edges.
@@ -148,11 +149,10 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The T_B sweep judged a cell by its state at T_B, not by the read after the wake.
      - major
      - Each sweep step starts in the skew bleed with every cell written, bleeds for T_B, wakes as the skew bench
-       does and probes the cells after the wake, on both passes; T_B = 146 us for 60 to 65% kept.
-     - ``make tb-sweep`` (``doc/skew_sweep.md``: 146 to 158 us, 34.0 to 69.9% kept on the present netlist) and ``skew`` row
-       ``kept_fraction`` at the new T_B: 68.0 and 60.5% by ``signoff sim`` on the netlist before the array's
-       lumped loads, 50.8 and 32.8% by sign-off on the present one (listed: the sweep run again chose 158
-       us, where it kept 69.9 and 58.2%, not yet run in the bench).
+       does and probes the cells after the wake, on both passes; T_B = 158 us for 60 to 65% kept.
+     - ``make tb-sweep`` (``doc/skew_sweep.md``: 146 to 158 us, 34.0 to 69.9% kept on the present netlist, with
+       a tight-tolerance rerun of the 158 us step) and ``skew`` row ``kept_fraction`` at 158 us: 70.3 and 58.2%
+       by ``signoff sim`` of 2026-12-25 09:00, node lag 2.69 and 1.41 mV.
    * - R18
      - The skew test's corner study looked at 85 C, where enrollment never runs.
      - major

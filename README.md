@@ -84,7 +84,7 @@ included after the macro's instance, so the array draws its mismatch first. The 
 | bench | stimulus | rows fed |
 |---|---|---|
 | startup | 200 ns of power-down (SLEEP = BLEED = 1, CLK low); SLEEP falls; a 50-cycle wait, CLK held low for its first 47 cycles; all 256 cells snapshot (R7); rows 0 to 15 read, row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) written one row a cycle and read back; CLK stops and SLEEP rises from the awake state (BLEED high throughout), then 300 ns of power-down | checkerboard_errors, startup_read_errors, wake_time, ones_fraction, wake_read_energy, the guards, wordline_glitches, powerdown_entry, bbm_hg_drop, bbm_wake_lead |
-| skew | power-down, wake, 50 cycles, the fingerprint taken from the cell nodes; pass 1: ones written one row a cycle and checked at the cell nodes, SLEEP = 1 with BLEED = 0 for T_B = 146 us (CLK low), wake, 50 cycles, 16 reads; pass 2: the same with zeros | kept_fraction, skew_write_errors, the skew guards, skew_node_lag |
+| skew | power-down, wake, 50 cycles, the fingerprint taken from the cell nodes; pass 1: ones written one row a cycle and checked at the cell nodes, SLEEP = 1 with BLEED = 0 for T_B = 158 us (CLK low), wake, 50 cycles, 16 reads; pass 2: the same with zeros | kept_fraction, skew_write_errors, the skew guards, skew_node_lag |
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
 | idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
@@ -107,7 +107,12 @@ below. The fingerprint and every error count were equal at both corners.
 | tt | equal, `29f2 0ad8 1b65 ... 7132` | 224.309, 224.318 (0.004%) | 34.079, 33.924 (0.46%) |
 | ss_cold | equal, `29d2 2ad8 3b65 ... 7572` | 255.632, 255.639 (0.003%) | 26.092, 26.035 (0.22%) |
 
-The tight runs took about 110 CPU-min each, with other runs sharing the machine.
+The tight runs took about 110 CPU-min each, with other runs sharing the machine. The skew bleeds' long steps
+were shown the same way on the T_B sweep's deck, which bleeds and wakes with the skew bench's steps and
+tolerances: the 158 us step of mismatch draw 1, rerun with reltol 1e-4, chgtol 1e-16 and steps of at most 50 ns
+throughout, gave the same value in every cell after the wake on both passes, and node lags of 1.90 and 2.08 mV
+against 1.89 and 2.08 mV (`benches/tb_sweep.py --tight`, 2026-12-25, recorded in `doc/skew_sweep.md`; 880 s of
+analysis time each against 280).
 
 ## 4. Results
 
@@ -117,9 +122,9 @@ with eight runs sharing the eight cores of this machine. It runs the startup ben
 mismatch samples 1 and 2, the skew and readpath benches at tt and the idle bench at ff_hot on both samples, and
 the read-path fault. Of its 25 spec items 16 passed. Of the nine that failed, seven are the model's and the
 controller's rows, listed in `signoff/pending`, and two are kept_fraction and skew_node_lag, which the lumped
-extracted loads moved (`doc/failures.md`, skew test). That run therefore ended SIGNOFF FAIL, and the two rows
-are listed now. The sweep run again on the present netlist chose T_B = 158 us (`doc/skew_sweep.md`), not yet run
-in the skew bench. The macro's benches simulate the array's schematic, with the wire loads of its extraction
+extracted loads moved (`doc/failures.md`, skew test), so that run ended SIGNOFF FAIL. The sweep run again on
+the present netlist chose T_B = 158 us (`doc/skew_sweep.md`), and at that T_B `signoff sim signoff/cavrix.toml
+skew --corner tt` (2026-12-25 09:00, "skew sim" below) met both rows on samples 1 and 2. The macro's benches simulate the array's schematic, with the wire loads of its extraction
 lumped to VSS (`cavrix_array_wires`). On the extraction itself, `signoff sim signoff/cavrix.toml startup
 --corner tt` with the array's layout key met every startup row (2026-12-25, before the lumped loads were added):
 wake 220.2 and 224.3 ns, ones 51.2 and 48.4%, energy 36.6 and 36.5 pJ, no wrong bit, largest wordline glitch
@@ -133,7 +138,7 @@ specification's rows are listed below.
 | wake_time | <= 1000 ns, every corner | tt 245.0, 255.6; ss_cold 285.0, 299.7; ff_hot 216.8, 224.5; sf_cold 260.8, 273.8; fs_hot 235.8, 244.5 | as above | met (design target 600 at ss_cold) |
 | powerdown_current | <= 300 nA at ff_hot | ff_hot 44.7, 47.9 | sign-off: idle, ff_hot, samples 1 and 2 | met (design target 150) |
 | ones_fraction | 40 to 60% at tt | tt 50.0, 52.3 | sign-off: startup, tt, samples 1 and 2 | met on the schematic |
-| kept_fraction | >= 50% at tt | tt 50.8, 32.8 (T_B = 146 us) | sign-off: skew, tt, samples 1 and 2 | **not met** on sample 2: the lumped extracted loads slowed the bleed (68.0 and 60.5% before them, `signoff sim`); T_B to be swept again |
+| kept_fraction | >= 50% at tt | tt 70.3, 58.2 (T_B = 158 us) | skew sim: tt, samples 1 and 2 | met on the schematic (50.8 and 32.8% at T_B = 146 us in sign-off) |
 | wake_read_energy | <= 100 pJ at tt | tt 37.9, 37.7 | sign-off: startup, tt | met (design target 50) |
 | masked_error_rate | <= 100 ppm, worst V and T | none | the model is not built | open |
 | model_agreement | >= 95% at tt | none | the model is not built | open |
@@ -149,9 +154,9 @@ The project's own rows (`signoff/cavrix.toml`) are listed below, each with its w
 | bbm_hg_drop | HG within 100 mV of VDD as the strong bleed turns on | 9.86 mV (fs_hot 1) below VDD | as above; met |
 | bbm_wake_lead | strong bleed off before HG falls 0.1 V | 15.3 ns (ff_hot 1) ahead | as above; met |
 | readpath_errors (R16) | 0 wrong bits of 64 | tt 0, 0 | sign-off: readpath, tt, samples 1 and 2; met |
-| skew_write_errors (R4) | 0 bits | tt 0, 0 | sign-off: skew, tt, samples 1 and 2; met |
-| skew_guard_vvdd, skew_guard_qdiff (R6) | < 1 mV | 7e-05 mV (tt 2); 2.53e-05 mV (tt 2) | as above; met |
-| skew_node_lag (R2, R15) | <= 5 mV | tt 10.99, 9.08 mV | as above; **not met** (3.97 and 1.83 mV before the lumped loads) |
+| skew_write_errors (R4) | 0 bits | tt 0, 0 | skew sim: tt, samples 1 and 2 (T_B = 158 us); met |
+| skew_guard_vvdd, skew_guard_qdiff (R6) | < 1 mV | 7.0e-05 mV (tt 2); 2.53e-05 mV (tt 2) | as above; met |
+| skew_node_lag (R2, R15) | <= 5 mV | tt 2.69, 1.41 mV at floors of 24.5 and 25.9 mV | as above; met (10.99 and 9.08 mV at T_B = 146 us in sign-off) |
 
 The planted read-path fault (`tests/faults/sa_swapped_bitlines.patch`, BL and BLB swapped at one sense
 amplifier) is caught: readpath_errors fails on it in sign-off. The layout fault is caught by LVS (section 6).
@@ -198,7 +203,8 @@ The readpath bench at tt, seed 1, took 8.1 CPU-min in all (target 3).
 | whole run | | 7,583 | 23,009 | 547 |
 
 The skew bench at tt, seed 1, took 39.9 CPU-min in all (target 15). With its last governor windows it took
-about 42 CPU-min a run in `signoff sim signoff/cavrix.toml skew --corner tt`.
+about 42 CPU-min a run in `signoff sim signoff/cavrix.toml skew --corner tt` at T_B = 146 us, and 44 CPU-min
+at 158 us (the skew sim of section 4, both samples at once with six other runs on the cores).
 
 | phase | time points | iterations | analysis time (s) |
 |---|---|---|---|
@@ -230,7 +236,7 @@ configuration's verdict, so `signoff run signoff/cavrix_array.toml` (5 min, SIGN
 were run on the same clean clone after it.
 
 Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28 min,
-ss_cold), skew 85 (42 min), readpath 16 (8 min), idle 1 (under a minute) and array_startup 4 (91 to 107 s in the
+ss_cold), skew 90 (44 min at T_B = 158 us), readpath 16 (8 min), idle 1 (under a minute) and array_startup 4 (91 to 107 s in the
 array configuration's run of 2026-12-25).
 
 ## 6. Layout

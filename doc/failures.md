@@ -104,8 +104,9 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   settled to it at T_B. The sweep shows the same sensitivity (at 142 us it kept 61.3 and 55.5% with lags of 6.3
   and 3.6 mV). The sweep on the present netlist reproduces the sign-off figures at 146 us (52.7 and 34.0% kept,
   lags of 10.2 and 8.6 mV) and chose 158 us (69.9 and 58.2% kept, lags of 2.1 and 0.9 mV; `make tb-sweep`,
-  `doc/skew_sweep.md`). Fix, not made yet: the skew bench at T_B = 158 us, to be confirmed by its run; listed
-  in `signoff/pending`.
+  `doc/skew_sweep.md`). Fix: T_B = 158 us. The skew bench then kept 70.3 and 58.2% with lags of 2.69 and
+  1.41 mV, and 2 to 3 mask bits differ from the sweep's (`signoff sim signoff/cavrix.toml skew --corner tt`,
+  2026-12-25 09:00, run folders kept in `build/skew158`).
 - **The skew test stops working at ss and sf at the enrollment point** (R18; `make skew-corners`,
   `doc/skew_corners.md`, mismatch draw 1, T_B = 146 us). At ss_enroll the high nodes stop following VVDD below
   0.3 V (lag 133 mV at T_B, median 87 mV) and no cell turns in either pass, so the cells decay through their own

@@ -18,3 +18,9 @@ The sweep's deck starts in the bleed from a set state, where the skew bench writ
 |---|---:|---:|---:|---:|---:|---:|---:|
 | `build/ci_signoff_64ac65f/skew/tt_sample_1` | 146 | 1 | 4 | 3 | 50.8 | 52.7 | 7 |
 | `build/ci_signoff_64ac65f/skew/tt_sample_2` | 146 | 2 | 3 | 2 | 32.8 | 34.0 | 5 |
+| `build/skew158/tt_sample_1` | 158 | 1 | 3 | 0 | 70.3 | 69.9 | 3 |
+| `build/skew158/tt_sample_2` | 158 | 2 | 1 | 1 | 58.2 | 58.2 | 2 |
+
+Tolerance check (R13): the step of 158 us, seed 1, ones written, rerun with reltol=1e-4 chgtol=1e-16 and a 50n maximum step throughout: 0 cells differ after the wake; node lag at T_B 1.90 mV against 1.89 mV.
+
+Tolerance check (R13): the step of 158 us, seed 1, zeros written, rerun with reltol=1e-4 chgtol=1e-16 and a 50n maximum step throughout: 0 cells differ after the wake; node lag at T_B 2.08 mV against 2.08 mV.
