@@ -72,3 +72,15 @@ layout-rules: layout
 
 clean:
 	rm -rf build
+
+#--------------------------------------------------------------------------
+# Datasheet plots
+#--------------------------------------------------------------------------
+# Drawn from recorded runs only: a startup run at tt, sample 1 (by default the signoff sim of the extracted
+# array), the T_B sweep record, and the model's error rate once the model writes it.
+STARTUP_RAW ?= /work/main/build/helpers/layout/signoff/cavrix.sim.startup/spec/startup/tt_sample_1/startup.raw
+ERROR_RATE  ?= build/model/error_rate.json
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py --startup $(STARTUP_RAW) --sweep doc/skew_sweep.md \
+	  --error-rate $(ERROR_RATE) --out doc/plots
