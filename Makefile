@@ -76,9 +76,9 @@ clean:
 #--------------------------------------------------------------------------
 # Datasheet plots
 #--------------------------------------------------------------------------
-# Drawn from recorded runs only: a startup run at tt, sample 1 (by default the signoff sim of the extracted
-# array), the T_B sweep record, and the model's error rate once the model writes it.
-STARTUP_RAW ?= /work/main/build/helpers/layout/signoff/cavrix.sim.startup/spec/startup/tt_sample_1/startup.raw
+# Drawn from recorded runs only: a startup run at tt, sample 1 (by default where `signoff sim
+# signoff/cavrix.toml startup --corner tt` writes it), the T_B sweep record, and the model's error rate.
+STARTUP_RAW ?= build/signoff/cavrix.sim.startup/spec/startup/tt_sample_1/startup.raw
 ERROR_RATE  ?= build/model/error_rate.json
 .PHONY: plots
 plots:
