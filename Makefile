@@ -5,7 +5,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean
+.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
+        ctrl ctrl-reset ctrl-flow
 
 all: build
 
@@ -69,6 +70,30 @@ layout:
 	  -rd out=build/layout/cavrix_array.gds -rd png=build/layout/cavrix_array.png
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/cavrix_array.gds
+
+#--------------------------------------------------------------------------
+# Enrollment controller
+#--------------------------------------------------------------------------
+# Command benches of the sign-off: each works in SIGNOFF_DIR when signoff
+# runs it, and in its own folder under build/ otherwise.
+IVERILOG ?= iverilog
+VVP      ?= vvp
+CTRL_DIR  = $(or $(SIGNOFF_DIR),build/ctrl)
+CTRL_RTL  = rtl/cavrix_clock_gate.sv rtl/cavrix_enroll.sv
+
+ctrl:
+	mkdir -p $(CTRL_DIR)
+	$(IVERILOG) -g2012 -o $(CTRL_DIR)/enroll_tb.vvp $(CTRL_RTL) tb/cavrix_macro_model.sv tb/cavrix_enroll_tb.sv
+	$(VVP) -n $(CTRL_DIR)/enroll_tb.vvp
+
+ctrl-reset:
+	mkdir -p $(CTRL_DIR)
+	$(IVERILOG) -g2012 -o $(CTRL_DIR)/reset_tb.vvp $(CTRL_RTL) tb/cavrix_enroll_reset_tb.sv
+	$(VVP) -n $(CTRL_DIR)/reset_tb.vvp
+
+# The stock flow on two threads, its work folder under build/ (flow/run.py)
+ctrl-flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
