@@ -1,15 +1,10 @@
 # =========================================================================
 # test_ctrl_model.py   known answers of the controller bench's macro
 # =========================================================================
-import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
 
 def run_case(tmp_path):

@@ -18,10 +18,10 @@ that T_B. The fingerprint output keeps its last value. A `step_tb` of 0 stops at
 The macro's CLK is the system clock through the kit's integrated clock gate (`rtl/cavrix_clock_gate.sv`,
 sg13g2_lgcp_1 in synthesis), which passes whole cycles only. The clock runs in the access bursts and in the
 last 3 cycles of each wake wait. It is held low in every cycle in which SLEEP is high or changes, through the
-first 47 cycles of each wake wait, and in the idle and waiting cycles. Each burst of 16 accesses is followed by
+first 47 cycles of each wake wait, and in the IDLE, ALIGN and EVAL states. Each burst of 16 accesses is followed by
 one clocked idle cycle, whose rise ends the last access.
 
-The sleep times are counted on `tick`, a slow input such as a 1 us strobe. A sleep starts on a synchronised tick
+The sleep times are counted on `tick`, a slow input such as a 1 MHz square wave. A sleep starts on a synchronised tick
 edge. A counter clocked by the tick itself then counts the T_B or PD_TICKS edges that follow, so the bleed lasts
 T_B ticks plus about one clock cycle, whatever the tick's phase. This counter runs with the system clock stopped,
 so a co-simulation can stop the clock through the bleed and restart it before T_B ends. The clock domain sees
@@ -37,14 +37,16 @@ reset by `rst_n`.
 | port | dir | meaning |
 |---|---|---|
 | clk | in | 50 MHz system clock |
-| rst_n | in | asynchronous reset, released after a clk rise; the macro is powered down in reset |
-| tick | in | slow tick that counts the sleep times; high and low for at least two clock cycles each |
+| rst_n | in | asynchronous reset, released after a clk rise, with the macro powered down in reset |
+| tick | in | slow tick that counts the sleep times, high and low for at least two clock cycles each |
 | start | in | a rising edge starts a whole enrollment from idle |
 | step_start, step_tb[11:0] | in | a rising edge starts the one-step entry at step_tb ticks |
 | m_clk | out | CLK of the macro, the gated clk |
 | m_sleep, m_bleed, m_re, m_we, m_a[3:0], m_d[15:0] | out | SLEEP, BLEED, RE, WE, A and D of the macro, changed just after a clk rise |
 | m_q[15:0] | in | Q of the macro, sampled two clk rises after the rise that starts the read |
-| busy, done, fail | out | a run is under way; the last run ended; it ended without a result |
+| busy | out | a run is under way |
+| done | out | the last run has ended, and its results are held |
+| fail | out | the last run ended without a result |
 | tb_chosen[11:0] | out | the chosen T_B in ticks (0 after a failure) |
 | kept[8:0] | out | kept cells at the chosen T_B |
 | fingerprint[255:0], mask[255:0] | out | bit 16r + c is row r, column c |
@@ -137,8 +139,8 @@ figures and met each row.
 | controller_bench_failures (`ctrl.failures`) | 0 | 0 | `make ctrl`, `build/ctrl`: 8.6 s of wall and CPU time |
 | controller_reset_unknowns (`ctrl_reset.unknown_outputs`) | 0 | 0 of 562 output bits at 2,098 checks | `make ctrl-reset`, `build/ctrl`: 1.0 s |
 | controller_route_violations (`ctrl_flow.route_violations`) | 0 | 0 | `make ctrl-flow`, `build/flow`: 365 s of wall time, 609 s of CPU time |
-| controller_slack_slow (`ctrl_flow.slack_slow_ns`) | >= 0 ns | 0.272 ns (hold; setup 6.925 ns) | as above |
-| controller_slack_fast (`ctrl_flow.slack_fast_ns`) | >= 0 ns | 0.117 ns (hold; setup 7.527 ns) | as above |
+| controller_slack_slow (`ctrl_flow.slack_slow_ns`) | >= 0 ns | 0.272 ns, hold (setup 6.925 ns) | as above |
+| controller_slack_fast (`ctrl_flow.slack_fast_ns`) | >= 0 ns | 0.117 ns, hold (setup 7.527 ns) | as above |
 
 The bench's cases gave the results below (`make ctrl`, `build/ctrl`).
 
