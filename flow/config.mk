@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 #--------------------------------------------------------------------------
 # Floorplan and placement
 #--------------------------------------------------------------------------
-# 562 outputs set the perimeter rather than the cell area
+# 561 output pins set the perimeter rather than the cell area
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

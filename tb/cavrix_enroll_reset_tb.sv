@@ -5,7 +5,7 @@
 
 module cavrix_enroll_reset_tb;
 
-    localparam int OUTPUTS = 562;
+    localparam int OUTPUTS = 561;
 
     logic        clk = 1'b0;
     always #10 clk = ~clk;
@@ -39,6 +39,24 @@ module cavrix_enroll_reset_tb;
     //----------------------------------------------------------------------
     logic [OUTPUTS-1:0] unknown = '0;
     int                 checks  = 0;
+
+    // Name of a bit of the concatenation above
+    function automatic string name_of(input int i);
+        if (i < 256) return $sformatf("mask[%0d]", i);
+        if (i < 512) return $sformatf("fingerprint[%0d]", i - 256);
+        if (i < 521) return $sformatf("kept[%0d]", i - 512);
+        if (i < 533) return $sformatf("tb_chosen[%0d]", i - 521);
+        if (i < 536) return i == 533 ? "fail" : i == 534 ? "done" : "busy";
+        if (i < 552) return $sformatf("m_d[%0d]", i - 536);
+        if (i < 556) return $sformatf("m_a[%0d]", i - 552);
+        case (i)
+            556: return "m_we";
+            557: return "m_re";
+            558: return "m_bleed";
+            559: return "m_sleep";
+            default: return "m_clk";
+        endcase
+    endfunction
 
     task automatic look();
         checks++;
@@ -97,7 +115,7 @@ module cavrix_enroll_reset_tb;
         look_cycles(400);
 
         for (int i = 0; i < OUTPUTS; i++)
-            if (unknown[i]) $display("unknown: output bit %0d", i);
+            if (unknown[i]) $display("unknown after reset: %s", name_of(i));
         $display("checks: %0d", checks);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;

@@ -109,7 +109,7 @@ and the bench prints `failures = N`. Its cases are listed below.
 
 `make ctrl-reset` runs `tb/cavrix_enroll_reset_tb.sv`. It holds every other input unknown through the reset,
 releases it, runs an enrollment with a short timer setting, resets again in its midst and runs the one-step
-entry. It checks all 562 output bits a quarter period after every clock edge, and prints the count of bits
+entry. It checks all 561 output bits a quarter period after every clock edge, and prints the count of bits
 found unknown at any check as `unknown_outputs = N`.
 
 The planted logic fault `tests/faults/ctrl_mask_compare.patch` inverts the mask compare.
@@ -137,7 +137,7 @@ figures and met each row.
 | row | limit | figure | run |
 |---|---|---|---|
 | controller_bench_failures (`ctrl.failures`) | 0 | 0 | `make ctrl`, `build/ctrl`: 8.6 s of wall and CPU time |
-| controller_reset_unknowns (`ctrl_reset.unknown_outputs`) | 0 | 0 of 562 output bits at 2,098 checks | `make ctrl-reset`, `build/ctrl`: 1.0 s |
+| controller_reset_unknowns (`ctrl_reset.unknown_outputs`) | 0 | 0 of 561 output bits at 2,098 checks | `make ctrl-reset`, `build/ctrl`: 1.0 s |
 | controller_route_violations (`ctrl_flow.route_violations`) | 0 | 0 | `make ctrl-flow`, `build/flow`: 365 s of wall time, 609 s of CPU time |
 | controller_slack_slow (`ctrl_flow.slack_slow_ns`) | >= 0 ns | 0.272 ns, hold (setup 6.925 ns) | as above |
 | controller_slack_fast (`ctrl_flow.slack_fast_ns`) | >= 0 ns | 0.117 ns, hold (setup 7.527 ns) | as above |
