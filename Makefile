@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
-        ctrl ctrl-reset ctrl-flow
+        ctrl ctrl-reset ctrl-flow ctrl-gates
 
 all: build
 
@@ -94,6 +94,18 @@ ctrl-reset:
 # The stock flow on two threads, its work folder under build/ (flow/run.py)
 ctrl-flow:
 	$(PYTHON) flow/run.py
+
+# Both benches on the routed netlist of the last ctrl-flow, with the kit's cell models; a design run
+CELL_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ROUTED      = build/flow/results/ihp-sg13g2/cavrix_enroll/base/6_final.v
+ctrl-gates:
+	mkdir -p build/ctrl_gates
+	$(IVERILOG) -g2012 -DGATES -o build/ctrl_gates/enroll_tb.vvp $(CELL_MODELS)/sg13g2_udp.v \
+	  $(CELL_MODELS)/sg13g2_stdcell.v $(ROUTED) tb/cavrix_macro_model.sv tb/cavrix_enroll_tb.sv 2> build/ctrl_gates/compile.log
+	$(IVERILOG) -g2012 -DGATES -o build/ctrl_gates/reset_tb.vvp $(CELL_MODELS)/sg13g2_udp.v \
+	  $(CELL_MODELS)/sg13g2_stdcell.v $(ROUTED) tb/cavrix_enroll_reset_tb.sv 2>> build/ctrl_gates/compile.log
+	$(VVP) -n build/ctrl_gates/enroll_tb.vvp
+	$(VVP) -n build/ctrl_gates/reset_tb.vvp
 
 clean:
 	rm -rf build

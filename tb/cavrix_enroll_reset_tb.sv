@@ -21,8 +21,12 @@ module cavrix_enroll_reset_tb;
     logic [8:0]  kept;
     logic [255:0] fingerprint, mask;
 
-    // Short timer settings, so that the run reaches every state quickly
-    cavrix_enroll #(.PD_TICKS(2), .TB_FIRST(3), .TB_STEP(1), .TB_STEPS(2), .TICK_TIMEOUT(64)) dut (
+    // Short timer settings, except on the routed netlist (GATES)
+    cavrix_enroll
+`ifndef GATES
+    #(.PD_TICKS(2), .TB_FIRST(3), .TB_STEP(1), .TB_STEPS(2), .TICK_TIMEOUT(64))
+`endif
+    dut (
         .clk(clk), .rst_n(rst_n), .tick(tick),
         .start(start), .step_start(step_start), .step_tb(step_tb),
         .m_clk(m_clk), .m_sleep(m_sleep), .m_bleed(m_bleed), .m_re(m_re), .m_we(m_we),

@@ -55,10 +55,15 @@ module cavrix_enroll_tb;
     logic [8:0]  kept;
     logic [255:0] fingerprint, mask;
 
-    cavrix_enroll #(
+    // The routed netlist (GATES) has the defaults built in
+    cavrix_enroll
+`ifndef GATES
+    #(
         .PD_TICKS(PD_TICKS), .TB_FIRST(TB_FIRST), .TB_STEP(TB_STEP), .TB_STEPS(TB_STEPS),
         .KEEP_TARGET(KEEP_TARGET), .TICK_TIMEOUT(TICK_TIMEOUT)
-    ) dut (
+    )
+`endif
+    dut (
         .clk(clk), .rst_n(rst_n), .tick(tick),
         .start(start), .step_start(step_start), .step_tb(step_tb),
         .m_clk(m_clk), .m_sleep(m_sleep), .m_bleed(m_bleed), .m_re(m_re), .m_we(m_we),

@@ -159,6 +159,12 @@ With the planted fault applied to a copy, the bench printed `failures = 36` and 
 missed controller_bench_failures. The whole fault check of `signoff run` was not run, because it first runs
 every bench of the configuration.
 
+`make ctrl-gates` runs both benches on the routed netlist of that flow run (`6_final.v`) with the kit's
+Verilog cell models, without delays, as a design run that sign-off does not judge. Both benches ran with their
+defaults there, the reset test with the controller's default timer settings. The bench printed the same case
+results and `failures = 0`, and the reset test `unknown_outputs = 0` (`build/ctrl_gates`, 74 s of wall and CPU
+time).
+
 The routed block is listed below (`build/flow`, the flow's final report).
 
 | figure | value |
