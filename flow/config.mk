@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 #--------------------------------------------------------------------------
 # Floorplan and placement
 #--------------------------------------------------------------------------
-# 561 output pins set the perimeter rather than the cell area
+# Core sized from the cell area, its perimeter holding the 594 pins
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

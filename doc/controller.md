@@ -160,8 +160,8 @@ missed controller_bench_failures. The whole fault check of `signoff run` was not
 every bench of the configuration.
 
 `make ctrl-gates` runs both benches on the routed netlist of that flow run (`6_final.v`) with the kit's
-Verilog cell models, without delays, as a design run that sign-off does not judge. Both benches ran with their
-defaults there, the reset test with the controller's default timer settings. The bench printed the same case
+Verilog cell models, without delays, as a design run that sign-off does not judge. The reset test ran there
+with the controller's default timer settings, which the netlist holds. The bench printed the same case
 results and `failures = 0`, and the reset test `unknown_outputs = 0` (`build/ctrl_gates`, 74 s of wall and CPU
 time).
 
