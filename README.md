@@ -5,8 +5,8 @@ microcontroller. A 16 x 16 array of 6T cells (sg13_lv MOS, 1.2 V) sits on a gate
 cells take at power-up form a 256-bit device identity. The macro has a defined power-down and wake-up, and a
 two-pass skew test (write, slow bleed, wake, read) masks the bits that noise can flip. This repository holds
 the transistor netlists, the drawn array, the benches that drive the macro as a system would, the measurement
-scripts and the sign-off configurations. The Python error model and the SystemVerilog enrollment controller
-are not built yet.
+scripts, the SystemVerilog enrollment controller with its benches and routed flow (`doc/controller.md`), and
+the sign-off configurations. The Python error model is not built yet.
 
 ## 1. Design
 
