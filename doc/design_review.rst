@@ -36,7 +36,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - One fixed T_B keeps nearly all cells at ff and almost none at ss.
      - binding
      - T_B searched per die by the controller, with the same rule in the model.
-     - Not built: the model and controller (listed).
+     - ``ctrl`` row ``controller_bench_failures`` (the search's stop, its failure flag and its bounded stop
+       without ticks, ``doc/controller.md``); the model not built (listed).
    * - R4
      - A bulk write of all rows fails at sf_cold and inflates the kept share.
      - binding
@@ -93,7 +94,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.
      - major
      - The search runs both passes at each step and stops on the total kept share.
-     - ``make tb-sweep`` (``doc/skew_sweep.md``); the controller and model not built (listed as review2-case2).
+     - ``make tb-sweep`` (``doc/skew_sweep.md``) and the controller's search, checked by ``ctrl``; the model not
+       built (listed as review2-case2).
    * - Case 3
      - No bench entered power-down from the awake state.
      - binding
@@ -108,7 +110,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - No one owns the power-down that must precede the enrolled fingerprint.
      - major
      - Every enrollment starts with SLEEP = BLEED = 1 for the swept minimum power-down time.
-     - Not built: the controller and the sweep (listed as review2-case5).
+     - The controller's power-down of PD_TICKS ticks, checked by ``ctrl``; the sweep of that time not built
+       (listed as review2-case5).
    * - R13
      - Simulation cost: startup 41 CPU-min at tt, skew about 2 h, so sign-off judged 1 row of 24.
      - major
@@ -184,7 +187,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - A controller-driven skew bench would run the whole enrollment, about 156 CPU-min.
      - major
      - A one-step entry of the controller at a given T_B; the skew bench uses it at the design T_B.
-     - Not built: the controller (listed).
+     - The entry is built and checked by ``ctrl`` (``controller_bench_failures``); the skew bench is not yet
+       driven through it under d_cosim (listed as skew-cosim).
    * - R24
      - The model fault was planted in the bitcell schematic, which the extracted array replaces.
      - major
