@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean
+.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules model clean
 
 all: build
 
@@ -69,6 +69,18 @@ layout:
 	  -rd out=build/layout/cavrix_array.gds -rd png=build/layout/cavrix_array.png
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/cavrix_array.gds
+
+#--------------------------------------------------------------------------
+# Error model
+#--------------------------------------------------------------------------
+# The model bench through signoff at a corner (MODEL_CORNER, default tt), both samples, one ngspice process
+# each (doc/model.md). Until signoff/cavrix.toml holds the bench, signoff/model_bench.toml.txt is added to it.
+MODEL_CORNER ?= tt
+model:
+	@mkdir -p build
+	@if grep -q '^name = "model"' signoff/cavrix.toml; then cp signoff/cavrix.toml build/model.toml; \
+	  else cat signoff/cavrix.toml signoff/model_bench.toml.txt > build/model.toml; fi
+	CAVRIX_MODEL_PROCESSES=1 $(SIGNOFF) sim build/model.toml model --corner $(MODEL_CORNER)
 
 clean:
 	rm -rf build

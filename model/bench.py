@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+# =========================================================================
+# bench.py   the model bench: simulations, figures, checks
+# =========================================================================
+"""python3 -m model.bench   (a signoff command bench: SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, ...)"""
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import stimulus  # noqa: E402
+from benches.post import rawfile  # noqa: E402
+from model import decks  # noqa: E402
+from model.error_model import (ModelError, agreement, enrolled_value, error_rate, kept, ktc_sigma,  # noqa: E402
+                               noise_sigma, read_after_wake, search_tb, startup_offset)
+
+#--------------------------------------------------------------------------
+# Operating points and constants
+#--------------------------------------------------------------------------
+SUPPLIES = (1.08, 1.2, 1.32)
+TEMPS = (-20, 27, 85)
+ENROLL = (1.2, 27)                  # enrollment: s_i and the skew bleed
+# Start-up decides while VVDD passes 3/8 of the supply: in the tt wake (sample 1) 96.5% of the cells hold
+# their final sign from VVDD = 0.45 V on. The storage nodes charge during the ramp, which lowers their common
+# mode: a 2 nA sink on each node puts the bisection's median common mode at 0.175 V, the wake's 0.171 V at
+# that VVDD. Both scale with the supply, whose ramp runs in a fixed time.
+DECIDE_FRACTION = 0.375
+CHARGE_A = 2.0e-9                   # at 1.2 V
+RESOLUTION_V = 0.5e-3               # bisection and operating point checks (R9)
+KTC_BOUNDS = (0.5, 10.0)            # sigma_n within these multiples of sqrt(kT/C) (R9)
+KEPT_TARGET = 0.60                  # the T_B search's target (architecture, Skew test)
+KEPT_MIN_PCT = 50.0                 # design review 2, case 1: the transistor mask at tt
+KEPT_FLOOR_PCT = 10.0               # R3: a kept set under 10% fails the run
+BLEED_SPAN = 2.0                    # the corner bleeds run to this multiple of the design T_B
+SEARCH_STEP_NS = 1000.0
+PROCESSES = int(os.environ.get("CAVRIX_MODEL_PROCESSES", "2"))     # ngspice processes at once
+FAIL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no convergence|aborted|"
+                  r"no such vector|not available or has zero length|can't find", re.I | re.M)
+
+
+def points():
+    """(supply, decision supply, charging current, temperature) of the nine points, supply fastest."""
+    return [(v, round(DECIDE_FRACTION * v, 4), CHARGE_A * v / 1.2, t) for t in TEMPS for v in SUPPLIES]
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+#--------------------------------------------------------------------------
+# Simulation
+#--------------------------------------------------------------------------
+def ngspice(run, deck):
+    """Runs one deck in its folder; returns (wall s, CPU s). A failed or erring run raises ModelError."""
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi_lines())
+    start = time.time()
+    with open(run / "run.log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    wall, cpu = time.time() - start, usage.ru_utime + usage.ru_stime
+    text = (run / "run.log").read_text(errors="replace")
+    bad = FAIL.search(text)
+    if p.returncode or bad:
+        raise ModelError(f"ngspice failed in {run}: " + (bad.group(0) if bad else f"exit {p.returncode}"))
+    return wall, cpu
+
+
+def osdi_lines():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    return "".join(f"osdi {root}/{n}\n" for n in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+
+
+def offset_run(top, header, netlist):
+    run = top / "offset"
+    run.mkdir(parents=True, exist_ok=True)
+    decks.fill("offset.sp", run, header, netlist)
+    (run / "sources.inc").write_text(decks.offset_sources())
+    (run / "offset_control.inc").write_text(decks.offset_control(points()))
+    return run, ngspice(run, "offset.sp")
+
+
+def noise_points():
+    """Indices of the points where .noise runs: sigma_n(T) at the enrollment supply."""
+    return [k for k, p in enumerate(points()) if p[0] == ENROLL[0]]
+
+
+def noise_run(top, header, netlist, balances):
+    run = top / "noise"
+    run.mkdir(parents=True, exist_ok=True)
+    r, c = decks.NOISE_CELLS[0]
+    decks.fill("noise.sp", run, header, netlist, probe_q=decks.node(r, c, "q"), probe_qb=decks.node(r, c, "qb"))
+    (run / "sources.inc").write_text(decks.offset_sources(inductor=True))
+    (run / "noise_control.inc").write_text(decks.noise_control([points()[k] for k in noise_points()],
+                                                               [balances[k] for k in noise_points()]))
+    return run, ngspice(run, "noise.sp")
+
+
+def wake_run(top, header, netlist, name, written, bleed_ns, wake):
+    """A transient of the array with its header and bleed: the power-up (written None), or a skew bleed of
+    bleed_ns from a written state, with or without the wake that ends it."""
+    run = top / name
+    run.mkdir(parents=True, exist_ok=True)
+    fall = decks.POWERDOWN_NS + 1.0 if written is None else (bleed_ns if wake else None)
+    stop = (fall + decks.PROBE_NS) if fall is not None else bleed_ns
+    decks.fill("wake.sp", run, header, netlist, vsupply=ENROLL[0] if written is not None else supply(),
+               tstop=f"{stop + 1.0:.1f}n", raw=f"{name}.raw")
+    (run / "pins.inc").write_text(decks.pins(fall, bleed=written is None))
+    (run / "start.inc").write_text(decks.start(written))
+    return run, ngspice(run, "wake.sp"), fall, stop
+
+
+def supply():
+    return float(env("SIGNOFF_VDD"))
+
+
+#--------------------------------------------------------------------------
+# Results
+#--------------------------------------------------------------------------
+def cell_diff(raw, t):
+    """q - qb of every cell at time t (s)."""
+    return np.array([rawfile.at(raw, decks.node(r, c, "q"), t) - rawfile.at(raw, decks.node(r, c, "qb"), t)
+                     for r, c in decks.CELLS])
+
+
+def cell_read(raw, t, vdd):
+    """Bits of the cells at time t; every cell must be resolved (|q - qb| above half the supply)."""
+    d = cell_diff(raw, t)
+    if np.any(np.abs(d) < 0.5 * vdd):
+        raise ModelError(f"{int(np.sum(np.abs(d) < 0.5 * vdd))} cells unresolved at {t * 1e9:.1f} ns")
+    return (d > 0).astype(int)
+
+
+def offsets_from(run):
+    """V_os,i at every point [point, cell], and the balance points that .noise holds."""
+    out, balances = [], []
+    for k in range(len(points())):
+        raw = rawfile.read(run / f"offset{k}.raw")
+        if int(round(rawfile.vector(raw, "ops")[0])) != 2 + decks.STEPS:
+            raise ModelError(f"point {k}: {raw['ops'][0]:g} of {2 + decks.STEPS} operating points solved")
+        if rawfile.vector(raw, "checks")[0] > RESOLUTION_V:
+            raise ModelError(f"point {k}: V(q) - V(qb) misses its source by {raw['checks'][0] * 1e3:.3f} mV (R9)")
+        out.append(startup_offset(rawfile.vector(raw, "lo"), rawfile.vector(raw, "hi"), rawfile.vector(raw, "ilo"), rawfile.vector(raw, "ihi"), RESOLUTION_V))
+        balances.append(0.5 * (rawfile.vector(raw, "lo") + rawfile.vector(raw, "hi")))
+    return np.array(out), balances
+
+
+def noise_from(run):
+    """sigma_n(T) and sqrt(kT/C) at each of the nine points (V), from the runs at the enrollment supply; a
+    missing or unchecked result raises ModelError."""
+    sigma, bound = [], []
+    for k, (_, _, _, temp) in enumerate(points()[i] for i in noise_points()):
+        miss = rawfile.vector(rawfile.read(run / f"noise{k}_op.raw"), "miss")[0]
+        if miss > RESOLUTION_V:
+            raise ModelError(f"noise point {k}: the balance point misses by {miss * 1e3:.3f} mV (R9)")
+        totals = [rawfile.vector(rawfile.read(run / f"noise{k}_cell{j}.raw"), "onoise_total")[0]
+                  for j in range(len(decks.NOISE_CELLS))]
+        z = log_value(run / "run.log", f"zdiff_{k}")
+        if not z > 0:
+            raise ModelError(f"noise point {k}: no impedance at the probed cell")
+        c_diff = 1.0 / (2 * np.pi * decks.C_PROBE_HZ * z)
+        sigma.append(noise_sigma(totals))
+        bound.append(ktc_sigma(c_diff, temp))
+        ratio = sigma[-1] / bound[-1]
+        if not KTC_BOUNDS[0] <= ratio <= KTC_BOUNDS[1]:
+            raise ModelError(f"noise point {k}: sigma_n is {ratio:.2f} x sqrt(kT/C), outside {KTC_BOUNDS} (R9)")
+    by_temp = {points()[i][3]: (sn, b) for i, sn, b in zip(noise_points(), sigma, bound)}
+    return (np.array([by_temp[p[3]][0] for p in points()]), np.array([by_temp[p[3]][1] for p in points()]))
+
+
+def log_value(log, name):
+    """A value that the deck echoed as `name = value` into its log."""
+    if not log.exists():
+        raise ModelError(f"{log}: no log")
+    found = re.findall(rf"^{name} = (\S+)\s*$", log.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise ModelError(f"{log}: {len(found)} lines '{name} = value'")
+    return float(found[0])
+
+
+def residuals(raw, bleed_ns):
+    """Bleed times (ns) on a 1 us grid and each cell's q - qb at them [time, cell]."""
+    times = np.arange(SEARCH_STEP_NS, bleed_ns + 0.5, SEARCH_STEP_NS)
+    times[-1] = min(times[-1], bleed_ns - 1.0)          # just before the SLEEP fall that ends the bleed
+    return times, np.array([cell_diff(raw, t * 1e-9) for t in times])
+
+
+#--------------------------------------------------------------------------
+# Bench
+#--------------------------------------------------------------------------
+def measure():
+    top = Path(env("SIGNOFF_DIR"))
+    header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
+    corner = env("SIGNOFF_CORNER")
+    typical = corner == "tt"
+    t_b = stimulus.T_B_NS
+    bleed_ns = t_b if typical else BLEED_SPAN * t_b
+    notes, phases = [], {}
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = {"offset": pool.submit(offset_run, top, header, netlist),
+                "bleed_ones": pool.submit(wake_run, top, header, netlist, "bleed_ones", 1, bleed_ns, typical),
+                "bleed_zeros": pool.submit(wake_run, top, header, netlist, "bleed_zeros", 0, bleed_ns, typical)}
+        if typical:
+            jobs["powerup"] = pool.submit(wake_run, top, header, netlist, "powerup", None, None, True)
+        run, phases["offset"] = jobs["offset"].result()
+        offsets, balances = offsets_from(run)
+        noise_job = pool.submit(noise_run, top, header, netlist, balances)
+        runs = {}
+        for name in [n for n in jobs if n != "offset"]:
+            out = jobs[name].result()
+            runs[name] = out
+            phases[name] = out[1]
+        run, phases["noise"] = noise_job.result()
+    sigma_n, ktc = noise_from(run)
+
+    # Enrollment and kept set
+    enroll = points().index(next(p for p in points() if (p[0], p[3]) == ENROLL))
+    s = enrolled_value(offsets[enroll])
+    raws = {n: rawfile.read(runs[n][0] / f"{n}.raw") for n in runs}
+    times, res_ones = residuals(raws["bleed_ones"], bleed_ns)
+    _, res_zeros = residuals(raws["bleed_zeros"], bleed_ns)
+    figures = {}
+    if typical:
+        # the rule at the design T_B, against the transistor mask of the wakes from it
+        k = len(times) - 1
+        rule = kept(read_after_wake(res_ones[k], offsets[enroll]), read_after_wake(res_zeros[k], offsets[enroll]))
+        read = {n: cell_read(raws[n], (runs[n][2] + decks.PROBE_NS) * 1e-9, ENROLL[0])
+                for n in ("bleed_ones", "bleed_zeros")}
+        mask = kept(read["bleed_ones"], read["bleed_zeros"])
+        powerup = cell_read(raws["powerup"], (runs["powerup"][2] + decks.PROBE_NS) * 1e-9, supply())
+        figures["agree_pct"] = agreement((s > 0).astype(int), powerup)
+        figures["kept_agree_pct"] = agreement(rule, mask)
+        figures["kept_pct"] = 100.0 * mask.mean()
+        figures["kept_model_pct"] = 100.0 * rule.mean()
+        figures["t_b_us"] = t_b / 1000.0
+        if figures["kept_pct"] < KEPT_MIN_PCT:
+            raise ModelError(f"the transistor skew mask keeps {figures['kept_pct']:.1f}% at T_B = {t_b / 1000:g} us, "
+                             f"under {KEPT_MIN_PCT:g}% (design review 2, case 1)")
+    else:
+        k, mask, reached = search_tb(times, res_ones, res_zeros, offsets[enroll], KEPT_TARGET)
+        if not reached:
+            notes.append(f"note: no bleed time up to {bleed_ns / 1000:g} us keeps {100 * KEPT_TARGET:g}%")
+        figures["kept_model_pct"] = 100.0 * mask.mean()
+        figures["t_b_us"] = times[k] / 1000.0
+    if 100.0 * mask.mean() < KEPT_FLOOR_PCT:
+        raise ModelError(f"{100 * mask.mean():.1f}% of cells kept, under {KEPT_FLOOR_PCT:g}% (R3)")
+    means, worst = error_rate(offsets, s, sigma_n, mask)
+    figures["error_ppm"] = 1e6 * worst
+    worst_point = points()[int(np.argmax(means))]
+    figures["worst_vdd"] = worst_point[0]
+    figures["worst_temp"] = worst_point[3]
+    figures["offset_sigma_mv"] = 1e3 * float(np.std(offsets[enroll]))
+    figures["noise_sigma_mv"] = 1e3 * float(sigma_n[enroll])
+    figures["ktc_sigma_mv"] = 1e3 * float(ktc[enroll])
+    figures["kept_n"] = int(mask.sum())
+    for name, (wall, cpu) in phases.items():
+        figures[f"cpu_s_{name}"] = cpu
+        notes.append(f"phase {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
+    figures["cpu_min"] = sum(cpu for _, cpu in phases.values()) / 60.0
+    return figures, notes
+
+
+def main():
+    """Prints `name = value` only when every simulation ran and every check held; else exits 1."""
+    try:
+        figures, notes = measure()
+    except (ModelError, rawfile.RawError, KeyError, ValueError, IndexError, OSError) as e:
+        print(f"void run: {e}")
+        sys.exit(1)
+    for n in notes:
+        print(n)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"void run: figure {name} is not finite")
+            sys.exit(1)
+        print(f"{name} = {int(value)}" if isinstance(value, (int, np.integer)) else f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

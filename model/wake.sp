@@ -1,0 +1,72 @@
+Cavrix model: array wake
+*==========================================================================
+* wake.sp   array with its header and bleed: bleed and wake
+*==========================================================================
+.include @HEADER@
+.include @NETLIST@
+
+*--------------------------------------------------------------------------
+* Array, header and bleed
+*--------------------------------------------------------------------------
+* The array is the first instance, so that each cell draws the mismatch of
+* the macro's array. Wordlines are clamped to VSS in sleep and unaddressed
+* awake; the bitlines follow the periphery rail, at VSS in sleep.
+XARR vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array
+XWIRES vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array_wires
+XHDR  vdd  0  vvdd  ibias  sleep  bleed  hg  nbias  cavrix_header
+XBLD  vdd  0  vvdd  sleep  bleed  hg  nbias  cavrix_bleed
+
+*--------------------------------------------------------------------------
+* Supply and bias
+*--------------------------------------------------------------------------
+.param vsupply = @VSUPPLY@
+VSUP    vsup    0       {vsupply}
+RSUP    vsup    vsup_l  1
+LSUP    vsup_l  vdd     1n
+VBENCH  vb      0       {vsupply}
+IREF     nref  0      1u
+XMP_REF  nref  nref   vb  vb  sg13_lv_pmos  w=2u  l=1u
+XMP_OUT  ibias nref   vb  vb  sg13_lv_pmos  w=2u  l=1u
+
+*--------------------------------------------------------------------------
+* Control pins and bitlines
+*--------------------------------------------------------------------------
+* 100 ps edges through 2 kohm and 10 fF, as the macro benches drive them.
+* The periphery rail rises about 20 ns after the SLEEP fall.
+.include pins.inc
+RIN_SLEEP  sleep_src  sleep  2k
+CIN_SLEEP  sleep      0      10f
+RIN_BLEED  bleed_src  bleed  2k
+CIN_BLEED  bleed      0      10f
+
+*--------------------------------------------------------------------------
+* Step governor
+*--------------------------------------------------------------------------
+* A sine on a 1 pF capacitor that touches no node of the array: about 50 ps
+* steps while VVDD rises through the cells' decision, none in the bleed.
+BGOV gov 0 V = 0.25*(tanh((v(vvdd)-0.15*{vsupply})/0.01)-tanh((v(vvdd)-0.92*{vsupply})/0.01))
++ *(1-tanh((v(sleep)-0.5*{vsupply})/0.05))*sin(1.09327e10*time)
+CGOV gov 0 1p
+
+*--------------------------------------------------------------------------
+* Start and saved nodes
+*--------------------------------------------------------------------------
+.include start.inc
+
+*--------------------------------------------------------------------------
+* Simulation
+*--------------------------------------------------------------------------
+.option method=gear reltol=1e-3 chgtol=1e-16
+.tran 1n @TSTOP@ 0 500n
+.control
+set xtrtol=7
+option temp=27
+run
+rusage totiter tranpoints accept rejected time
+write @RAW@
+.endc
+.end
