@@ -27,12 +27,15 @@ from model.error_model import (ModelError, agreement, enrolled_value, error_rate
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPS = (-20, 27, 85)
 ENROLL = (1.2, 27)                  # enrollment: s_i and the skew bleed
-# Start-up decides while VVDD passes 3/8 of the supply: in the tt wake (sample 1) 96.5% of the cells hold
-# their final sign from VVDD = 0.45 V on. The storage nodes charge during the ramp, which lowers their common
-# mode: a 2 nA sink on each node puts the bisection's median common mode at 0.175 V, the wake's 0.171 V at
-# that VVDD. Both scale with the supply, whose ramp runs in a fixed time.
-DECIDE_FRACTION = 0.375
+# Start-up decides while VVDD rises through the cells' decision supply, with each storage node charging at
+# the ramp's pace. In the tt wake (sample 1) 96.5% of the cells hold their final sign from VVDD = 0.45 V on,
+# where the nodes' median common mode is 0.171 V, 0.38 of VVDD. The decision supply of each point is where
+# the bisection deck, its sources at 0 V and a charging sink on each node, puts the common mode at that
+# share: cells at 85 C decide at a lower VVDD, cells at -20 C at a higher one. The sink (2 nA at 1.2 V) puts
+# the common mode at 0.175 V at 0.45 V and 27 C; it scales with the supply, whose ramp runs in a fixed time.
+CM_SHARE = 0.38
 CHARGE_A = 2.0e-9                   # at 1.2 V
+DECIDE_FRACTIONS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55)     # of the supply, searched for CM_SHARE
 RESOLUTION_V = 0.5e-3               # bisection and operating point checks (R9)
 KTC_BOUNDS = (0.5, 10.0)            # sigma_n within these multiples of sqrt(kT/C) (R9)
 KEPT_TARGET = 0.60                  # the T_B search's target (architecture, Skew test)
@@ -45,9 +48,33 @@ FAIL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no conv
                   r"no such vector|not available or has zero length|can't find", re.I | re.M)
 
 
-def points():
-    """(supply, decision supply, charging current, temperature) of the nine points, supply fastest."""
-    return [(v, round(DECIDE_FRACTION * v, 4), CHARGE_A * v / 1.2, t) for t in TEMPS for v in SUPPLIES]
+def points(decision=None):
+    """(supply, decision supply, charging current, temperature) of the nine points, supply fastest; the
+    decision supplies as given (None before they are found)."""
+    base = [(v, CHARGE_A * v / 1.2, t) for t in TEMPS for v in SUPPLIES]
+    decision = [None] * len(base) if decision is None else decision
+    return [(v, d, i, t) for (v, i, t), d in zip(base, decision)]
+
+
+def decision_supply(run):
+    """The VVDD of each point where the median common mode of the storage nodes is CM_SHARE of VVDD,
+    interpolated between the fractions searched; a point where none brackets it fails."""
+    out = []
+    for k, (vdd, _, _, _) in enumerate(points()):
+        share = []
+        for j, f in enumerate(DECIDE_FRACTIONS):
+            cm = rawfile.vector(rawfile.read(run / f"cm{k}_{j}.raw"), "cm")
+            share.append(float(np.median(cm)) / (f * vdd))
+        share = np.array(share)
+        above = np.nonzero(share >= CM_SHARE)[0]
+        if not len(above) or above[0] == 0:
+            raise ModelError(f"point {k}: no decision supply between {DECIDE_FRACTIONS[0]:g} and "
+                             f"{DECIDE_FRACTIONS[-1]:g} of the supply gives a common mode of {CM_SHARE:g} VVDD")
+        j = above[0]
+        f0, f1 = DECIDE_FRACTIONS[j - 1], DECIDE_FRACTIONS[j]
+        f = f0 + (CM_SHARE - share[j - 1]) * (f1 - f0) / (share[j] - share[j - 1])
+        out.append(round(f * vdd, 4))
+    return out
 
 
 def env(name):
@@ -82,12 +109,18 @@ def osdi_lines():
 
 
 def offset_run(top, header, netlist):
-    run = top / "offset"
-    run.mkdir(parents=True, exist_ok=True)
-    decks.fill("offset.sp", run, header, netlist)
-    (run / "sources.inc").write_text(decks.offset_sources())
-    (run / "offset_control.inc").write_text(decks.offset_control(points()))
-    return run, ngspice(run, "offset.sp")
+    """The decision supply of each point, then the bisection there: two runs of one deck."""
+    times = []
+    for name in ("decision", "offset"):
+        run = top / name
+        run.mkdir(parents=True, exist_ok=True)
+        decks.fill("offset.sp", run, header, netlist)
+        (run / "sources.inc").write_text(decks.offset_sources())
+        control = (decks.common_mode_control(points(), DECIDE_FRACTIONS) if name == "decision" else
+                   decks.offset_control(points(decision_supply(top / "decision"))))
+        (run / "offset_control.inc").write_text(control)
+        times.append(ngspice(run, "offset.sp"))
+    return run, tuple(map(sum, zip(*times)))
 
 
 def noise_points():
@@ -101,7 +134,8 @@ def noise_run(top, header, netlist, balances):
     r, c = decks.NOISE_CELLS[0]
     decks.fill("noise.sp", run, header, netlist, probe_q=decks.node(r, c, "q"), probe_qb=decks.node(r, c, "qb"))
     (run / "sources.inc").write_text(decks.offset_sources(inductor=True))
-    (run / "noise_control.inc").write_text(decks.noise_control([points()[k] for k in noise_points()],
+    found = points(decision_supply(top / "decision"))
+    (run / "noise_control.inc").write_text(decks.noise_control([found[k] for k in noise_points()],
                                                                [balances[k] for k in noise_points()]))
     return run, ngspice(run, "noise.sp")
 
@@ -245,7 +279,9 @@ def measure():
         figures["t_b_us"] = t_b / 1000.0
         if figures["kept_pct"] < KEPT_MIN_PCT:
             raise ModelError(f"the transistor skew mask keeps {figures['kept_pct']:.1f}% at T_B = {t_b / 1000:g} us, "
-                             f"under {KEPT_MIN_PCT:g}% (design review 2, case 1)")
+                             f"under {KEPT_MIN_PCT:g}% (design review 2, case 1); the model's start-up values "
+                             f"agree on {figures['agree_pct']:.1f}% and its kept rule on "
+                             f"{figures['kept_agree_pct']:.1f}% of the cells")
     else:
         k, mask, reached = search_tb(times, res_ones, res_zeros, offsets[enroll], KEPT_TARGET)
         if not reached:

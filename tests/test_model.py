@@ -185,7 +185,7 @@ def test_netlist_with_a_stuck_cell_fails(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(head) + "\n")
     netlist = ROOT / "tests" / "cases" / "model_stuck_cell.spice"
-    monkeypatch.setattr(bench, "points", lambda: [(1.2, 0.45, 2e-9, 27)])
+    monkeypatch.setattr(bench, "points", lambda decision=None: [(1.2, decision[0] if decision else None, 2e-9, 27)])
     run, _ = bench.offset_run(tmp_path, header, netlist)
     with pytest.raises(ModelError, match="operating point cannot be found"):
         bench.offsets_from(run)

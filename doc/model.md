@@ -1,0 +1,111 @@
+# Cavrix error model
+
+The error model predicts the start-up errors of the bits that the skew test keeps. It is one command bench,
+`model` (`python3 -m model.bench`, numpy and scipy), that simulates the array with its header and bleed
+through the netlist that signoff supplies, in its own run folder, at every corner and mismatch sample of the
+`masked_error_rate` row. Its decks are templates under `model/` (`offset.sp`, `noise.sp`, `wake.sp`), filled
+in the run folder by `model/decks.py`. The equations are in `model/error_model.py`.
+
+## 1. Equations
+
+Each cell i has a start-up offset V_os,i(V,T), positive for a cell that starts at 1, and each temperature a
+noise sigma sigma_n(T). Enrollment runs at 1.2 V and 27 C. The enrolled value, the error probability of a
+cell and the figure are:
+
+    s_i      = sign V_os,i(1.2 V, 27 C)
+    p_i(V,T) = Phi(-s_i V_os,i(V,T) / sigma_n(T))
+    error_ppm = 1e6 x max over (V,T) of the mean of p_i over kept cells
+
+Each kept cell is counted against its enrolled value, whichever skew pass flipped it (design review 2,
+case 4). The read after a wake from a skew bleed of length T_B is predicted from the cell's residual
+differential r_i(T_B) = V(q) - V(qb) at the end of the bleed, against its start-up offset:
+
+    read_i(T_B) = [r_i(T_B) + V_os,i(1.2 V, 27 C) > 0]
+    kept_i      = [read_i with ones written = read_i with zeros written]
+
+This rule predicts the read after the wake, never the state at T_B (R22). The residual of each pass comes
+from one bleed transient, so the T_B search costs no further simulation. The search steps T_B by 1 us and
+stops at the shortest T_B whose total kept share, both passes at each step, reaches 60% (design review 2,
+case 2). A kept set under 10% fails the run (R3).
+
+## 2. Steps
+
+The steps of architecture section 8 are carried out as follows.
+
+| step | deck | what it does |
+|---|---|---|
+| start-up offset | `offset.sp` | a source from q to qb in every cell; all 256 bisected together on the sign of their current, from +-0.2 V in 10 steps (0.39 mV), at the nine points 1.08, 1.2, 1.32 V x -20, 27, 85 C |
+| operating point check | `offset.sp`, `noise.sp` | V(q) - V(qb) against the source after every operating point, within 0.5 mV, and both ends of the bracket of opposite sign in every cell; a miss fails the run (R9) |
+| noise | `noise.sp` | each source at its cell's balance point in series with 1 H; `.noise` of V(q, qb) of four cells from 1 kHz to 10 GHz at 1.2 V and each temperature, with the sparse solver (KLU breaks `.noise`); sigma_n is the rms of the four; checked against sqrt(kT/C) of the differential node capacitance from its impedance at 100 GHz, within 0.5 to 10 times (R9) |
+| residual | `wake.sp` | the array, its wire loads, header and bleed at 27 C and 1.2 V on the corner's process, started in the skew bleed with every cell written (ones, then zeros), bleeding for T_B at tt and for twice T_B at the other corners |
+| transistor mask | `wake.sp`, tt only | the same transient woken at the design T_B (`T_B_NS` of `benches/stimulus.py`) and read 400 ns after the SLEEP fall; the run fails if the mask keeps under 50% (design review 2, case 1) |
+| power-up | `wake.sp`, tt only | 200 ns of power-down, then a wake, read 400 ns after the SLEEP fall; agree_pct is the share of cells whose s_i equals it |
+
+The bench prints error_ppm, agree_pct, kept_model_pct, kept_agree_pct (tt), offset_sigma_mv and
+noise_sigma_mv as `name = value`, beside kept_pct (the transistor mask, tt), t_b_us, kept_n, the worst
+point, ktc_sigma_mv and the CPU time of each phase. Any failed simulation, error line in a log, missing or
+garbled result, or failed check makes it print the reason and no figure, and exit 1. In the decks the
+wordlines are held at VSS. The bitlines are held at VSS in sleep and rise to the supply in 20 ns after the
+SLEEP fall, as the periphery rail does, and at the supply in the DC decks. SLEEP and BLEED come through
+2 kohm and 10 fF, and IBIAS from a 1 uA PMOS mirror, as in the macro benches.
+
+## 3. Where start-up decides
+
+A cell's value is set during the VVDD ramp, while its storage nodes charge. A bisection with VVDD held at a
+fixed level finds the static balance point, which agreed with the transistor power-up on only about 80% of
+the cells at tt (sample 1, VVDD from 0.25 to 0.55 V). In the wake the nodes' common mode lags the static one,
+because each node draws its charging current. Each storage node therefore carries a sink of that current in
+the DC decks, and each point's decision supply is found where the deck puts the nodes' common mode at the
+share of VVDD that the wake shows. The constants below come from the transistor wake of the tt power-up,
+sample 1.
+
+| constant | value | source |
+|---|---|---|
+| charging current | 2 nA on each storage node at 1.2 V, scaled with the supply | with it the deck's median common mode is 0.175 V at VVDD = 0.45 V, the wake's 0.171 V |
+| common-mode share | 0.38 of VVDD | the wake's median common mode at VVDD = 0.45 V, from where 96.5% of the cells hold their final sign |
+
+The decision supply of a point is searched from 0.2 to 0.55 of the supply with every source at 0 V, on the
+median common mode of 32 cells spread over the array, and interpolated. At tt, sample 1, it is 0.529 to
+0.539 V at -20 C, 0.445 to 0.455 V at 27 C and 0.336 to 0.351 V at 85 C over the three supplies: hot cells
+decide at a lower VVDD. The study below chose the charging current with the decision supply held fixed
+(agreement with the tt power-up in %, samples 1 and 2, run folder `build/cal`). The common-mode criterion
+gives about 2 to 2.5 nA at 0.4, 0.45 and 0.5 V alike.
+
+| decision supply | 1 nA | 2 nA | 3 nA | 4.5 nA | 7 nA |
+|---|---|---|---|---|---|
+| 0.40 V | 98.4, 96.1 | 95.3, 93.0 | 94.9, 92.2 | 94.9, 91.8 | 94.1, 91.8 |
+| 0.45 V | 96.1, 94.5 | 98.4, 95.7 | 96.9, 93.8 | 94.9, 91.8 | 94.1, 91.8 |
+| 0.50 V | 89.5, 90.2 | 95.3, 94.1 | 97.7, 97.3 | 98.0, 94.1 | 94.9, 91.4 |
+
+The constants were taken from the same samples whose agreement the model_agreement row judges, so at tt and
+27 C that row is not an independent test of them. Two transistor power-ups at 85 C (tt, sample 1, run folder
+`build/check`) are a test away from 27 C. The table below compares them with the model (decision supply
+searched: the bench's run in `build/model_dev/tt1`; fixed: the first cut before the search).
+
+| point | cells that change value from 27 C, transistor | model, decision supply searched | model, decision supply fixed at 3/8 of the supply | model sign against the transistor, searched | fixed |
+|---|---|---|---|---|---|
+| 1.2 V, 85 C | 18 | 10 | 37 | 93.4% | 91.8% |
+| 1.32 V, 85 C | 18 | 10 | 45 | 93.4% | 88.7% |
+
+## 4. Mismatch alignment
+
+Every deck instantiates the array first, so each cell draws the mismatch of the macro's array (architecture,
+section 8; tool notes). For a command bench with `cell` listing cavrix_array, cavrix_array_wires,
+cavrix_header and cavrix_bleed, `$SIGNOFF_NETLIST` holds those four subcircuits and no other, and
+`$SIGNOFF_HEADER` holds the kit's corner libraries with mismatch, the seed, `.temp` and `.param vdd`
+(`signoff sim`, tt, 2026-12-25). The draws were found the same: the model's power-up of the array alone at
+tt, sample 1, read `29b2 0ad8 1b65 ...`, and the startup bench on the whole macro read `29f2 0ad8 1b65 ...`
+(README, section 4), 255 of 256 bits equal. The one bit that differs lies in the first row, where a cell of
+small offset can follow the periphery that the model's decks leave out.
+
+## 5. Results
+
+RESULTS
+
+## 6. Run time
+
+RUNTIME
+
+## 7. Not met and not built
+
+NOTMET
