@@ -35,7 +35,7 @@ ENROLL = (1.2, 27)                  # enrollment: s_i and the skew bleed
 # the common mode at 0.175 V at 0.45 V and 27 C; it scales with the supply, whose ramp runs in a fixed time.
 CM_SHARE = 0.38
 CHARGE_A = 2.0e-9                   # at 1.2 V
-DECIDE_FRACTIONS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55)     # of the supply, searched for CM_SHARE
+DECIDE_FRACTIONS = tuple(round(0.1 + 0.05 * k, 2) for k in range(15))   # 0.1 to 0.8 of the supply
 RESOLUTION_V = 0.5e-3               # bisection and operating point checks (R9)
 KTC_BOUNDS = (0.5, 10.0)            # sigma_n within these multiples of sqrt(kT/C) (R9)
 KEPT_TARGET = 0.60                  # the T_B search's target (architecture, Skew test)
@@ -239,7 +239,7 @@ def measure():
     typical = corner == "tt"
     t_b = stimulus.T_B_NS
     bleed_ns = t_b if typical else BLEED_SPAN * t_b
-    notes, phases = [], {}
+    notes, phases = [], PHASES
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = {"offset": pool.submit(offset_run, top, header, netlist),
                 "bleed_ones": pool.submit(wake_run, top, header, netlist, "bleed_ones", 1, bleed_ns, typical),
@@ -306,11 +306,17 @@ def measure():
     return figures, notes
 
 
+PHASES = {}                          # name: (wall s, CPU s) of each finished simulation
+
+
 def main():
-    """Prints `name = value` only when every simulation ran and every check held; else exits 1."""
+    """Prints `name = value` only when every simulation ran and every check held; else exits 1, with the
+    time of the simulations that finished."""
     try:
         figures, notes = measure()
     except (ModelError, rawfile.RawError, KeyError, ValueError, IndexError, OSError) as e:
+        for name, (wall, cpu) in PHASES.items():
+            print(f"phase {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
         print(f"void run: {e}")
         sys.exit(1)
     for n in notes:

@@ -13,8 +13,13 @@ CELLS = [(r, c) for r in range(ROWS) for c in range(COLS)]
 #--------------------------------------------------------------------------
 # Bisection
 #--------------------------------------------------------------------------
-SPAN_V = 0.2            # the bracket, -SPAN_V to +SPAN_V across q - qb
+SPAN_V = 0.2            # the bracket, -SPAN_V to +SPAN_V across q - qb, at most
+SPAN_SHARE = 0.5        # and at most half the decision supply: beyond it a node leaves the rails
 STEPS = 10              # 0.4 V / 2^10 = 0.39 mV, within the 0.5 mV of architecture section 8
+
+
+def span(vdec):
+    return min(SPAN_V, SPAN_SHARE * vdec)
 
 
 def node(r, c, side, prefix="xarr"):
@@ -114,7 +119,8 @@ def offset_control(points, raw_prefix="offset"):
     for k, (vdd, vdec, charge, temp) in enumerate(points):
         lines += [f"* point {k}: supply {vdd} V, decision at {vdec} V, {temp} C"] + _set_point(vdd, vdec, charge, temp)
         lines += ["let worst = 0", "let nop = 0",
-                  f"let lo = vector({len(CELLS)})*0 - {SPAN_V}", f"let hi = vector({len(CELLS)})*0 + {SPAN_V}"]
+                  f"let lo = vector({len(CELLS)})*0 - {span(vdec):.4f}",
+                  f"let hi = vector({len(CELLS)})*0 + {span(vdec):.4f}"]
         lines += _op("lo", "ilo")
         lines += _op("hi", "ihi")
         for _ in range(STEPS):

@@ -166,10 +166,11 @@ def test_bench_outside_signoff_prints_no_figure(tmp_path):
 # Decks
 #--------------------------------------------------------------------------
 def test_bisection_control_solves_every_step():
-    text = decks.offset_control(bench.points()[:1])
+    text = decks.offset_control(bench.points([0.45] * 9)[:1])
     assert text.count("\nop\n") == 2 + decks.STEPS
     assert text.count("alter vos_r15c15 dc") == 2 + decks.STEPS
     assert 2 * decks.SPAN_V / 2 ** decks.STEPS <= 0.5e-3
+    assert decks.span(0.16) == pytest.approx(0.08)
 
 
 #--------------------------------------------------------------------------

@@ -100,12 +100,70 @@ small offset can follow the periphery that the model's decks leave out.
 
 ## 5. Results
 
-RESULTS
+The figures below come from the model bench on the array's schematic with its lumped wire loads, run by
+`CAVRIX_MODEL_PROCESSES=1 signoff sim build/model_cfg.toml model --corner tt` with the bench of commit
+e36e68a, its decision supply then searched from 0.2 to 0.55 of the supply (2026-12-25, 09:48 to 09:55, run
+folder `build/model_runs/tt`), where
+`build/model_cfg.toml` is `signoff/cavrix.toml` with `signoff/model_bench.toml.txt` added. Sample 2 voids the
+run by design review 2, case 1, so its figures in brackets were computed from the same run's results by the
+bench's own functions and are not printed by it.
+
+| figure | tt, sample 1 | tt, sample 2 | limit |
+|---|---|---|---|
+| agree_pct | 98.8 | void (95.7) | at least 95 |
+| kept_agree_pct | 94.9 | void (95.3) | at least 95 |
+| kept_pct, transistor mask at T_B = 146 us | 57.4 | 46.1 | at least 50 (case 1) |
+| kept_model_pct, the rule at T_B = 146 us | 57.0 | void | |
+| error_ppm, worst point | 20,583 (1.2 V, -20 C) | void | at most 100 |
+| offset_sigma_mv, at 1.2 V and 27 C | 20.95 | (19.99) | |
+| noise_sigma_mv, at 27 C | 2.43 | void | |
+| sqrt(kT/C), at 27 C | 2.25 mV | void | |
+
+The mean error of the kept cells of sample 1 is 6,718 ppm already at the enrollment point, where no cell
+changes sign. The skew mask keeps cells of small offset: the smallest kept |V_os| is 0.59 mV and 5% of the kept
+cells lie below 5.9 mV, against the architecture's target of drift plus 4.5 noise sigma (about 11 mV). The
+worst point adds three kept cells whose sign the model finds changed at -20 C. On transistors, the two
+power-ups at 85 C of section 3 change the value of 2 of the 147 cells that the transistor mask keeps
+(13,600 ppm without noise), so the miss of the masked_error_rate row lies in the skew test's selection and
+not in the model alone.
+
+CORNERS
 
 ## 6. Run time
 
-RUNTIME
+The run time of each phase is measured by the bench itself (the operating system's CPU time of each ngspice
+process) and printed as `cpu_s_NAME`. The table below gives tt, sample 1, of the run of section 5, with two
+runs of the bench and the other workers' simulations sharing the machine. The budgets are 8 CPU-min at tt and
+3 at a corner (R21).
+
+| phase | deck | CPU s |
+|---|---|---|
+| decision supply and bisection, nine points | `offset.sp`, twice | 74.4 |
+| ones pass: 146 us bleed and wake | `wake.sp` | 104.2 |
+| zeros pass: 146 us bleed and wake | `wake.sp` | 110.2 |
+| power-up | `wake.sp` | 88.0 |
+| noise, three temperatures | `noise.sp` | 14.9 |
+| whole run | | 392 (6.5 CPU-min) |
+
+With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 397 s of
+wall time. By default the bench runs two ngspice processes at once. The time-out in
+`signoff/model_bench.toml.txt` is 12 minutes, about twice the slowest run.
+
+RTCORNERS
 
 ## 7. Not met and not built
 
-NOTMET
+The items below are open after this first cut.
+
+- masked_error_rate is missed at tt, sample 1 (20,583 ppm against 100), mostly through kept cells of small
+  offset (section 5). At ss_cold the skew bleed keeps no cell, so the run voids by R3 (section 5).
+- model_kept_agreement is missed at tt, sample 1 (94.9% against 95%). Sample 2 voids by case 1, because the
+  transistor mask keeps 46.1% at the design T_B of 146 us. The recorded sweep (`doc/skew_sweep.md`) chose
+  158 us, which `benches/stimulus.py` does not hold yet.
+- model_agreement is met at tt, sample 1 (98.8%), and not judged on sample 2, which voids.
+- The decision supply and the charging current come from the tt wake at 27 C. Away from it they are tested only
+  by two power-ups at 85 C (section 3). Power-ups at the nine points and `trrandom` noise on the weakest kept
+  cells (`make model-check`) are not built.
+- The model fault (architecture, section 10) is not planted.
+- The DC decks hold the bitlines at the supply and the wordlines at VSS, and the transients replace the
+  periphery by the bitline source. The model's power-up differs from the macro's in 1 bit of 256 (section 4).
