@@ -4,7 +4,6 @@
 """Each deck is a template under model/, filled with the run's header, netlist and generated includes."""
 from pathlib import Path
 
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROWS = COLS = 16

@@ -21,7 +21,7 @@ VVVDD  vvdd  0  0.4
 VBL    vbl   0  1.2
 
 *--------------------------------------------------------------------------
-* Balance sources and probe
+* Balance sources, charging sinks and probe
 *--------------------------------------------------------------------------
 .include sources.inc
 * 0 A at DC. The noise input, and with 1 A of AC the probed cell's capacitance

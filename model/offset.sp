@@ -21,7 +21,7 @@ VVVDD  vvdd  0  0.4
 VBL    vbl   0  1.2
 
 *--------------------------------------------------------------------------
-* Bisection sources, q to qb
+* Bisection sources, q to qb, and charging sinks
 *--------------------------------------------------------------------------
 .include sources.inc
 

@@ -34,7 +34,8 @@ The steps of architecture section 8 are carried out as follows.
 
 | step | deck | what it does |
 |---|---|---|
-| start-up offset | `offset.sp` | a source from q to qb in every cell; all 256 bisected together on the sign of their current, from +-0.2 V in 10 steps (0.39 mV), at the nine points 1.08, 1.2, 1.32 V x -20, 27, 85 C |
+| decision supply | `offset.sp` | every source at 0 V; at each of the nine points 1.08, 1.2, 1.32 V x -20, 27, 85 C, the VVDD where the storage nodes' common mode takes the wake's share of it (section 3) |
+| start-up offset | `offset.sp` | a source from q to qb in every cell; all 256 bisected together on the sign of their current at each point's decision supply, from +-0.2 V (at most half the decision supply) in 10 steps (0.39 mV at most) |
 | operating point check | `offset.sp`, `noise.sp` | V(q) - V(qb) against the source after every operating point, within 0.5 mV, and both ends of the bracket of opposite sign in every cell; a miss fails the run (R9) |
 | noise | `noise.sp` | each source at its cell's balance point in series with 1 H; `.noise` of V(q, qb) of four cells from 1 kHz to 10 GHz at 1.2 V and each temperature, with the sparse solver (KLU breaks `.noise`); sigma_n is the rms of the four; checked against sqrt(kT/C) of the differential node capacitance from its impedance at 100 GHz, within 0.5 to 10 times (R9) |
 | residual | `wake.sp` | the array, its wire loads, header and bleed at 27 C and 1.2 V on the corner's process, started in the skew bleed with every cell written (ones, then zeros), bleeding for T_B at tt and for twice T_B at the other corners |
@@ -95,18 +96,18 @@ cavrix_header and cavrix_bleed, `$SIGNOFF_NETLIST` holds those four subcircuits 
 `$SIGNOFF_HEADER` holds the kit's corner libraries with mismatch, the seed, `.temp` and `.param vdd`
 (`signoff sim`, tt, 2026-12-25). The draws were found the same: the model's power-up of the array alone at
 tt, sample 1, read `29b2 0ad8 1b65 ...`, and the startup bench on the whole macro read `29f2 0ad8 1b65 ...`
-(README, section 4), 255 of 256 bits equal. The one bit that differs lies in the first row, where a cell of
-small offset can follow the periphery that the model's decks leave out.
+(README, section 4), 255 of 256 bits equal. The cause of the one bit that differs (row 0, column 6) was not
+looked into; the model's decks leave out the periphery that the macro's wake has.
 
 ## 5. Results
 
 The figures below come from the model bench on the array's schematic with its lumped wire loads, run by
 `CAVRIX_MODEL_PROCESSES=1 signoff sim build/model_cfg.toml model --corner tt` with the bench of commit
-e36e68a, its decision supply then searched from 0.2 to 0.55 of the supply (2026-12-25, 09:48 to 09:55, run
-folder `build/model_runs/tt`), where
+7622243 (2026-12-25, 10:13 to 10:18, run folder `build/model_runs/tt`), where
 `build/model_cfg.toml` is `signoff/cavrix.toml` with `signoff/model_bench.toml.txt` added. Sample 2 voids the
-run by design review 2, case 1, so its figures in brackets were computed from the same run's results by the
-bench's own functions and are not printed by it.
+run by design review 2, case 1. Its figures in brackets are those that the void message names, or (the
+offset sigma) were computed from the same run's results by the bench's own functions. An earlier run of the
+bench of commit e36e68a (09:48 to 09:55) gave the same figures.
 
 | figure | tt, sample 1 | tt, sample 2 | limit |
 |---|---|---|---|
@@ -127,29 +128,57 @@ power-ups at 85 C of section 3 change the value of 2 of the 147 cells that the t
 (13,600 ppm without noise), so the miss of the masked_error_rate row lies in the skew test's selection and
 not in the model alone.
 
-CORNERS
+The corners below were run the same way, one `signoff sim ... --corner C` each (2026-12-25, 09:58 to
+10:11, run folders `build/model_runs/C`), with the bench of commit 7622243. The ss_cold and sf_cold runs
+came just before its limit on the bracket and bisected from +-0.2 V at every point. At a corner the T_B
+search sets the mask, and there is no transistor run to compare with.
+
+| corner | kept_model_pct | T_B (us) | error_ppm, worst point | offset_sigma_mv | noise_sigma_mv |
+|---|---|---|---|---|---|
+| ss_cold | void: no cell kept (R3) | | | | |
+| ff_hot | 68.8, 65.2 | 62, 63 | 40,811 (1.08 V, 85 C), 49,373 (1.08 V, 85 C) | 20.7, 20.0 | 2.47, 2.47 |
+| sf_cold | 61.3, 60.5 | 168, 176 | 7,449 (1.32 V, 85 C), 14,383 (1.08 V, 85 C) | 22.9, 21.7 | 2.48, 2.48 |
+| fs_hot | 63.3, 60.2 | 97, 98 | 35,950 (1.32 V, -20 C), 27,442 (1.2 V, -20 C) | 17.1, 17.2 | 2.30, 2.31 |
+
+Each cell holds samples 1 and 2. At ss_cold, which bleeds on the ss process at 27 C and 1.2 V, VVDD reaches
+10 mV by twice the design T_B while the written high nodes still stand 31 to 103 mV above VSS, so neither pass
+turns a cell (the skew test's failure at ss recorded in `doc/skew_corners.md`).
 
 ## 6. Run time
 
 The run time of each phase is measured by the bench itself (the operating system's CPU time of each ngspice
-process) and printed as `cpu_s_NAME`. The table below gives tt, sample 1, of the run of section 5, with two
-runs of the bench and the other workers' simulations sharing the machine. The budgets are 8 CPU-min at tt and
+process) and printed as `cpu_s_NAME`. The table below gives tt, both samples, of the run of section 5, with
+the other workers' simulations sharing the machine. The budgets are 8 CPU-min at tt and
 3 at a corner (R21).
 
-| phase | deck | CPU s |
-|---|---|---|
-| decision supply and bisection, nine points | `offset.sp`, twice | 74.4 |
-| ones pass: 146 us bleed and wake | `wake.sp` | 104.2 |
-| zeros pass: 146 us bleed and wake | `wake.sp` | 110.2 |
-| power-up | `wake.sp` | 88.0 |
-| noise, three temperatures | `noise.sp` | 14.9 |
-| whole run | | 392 (6.5 CPU-min) |
+| phase | deck | CPU s, sample 1 | sample 2 |
+|---|---|---|---|
+| decision supply and bisection, nine points | `offset.sp`, twice | 77.9 | 78.3 |
+| ones pass: 146 us bleed and wake | `wake.sp` | 79.8 | 80.4 |
+| zeros pass: 146 us bleed and wake | `wake.sp` | 81.4 | 84.4 |
+| power-up | `wake.sp` | 68.8 | 68.0 |
+| noise, three temperatures | `noise.sp` | 12.9 | 11.4 |
+| whole run | | 321 (5.35 CPU-min) | 323 (5.4 CPU-min) |
 
-With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 397 s of
-wall time. By default the bench runs two ngspice processes at once. The time-out in
+With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 325 s of
+wall time. The run of 09:48, with more of the machine's cores busy, took 6.5 CPU-min on sample 1. By default the bench runs two ngspice processes at once. The time-out in
 `signoff/model_bench.toml.txt` is 12 minutes, about twice the slowest run.
 
-RTCORNERS
+RTThe corners below were run the same way, one `signoff sim ... --corner C` each (2026-12-25, 09:58 to
+10:11, run folders `build/model_runs/C`), with the bench of commit 7622243. The ss_cold and sf_cold runs
+came just before its limit on the bracket and bisected from +-0.2 V at every point. At a corner the T_B
+search sets the mask, and there is no transistor run to compare with.
+
+| corner | kept_model_pct | T_B (us) | error_ppm, worst point | offset_sigma_mv | noise_sigma_mv |
+|---|---|---|---|---|---|
+| ss_cold | void: no cell kept (R3) | | | | |
+| ff_hot | 68.8, 65.2 | 62, 63 | 40,811 (1.08 V, 85 C), 49,373 (1.08 V, 85 C) | 20.7, 20.0 | 2.47, 2.47 |
+| sf_cold | 61.3, 60.5 | 168, 176 | 7,449 (1.32 V, 85 C), 14,383 (1.08 V, 85 C) | 22.9, 21.7 | 2.48, 2.48 |
+| fs_hot | 63.3, 60.2 | 97, 98 | 35,950 (1.32 V, -20 C), 27,442 (1.2 V, -20 C) | 17.1, 17.2 | 2.30, 2.31 |
+
+Each cell holds samples 1 and 2. At ss_cold, which bleeds on the ss process at 27 C and 1.2 V, VVDD reaches
+10 mV by twice the design T_B while the written high nodes still stand 31 to 103 mV above VSS, so neither pass
+turns a cell (the skew test's failure at ss recorded in `doc/skew_corners.md`).
 
 ## 7. Not met and not built
 
