@@ -91,16 +91,16 @@ searched: the bench's run in `build/model_dev/tt1`; fixed: the first cut before 
 ## 4. Mismatch alignment
 
 Every deck instantiates the array first, so each cell draws the mismatch of the macro's array (architecture,
-section 8; tool notes). For a command bench with `cell` listing cavrix_array, cavrix_array_wires,
-cavrix_header and cavrix_bleed, `$SIGNOFF_NETLIST` holds those four subcircuits and no other, and
-`$SIGNOFF_HEADER` holds the kit's corner libraries with mismatch, the seed, `.temp` and `.param vdd`
-(`signoff sim`, tt, 2026-12-25). The draws were found the same. The threshold shift (`delvto`) that ngspice
-reports for three devices of the array (r0 c0 left pull-down, r7 c9 right pull-up, r15 c15 left pass gate:
-21.80, -4.31 and -3.89 mV) is the same in a deck of the array alone on signoff's header of tt, sample 1, as
-in a deck of the whole macro on the kit's header with seed 1 (`build/trial/draw`). The model's power-up of the array alone at
-tt, sample 1, read `29b2 0ad8 1b65 ...`, and the startup bench on the whole macro read `29f2 0ad8 1b65 ...`
-(README, section 4), 255 of 256 bits equal. The cause of the one bit that differs (row 0, column 6) was not
-looked into; the model's decks leave out the periphery that the macro's wake has.
+section 8; tool notes). For a command bench with `cell` listing cavrix_array, cavrix_array_wires, cavrix_header
+and cavrix_bleed, `$SIGNOFF_NETLIST` holds those four subcircuits and no other, and `$SIGNOFF_HEADER` holds the
+kit's corner libraries with mismatch, the seed, `.temp` and `.param vdd` (`signoff sim`, tt, 2026-12-25). The
+draws were found the same. The threshold shift (`delvto`) that ngspice reports for three devices of the array
+(r0 c0 left pull-down, r7 c9 right pull-up, r15 c15 left pass gate: 21.80, -4.31 and -3.89 mV) is the same in a
+deck of the array alone on signoff's header of tt, sample 1, as in a deck of the whole macro on the kit's header
+with seed 1 (`build/trial/draw`). The model's power-up of the array alone at tt, sample 1, read `29b2 0ad8 1b65
+...`, and the startup bench on the whole macro read `29f2 0ad8 1b65 ...` (README, section 4), 255 of 256 bits
+equal. The cause of the one bit that differs (row 0, column 6) was not looked into; the model's decks leave out
+the periphery that the macro's wake has.
 
 ## 5. Results
 
