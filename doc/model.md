@@ -163,9 +163,10 @@ the other workers' simulations sharing the machine. The budgets are 8 CPU-min at
 | noise, three temperatures | `noise.sp` | 12.9 | 11.4 |
 | whole run | | 321 (5.35 CPU-min) | 323 (5.4 CPU-min) |
 
-With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 325 s of
-wall time. The run of 09:48, with more of the machine's cores busy, took 6.5 CPU-min on sample 1. By default the bench runs two ngspice processes at once. The time-out in
-`signoff/model_bench.toml.txt` is 12 minutes, about twice the slowest run.
+With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 325 s of wall
+time. The run of 09:48, with more of the machine's cores busy, took 6.5 CPU-min on sample 1. By default the
+bench runs two ngspice processes at once. The time-out in `signoff/model_bench.toml.txt` is 12 minutes, about
+twice the slowest run.
 
 RTThe corners below were run the same way, one `signoff sim ... --corner C` each (2026-12-25, 09:58 to
 10:11, run folders `build/model_runs/C`), with the bench of commit 7622243. The ss_cold and sf_cold runs
