@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules model clean
+.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules model model-check clean
 
 all: build
 
@@ -81,6 +81,12 @@ model:
 	@if grep -q '^name = "model"' signoff/cavrix.toml; then cp signoff/cavrix.toml build/model.toml; \
 	  else cat signoff/cavrix.toml signoff/model_bench.toml.txt > build/model.toml; fi
 	CAVRIX_MODEL_PROCESSES=1 $(SIGNOFF) sim build/model.toml model --corner $(MODEL_CORNER)
+
+# The model's start-up values against transistor power-ups of the array at the nine supply and temperature
+# points, tt, one mismatch draw (MODEL_SEED), two ngspice processes (doc/model.md, section 3).
+MODEL_SEED ?= 1
+model-check:
+	$(PYTHON) -m model.check --seed $(MODEL_SEED)
 
 clean:
 	rm -rf build

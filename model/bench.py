@@ -140,15 +140,17 @@ def noise_run(top, header, netlist, balances):
     return run, ngspice(run, "noise.sp")
 
 
-def wake_run(top, header, netlist, name, written, bleed_ns, wake):
-    """A transient of the array with its header and bleed: the power-up (written None), or a skew bleed of
-    bleed_ns from a written state, with or without the wake that ends it."""
+def wake_run(top, header, netlist, name, written, bleed_ns, wake, vdd=None, temp=ENROLL[1]):
+    """A transient of the array with its header and bleed: the power-up (written None) at the corner's supply
+    or at vdd, or a skew bleed of bleed_ns from a written state at the enrollment point, with or without the
+    wake that ends it."""
     run = top / name
     run.mkdir(parents=True, exist_ok=True)
     fall = decks.POWERDOWN_NS + 1.0 if written is None else (bleed_ns if wake else None)
     stop = (fall + decks.PROBE_NS) if fall is not None else bleed_ns
-    decks.fill("wake.sp", run, header, netlist, vsupply=ENROLL[0] if written is not None else supply(),
-               tstop=f"{stop + 1.0:.1f}n", raw=f"{name}.raw")
+    vsupply = ENROLL[0] if written is not None else (vdd or supply())
+    decks.fill("wake.sp", run, header, netlist, vsupply=vsupply, temp=temp, tstop=f"{stop + 1.0:.1f}n",
+               raw=f"{name}.raw")
     (run / "pins.inc").write_text(decks.pins(fall, bleed=written is None))
     (run / "start.inc").write_text(decks.start(written))
     return run, ngspice(run, "wake.sp"), fall, stop

@@ -64,7 +64,7 @@ CGOV gov 0 1p
 .tran 1n @TSTOP@ 0 500n
 .control
 set xtrtol=7
-option temp=27
+option temp=@TEMP@
 run
 rusage totiter tranpoints accept rejected time
 write @RAW@

@@ -79,14 +79,29 @@ gives about 2 to 2.5 nA at 0.4, 0.45 and 0.5 V alike.
 | 0.50 V | 89.5, 90.2 | 95.3, 94.1 | 97.7, 97.3 | 98.0, 94.1 | 94.9, 91.4 |
 
 The constants were taken from the same samples whose agreement the model_agreement row judges, so at tt and
-27 C that row is not an independent test of them. Two transistor power-ups at 85 C (tt, sample 1, run folder
-`build/check`) are a test away from 27 C. The table below compares them with the model (decision supply
-searched: the bench's run in `build/model_dev/tt1`; fixed: the first cut before the search).
+27 C that row is not an independent test of them. `make model-check` (`python3 -m model.check`) is the test
+away from 27 C: it runs the bench's decision search and bisection, and a transistor power-up of the array at
+each of the nine points, on the mismatch draw of seed 1 at tt (run folder `build/model_check/tt_seed1`,
+2026-12-25, 10:21 to 10:28, the bench of this page). Its results are given below. The last column counts,
+among the 147 cells that the transistor skew mask of section 5 keeps, those whose power-up value on
+transistors differs from the one at 1.2 V and 27 C.
 
-| point | cells that change value from 27 C, transistor | model, decision supply searched | model, decision supply fixed at 3/8 of the supply | model sign against the transistor, searched | fixed |
-|---|---|---|---|---|---|
-| 1.2 V, 85 C | 18 | 10 | 37 | 93.4% | 91.8% |
-| 1.32 V, 85 C | 18 | 10 | 45 | 93.4% | 88.7% |
+| point | cells changed from 1.2 V, 27 C, transistor | model | model sign against the transistor power-up | kept cells changed, transistor |
+|---|---|---|---|---|
+| 1.08 V, -20 C | 6 | 8 | 97.3% | 1 |
+| 1.2 V, -20 C | 6 | 9 | 97.7% | 1 |
+| 1.32 V, -20 C | 6 | 10 | 97.3% | 1 |
+| 1.08 V, 27 C | 1 | 0 | 99.2% | 0 |
+| 1.2 V, 27 C | 0 | 0 | 98.8% | 0 |
+| 1.32 V, 27 C | 0 | 1 | 98.4% | 0 |
+| 1.08 V, 85 C | 18 | 11 | 93.8% | 2 |
+| 1.2 V, 85 C | 18 | 10 | 93.4% | 2 |
+| 1.32 V, 85 C | 18 | 10 | 93.4% | 2 |
+
+The model finds too many cells changed at -20 C and too few at 85 C. With the decision supply held at 3/8 of
+the supply instead of searched, the first cut found 37 and 45 cells changed at 1.2 and 1.32 V and 85 C, and
+agreed with the transistor power-ups there on 91.8 and 88.7% (run folder `build/check`). The `trrandom` noise
+runs on the weakest kept cells that architecture section 8 also asks of the make target are not built.
 
 ## 4. Mismatch alignment
 
@@ -126,10 +141,10 @@ bench of commit e36e68a (09:48 to 09:55) gave the same figures.
 The mean error of the kept cells of sample 1 is 6,718 ppm already at the enrollment point, where no cell
 changes sign. The skew mask keeps cells of small offset: the smallest kept |V_os| is 0.59 mV and 5% of the kept
 cells lie below 5.9 mV, against the architecture's target of drift plus 4.5 noise sigma (about 11 mV). The
-worst point adds three kept cells whose sign the model finds changed at -20 C. On transistors, the two
-power-ups at 85 C of section 3 change the value of 2 of the 147 cells that the transistor mask keeps
-(13,600 ppm without noise), so the miss of the masked_error_rate row lies in the skew test's selection and
-not in the model alone.
+worst point adds three kept cells whose sign the model finds changed at -20 C. On transistors, the power-ups
+of `make model-check` change the value of 2 of the 147 cells that the transistor mask keeps at 85 C (13,605 ppm
+without noise) and of 1 at -20 C (section 3), so the miss of the masked_error_rate row lies in the skew
+test's selection and not in the model alone.
 
 The corners below were run the same way, one `signoff sim ... --corner C` each (2026-12-25, 09:58 to
 10:11, run folders `build/model_runs/C`), with the bench of commit 7622243. The ss_cold and sf_cold runs
@@ -194,9 +209,9 @@ The items below are open after this first cut.
   transistor mask keeps 46.1% at the design T_B of 146 us. The recorded sweep (`doc/skew_sweep.md`) chose
   158 us, which `benches/stimulus.py` does not hold yet.
 - model_agreement is met at tt, sample 1 (98.8%), and not judged on sample 2, which voids.
-- The decision supply and the charging current come from the tt wake at 27 C. Away from it they are tested only
-  by two power-ups at 85 C (section 3). Power-ups at the nine points and `trrandom` noise on the weakest kept
-  cells (`make model-check`) are not built.
+- The decision supply and the charging current come from the tt wake at 27 C. Away from 27 C the model's
+  values agree with transistor power-ups on 93.4 to 97.7% of the cells, at tt on one draw only (section 3).
+  The `trrandom` noise runs of `make model-check` are not built.
 - The model fault (architecture, section 10) is not planted.
 - The DC decks hold the bitlines at the supply and the wordlines at VSS, and the transients replace the
   periphery by the bitline source. The model's power-up differs from the macro's in 1 bit of 256 (section 4).
