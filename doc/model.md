@@ -166,8 +166,7 @@ turns a cell (the skew test's failure at ss recorded in `doc/skew_corners.md`).
 
 The run time of each phase is measured by the bench itself (the operating system's CPU time of each ngspice
 process) and printed as `cpu_s_NAME`. The table below gives tt, both samples, of the run of section 5, with
-the other workers' simulations sharing the machine. The budgets are 8 CPU-min at tt and
-3 at a corner (R21).
+the other workers' simulations sharing the machine. The budgets are 8 CPU-min at tt and 3 at a corner (R21).
 
 | phase | deck | CPU s, sample 1 | sample 2 |
 |---|---|---|---|
@@ -183,21 +182,10 @@ time. The run of 09:48, with more of the machine's cores busy, took 6.5 CPU-min 
 bench runs two ngspice processes at once. The time-out in `signoff/model_bench.toml.txt` is 12 minutes, about
 twice the slowest run.
 
-RTThe corners below were run the same way, one `signoff sim ... --corner C` each (2026-12-25, 09:58 to
-10:11, run folders `build/model_runs/C`), with the bench of commit 7622243. The ss_cold and sf_cold runs
-came just before its limit on the bracket and bisected from +-0.2 V at every point. At a corner the T_B
-search sets the mask, and there is no transistor run to compare with.
-
-| corner | kept_model_pct | T_B (us) | error_ppm, worst point | offset_sigma_mv | noise_sigma_mv |
-|---|---|---|---|---|---|
-| ss_cold | void: no cell kept (R3) | | | | |
-| ff_hot | 68.8, 65.2 | 62, 63 | 40,811 (1.08 V, 85 C), 49,373 (1.08 V, 85 C) | 20.7, 20.0 | 2.47, 2.47 |
-| sf_cold | 61.3, 60.5 | 168, 176 | 7,449 (1.32 V, 85 C), 14,383 (1.08 V, 85 C) | 22.9, 21.7 | 2.48, 2.48 |
-| fs_hot | 63.3, 60.2 | 97, 98 | 35,950 (1.32 V, -20 C), 27,442 (1.2 V, -20 C) | 17.1, 17.2 | 2.30, 2.31 |
-
-Each cell holds samples 1 and 2. At ss_cold, which bleeds on the ss process at 27 C and 1.2 V, VVDD reaches
-10 mV by twice the design T_B while the written high nodes still stand 31 to 103 mV above VSS, so neither pass
-turns a cell (the skew test's failure at ss recorded in `doc/skew_corners.md`).
+At the corners a run took 2.11 to 2.35 CPU-min (ff_hot, sf_cold and fs_hot: decision supply and bisection 78
+to 82 s, the two 292 us bleeds 17 to 24 s each, noise 10 to 15 s), within the 3 CPU-min budget. The ss_cold
+runs, which void, took about 232 CPU-s each (464 CPU-s for both by the operating system's count of
+`signoff sim`), over it. `make model-check` took 7 minutes of wall time with two ngspice processes.
 
 ## 7. Not met and not built
 
