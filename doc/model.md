@@ -192,7 +192,8 @@ runs, which void, took about 232 CPU-s each (464 CPU-s for both by the operating
 The items below are open after this first cut.
 
 - masked_error_rate is missed at tt, sample 1 (20,583 ppm against 100), mostly through kept cells of small
-  offset (section 5). At ss_cold the skew bleed keeps no cell, so the run voids by R3 (section 5).
+  offset, and at ff_hot, sf_cold and fs_hot (7,449 to 49,373 ppm) (section 5). At ss_cold the skew bleed
+  keeps no cell, so the run voids by R3.
 - model_kept_agreement is missed at tt, sample 1 (94.9% against 95%). Sample 2 voids by case 1, because the
   transistor mask keeps 46.1% at the design T_B of 146 us. The recorded sweep (`doc/skew_sweep.md`) chose
   158 us, which `benches/stimulus.py` does not hold yet.
