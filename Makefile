@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
-        ctrl ctrl-reset ctrl-flow ctrl-gates
+        ctrl ctrl-reset ctrl-flow ctrl-gates model model-check
 
 all: build
 
@@ -106,6 +106,21 @@ ctrl-gates:
 	  $(CELL_MODELS)/sg13g2_stdcell.v $(ROUTED) tb/cavrix_enroll_reset_tb.sv 2>> build/ctrl_gates/compile.log
 	$(VVP) -n build/ctrl_gates/enroll_tb.vvp
 	$(VVP) -n build/ctrl_gates/reset_tb.vvp
+
+#--------------------------------------------------------------------------
+# Error model
+#--------------------------------------------------------------------------
+# The model bench through signoff at a corner (MODEL_CORNER, default tt), both samples, one ngspice process
+# each (doc/model.md).
+MODEL_CORNER ?= tt
+model:
+	CAVRIX_MODEL_PROCESSES=1 $(SIGNOFF) sim signoff/cavrix.toml model --corner $(MODEL_CORNER)
+
+# The model's start-up values against transistor power-ups of the array at the nine supply and temperature
+# points, tt, one mismatch draw (MODEL_SEED), two ngspice processes (doc/model.md, section 3).
+MODEL_SEED ?= 1
+model-check:
+	$(PYTHON) -m model.check --seed $(MODEL_SEED)
 
 clean:
 	rm -rf build
