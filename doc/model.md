@@ -119,6 +119,27 @@ the periphery that the macro's wake has.
 
 ## 5. Results
 
+The design T_B is now 158 us (`benches/stimulus.py`). At that T_B the bench at tt was run by `signoff sim
+signoff/cavrix.toml model --corner tt` (2026-12-25, 10:30 to 10:36, both samples, one ngspice process each,
+run folders kept in `build/model158`). Its figures are given below. Both samples ran through, so case 1 no
+longer voids sample 2. The model's transistor wakes keep 78.5 and 66.8%, where the skew bench on the whole
+macro keeps 70.3 and 58.2% at the same T_B (README, section 4), so the model's mask is not yet the skew
+bench's (listed in `signoff/pending` as review2-case1).
+
+| figure | tt, sample 1 | tt, sample 2 | limit |
+|---|---|---|---|
+| agree_pct | 98.8 | 95.7 | at least 95 |
+| kept_agree_pct | 95.7 | 94.5 | at least 95 |
+| kept_pct, transistor mask at T_B = 158 us | 78.5 | 66.8 | at least 50 (case 1) |
+| kept_model_pct, the rule at T_B = 158 us | 80.5 | 69.9 | |
+| error_ppm, worst point | 29,759 (1.32 V, -20 C) | 30,411 (1.32 V, -20 C) | at most 100 |
+| offset_sigma_mv, at 1.2 V and 27 C | 20.95 | 19.99 | |
+| noise_sigma_mv, at 27 C | 2.43 | 2.42 | |
+| sqrt(kT/C), at 27 C | 2.25 mV | 2.24 mV | |
+| CPU time | 6.0 CPU-min | 6.1 CPU-min | 8 at tt |
+
+The first cut was run at the T_B of 146 us that the skew bench then held, as follows.
+
 The figures below come from the model bench on the array's schematic with its lumped wire loads, run by
 `CAVRIX_MODEL_PROCESSES=1 signoff sim build/model_cfg.toml model --corner tt` with the bench of commit
 7622243 (2026-12-25, 10:13 to 10:18, run folder `build/model_runs/tt`), where
@@ -179,7 +200,7 @@ the other workers' simulations sharing the machine. The budgets are 8 CPU-min at
 
 With one ngspice process a sample (`CAVRIX_MODEL_PROCESSES=1`), `signoff sim` ran both samples in 325 s of wall
 time. The run of 09:48, with more of the machine's cores busy, took 6.5 CPU-min on sample 1. By default the
-bench runs two ngspice processes at once. The time-out in `signoff/model_bench.toml.txt` is 12 minutes, about
+bench runs one ngspice process at a time, as in sign-off. The time-out in `signoff/cavrix.toml` is 12 minutes, about
 twice the slowest run.
 
 At the corners a run took 2.11 to 2.35 CPU-min (ff_hot, sf_cold and fs_hot: decision supply and bisection 78
@@ -191,13 +212,13 @@ runs, which void, took about 232 CPU-s each (464 CPU-s for both by the operating
 
 The items below are open after this first cut.
 
-- masked_error_rate is missed at tt, sample 1 (20,583 ppm against 100), mostly through kept cells of small
+- masked_error_rate is missed at tt (29,759 and 30,411 ppm at 158 us; 20,583 ppm on sample 1 at 146 us), mostly through kept cells of small
   offset, and at ff_hot, sf_cold and fs_hot (7,449 to 49,373 ppm) (section 5). At ss_cold the skew bleed
   keeps no cell, so the run voids by R3.
-- model_kept_agreement is missed at tt, sample 1 (94.9% against 95%). Sample 2 voids by case 1, because the
-  transistor mask keeps 46.1% at the design T_B of 146 us. The recorded sweep (`doc/skew_sweep.md`) chose
-  158 us, which `benches/stimulus.py` does not hold yet.
-- model_agreement is met at tt, sample 1 (98.8%), and not judged on sample 2, which voids.
+- model_kept_agreement is missed at tt at T_B = 158 us on sample 2 (94.5% against 95%; 95.7% on sample 1).
+- model_agreement is met at tt on both samples at T_B = 158 us (98.8 and 95.7%).
+- The model's transistor mask at tt (78.5 and 66.8% kept) is not the skew bench's (70.3 and 58.2%), because
+  its decks leave out the periphery.
 - The decision supply and the charging current come from the tt wake at 27 C. Away from 27 C the model's
   values agree with transistor power-ups on 93.4 to 97.7% of the cells, at tt on one draw only (section 3).
   The `trrandom` noise runs of `make model-check` are not built.
