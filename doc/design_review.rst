@@ -64,17 +64,19 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The model's kept set differs from the skew test's.
      - binding
      - The model takes each cell's flip floor from slow-bleed transients and applies the controller's rule.
-     - Not built: the model, kept_agree_pct (listed).
+     - ``model`` row ``model_kept_agreement``: 95.7 and 94.5% at tt (model sim at 158 us, ``doc/model.md``),
+       missed on sample 2 and listed.
    * - R9
      - Noise at the metastable point reads zero or comes from a latched state.
      - major
      - Bias held through a 1 H inductor, every operating point checked, sigma bounded by kT/C.
-     - Not built: the model (listed).
+     - ``model`` prints noise_sigma_mv and ktc_sigma_mv (2.43 against 2.25 mV at tt); ``tests/test_model.py``
+       fails a missing or off-check result.
    * - R10
      - The first planted model fault cannot be caught.
      - major
      - A fault in a block that the model's runs simulate (see R24).
-     - Not built: the model fault (listed).
+     - Sign-off faults check: ``tests/faults/skew_sink_hard_bleed.patch`` caught by ``model_agreement``.
    * - R11
      - CI time was budgeted per bench, not per run.
      - minor
@@ -89,7 +91,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The kept row and the error row can pass on two different masks.
      - binding
      - At tt the model computes error_ppm on the transistor mask at the skew bench's T_B, failing below 50%.
-     - Not built: the model (listed as review2-case1).
+     - ``model`` at tt fails below 50% (the model fault's runs show it); its mask keeps 78.5 and 66.8% where
+       the skew bench keeps 70.3 and 58.2%, so the two masks still differ (listed as review2-case1).
    * - Case 2
      - Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.
      - major
@@ -105,7 +108,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The model drops kept cells whose skew value opposes their start-up value.
      - binding
      - The model keeps a cell whichever pass flipped it and counts its error against the enrolled value.
-     - ``skew`` prints kept_differs; the model not built (listed as review2-case4).
+     - ``skew`` prints kept_differs; ``model/error_model.py`` counts each kept cell against s_i
+       (``tests/test_model.py``).
    * - Case 5
      - No one owns the power-down that must precede the enrolled fingerprint.
      - major
@@ -182,7 +186,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - Judging a cell by its state at T_B caps kept_agree_pct near 80%; waking at every step costs 17 CPU-min.
      - binding
      - One rule that predicts the read after the wake from each cell's residual differential at T_B.
-     - Not built: the model (listed).
+     - ``model`` row ``model_kept_agreement`` (95.7 and 94.5% at tt) and its run time (6.0 and 6.1 CPU-min at
+       tt, ``doc/model.md``).
    * - R23
      - A controller-driven skew bench would run the whole enrollment, about 156 CPU-min.
      - major
@@ -193,7 +198,9 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The model fault was planted in the bitcell schematic, which the extracted array replaces.
      - major
      - The fault goes in a schematic block that the model's runs still simulate, such as the skew sink.
-     - Not built: the model fault (listed as fault-model-figure).
+     - ``tests/faults/skew_sink_hard_bleed.patch`` (the sink at minimum length): the model's transistor mask
+       keeps no cell, the tt runs void by case 1 and ``model_agreement`` fails (``signoff sim`` on a patched
+       copy, 2026-12-25 10:38; sign-off faults check).
    * - R25
      - The cell probes vanish on the extracted array, so every startup and skew run would void.
      - binding

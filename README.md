@@ -44,6 +44,9 @@ included after the macro's instance, so the array draws its mismatch first. The 
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
 | idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
+| model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header and bleed; offsets by DC bisection at nine supply and temperature points, `.noise`, one bleed transient a pass, and at tt the transistor wakes at T_B and a power-up | masked_error_rate, model_agreement, model_kept_agreement |
+| ctrl, ctrl_reset | command benches `make ctrl`, `make ctrl-reset` (`doc/controller.md`): the controller in Icarus around the macro's behavioural model, and its reset test | controller_bench_failures, controller_reset_unknowns |
+| ctrl_flow | command bench `make ctrl-flow`: the controller through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners with a 5% derate | controller_route_violations, controller_slack_slow, controller_slack_fast |
 
 The benches use gear integration with reltol 1e-3, chgtol 1e-16 from the start through the first wake and
 1e-14 once the clock runs. Tolerances only loosen during a run, because a change to tighter ones amid activity
@@ -86,6 +89,11 @@ array's schematic, with the wire loads of its extraction lumped to VSS (`cavrix_
 
 The planted read-path fault (`tests/faults/sa_swapped_bitlines.patch`, BL and BLB swapped at one sense
 amplifier) is caught: readpath_errors fails on it in sign-off. The layout fault is caught by LVS (section 6).
+Two faults were added after that run, and `signoff sim` of their rows on a patched copy shows each caught.
+The logic fault (`tests/faults/ctrl_mask_compare.patch`, the mask compare inverted) gives failures = 36 in
+the controller's bench (`doc/controller.md`). The model fault (`tests/faults/skew_sink_hard_bleed.patch`, the
+skew sink at minimum length, a hard bleed) leaves the model's transistor mask at tt with no cell kept, so both
+samples void by design review 2, case 1, and model_agreement is not met (2026-12-25 10:38).
 
 The fingerprint of tt, sample 1 in sign-off (rows 0 to 15, bit c is column c) is the same as the first cut's:
 `29f2 0ad8 1b65 9a0c 6eeb 2557 2f1e 90f5 8547 6ddc 9659 d40e bb30 9dc0 9b3b 7132`.
@@ -155,8 +163,13 @@ CPU-min, so it does not fit CI's 120 minutes on a 2-core machine. Its `make test
 configuration's verdict, so `signoff run signoff/cavrix_array.toml` (5 min, SIGNOFF PASS) and pytest (53 passed)
 were run on the same clean clone after it.
 
+The model bench took 6.0 and 6.1 CPU-min at tt (target 8) and 2.1 to 2.4 CPU-min at ff_hot, sf_cold and
+fs_hot (target 3), and about 3.9 CPU-min at ss_cold, where it voids (`doc/model.md`, section 6). The
+controller's benches took 10 s and 2 s, and its flow 6 min of wall time on two threads (`doc/controller.md`).
+
 Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28 min,
-ss_cold), skew 90 (44 min at T_B = 158 us), readpath 16 (8 min), idle 1 (under a minute) and array_startup 4 (91 to 107 s in the
+ss_cold), skew 90 (44 min at T_B = 158 us), readpath 16 (8 min), idle 1 (under a minute), model 12 (6 min),
+ctrl and ctrl_reset 1, ctrl_flow 12 (6 min) and array_startup 4 (91 to 107 s in the
 array configuration's run of 2026-12-25).
 
 ## 6. Layout

@@ -129,10 +129,9 @@ of the setup and hold slack.
 
 ## 7. Results
 
-The figures below come from runs of 2026-12-25 on the RTL of this worktree (branch `ctrl`, on main at 78d06c8),
-with other workers' runs sharing the machine. Each was also run through `signoff sim` on a
-private copy of the configuration with the entries of `signoff/ctrl_benches.toml.txt`, which gave the same
-figures and met each row.
+The figures below come from the make targets' runs of 2026-12-25 on the RTL of commit d0a92ad, with other
+runs sharing the machine. `signoff sim signoff/cavrix.toml ctrl`, `ctrl_reset` and `ctrl_flow` on commit cb8f14a,
+which holds the same RTL and flow (2026-12-25, 10:04 to 10:11), gave the same figures and met each row.
 
 | row | limit | figure | run |
 |---|---|---|---|

@@ -104,6 +104,16 @@ sweep for 60 to 65% kept on the mean of two mismatch draws (`doc/skew_sweep.md`)
 
 ![Kept share against T_B](plots/kept_vs_tb.png)
 
+The enrollment controller `rtl/cavrix_enroll.sv` runs this sequence on the system's 50 MHz clock, with the
+macro's CLK through the kit's clock gate, held low whenever SLEEP is high and through the first 47 cycles of each
+wake wait. T_B and the power-down are counted on a slow tick input (1 us), so the clock can stop during the
+bleed. The search steps T_B from 100 to 194 ticks in steps of 2 and stops at the first step that keeps 154
+cells (60.2%). When no step reaches it, or when the tick stops, the controller stops with its failure flag and
+the macro powered down. A one-step entry runs both passes at a given T_B, with no power-down, fingerprint or
+search. Its ports, states and parameters are given in `doc/controller.md`. The power-down that starts each
+enrollment is held for PD_TICKS ticks, a placeholder of 10 until the sweep of the minimum power-down time is
+built.
+
 ## 4. Electrical characteristics
 
 Each row of the specification is listed below with its limit, its figure at each corner and the run that made
@@ -124,6 +134,13 @@ not the extraction itself, for the run-time reason of section 8.
 | ones_fraction (%) | 40 to 60 at tt | 50.0, 52.3 | | | | | sign-off, startup |
 | kept_fraction (%) | >= 50 at tt | 70.3, 58.2 | | | | | skew sim |
 | wake_read_energy (pJ) | <= 100 at tt | 37.9, 37.7 | | | | | sign-off, startup |
+| masked_error_rate (ppm), worst supply and temperature | <= 100 | **29,759, 30,411** | void: no cell kept | **40,811, 49,373** | **7,449, 14,383** | **35,950, 27,442** | model sim (tt at 158 us; corners at 146 us) |
+| model_agreement (%) | >= 95 at tt | 98.8, 95.7 | | | | | model sim, tt |
+
+The model's rows come from the model bench (section 5) on the array's schematic: "model sim" is `signoff sim
+signoff/cavrix.toml model --corner C`, at tt on 2026-12-25 10:30 with T_B = 158 us, and at the other corners on
+2026-12-25 09:58 to 10:11 with the bench of commit 7622243 while the design T_B was 146 us. The error rate is
+missed at every corner (section 7).
 
 On the extracted array, `signoff sim signoff/cavrix.toml startup --corner tt` with the array's layout key met
 every startup row (2026-12-25, before the lumped loads were added to the schematic runs): wake 220.2 and 224.3
@@ -131,6 +148,18 @@ ns, ones 51.2 and 48.4%, energy 36.6 and 36.5 pJ and no wrong bit. The fingerpri
 is shown below.
 
 ![Fingerprint map](plots/fingerprint.png)
+
+The enrollment controller's rows are judged once, as no process corner bears on the RTL runs and the flow
+times its own slow and fast corners. They are listed below ("ctrl sim" is `signoff sim signoff/cavrix.toml`
+of the ctrl, ctrl_reset and ctrl_flow benches, 2026-12-25 10:04 to 10:11).
+
+| row | limit | figure | run |
+|---|---|---|---|
+| controller_bench_failures | 0 | 0 | ctrl sim, Icarus bench around the macro's behavioural model |
+| controller_reset_unknowns | 0 | 0 of 561 output bits | ctrl sim, Icarus reset test |
+| controller_route_violations | 0 | 0 (3,910 cells, 631 flip-flops) | ctrl sim, stock OpenROAD flow at 50 MHz |
+| controller_slack_slow | >= 0 ns, 5% derate | 0.272 ns (hold; setup 6.925 ns) | as above, sg13g2_stdcell slow, 1.08 V, 125 C |
+| controller_slack_fast | >= 0 ns, 5% derate | 0.117 ns (hold; setup 7.527 ns) | as above, sg13g2_stdcell fast, 1.32 V, -40 C |
 
 The project's own rows guard the cases that the design reviews found. They are listed below with the worst run.
 
@@ -154,7 +183,35 @@ current at ff_hot, sample 1 (44.7 nA) is split as follows: periphery switch and 
 header 8.3, Q isolation 6.7, periphery 1.2 and IBIAS 1.1 nA. With VDDP clamped to VSS in sleep, the switch's
 off current flows through the clamp and counts in its own share.
 
-## 5. Layout
+## 5. Error model
+
+The error model (`model/`, `doc/model.md`) predicts the error rate of the kept bits over supply and
+temperature. It takes each cell's start-up offset V_os,i(V,T) from a DC bisection of all 256 cells together to
+0.39 mV at the nine points of 1.08, 1.2 and 1.32 V and -20, 27 and 85 C, at the supply where start-up decides,
+and the noise sigma_n(T) from `.noise` at the metastable point, checked against kT/C. A cell's enrolled value
+is s_i = sign V_os,i(1.2 V, 27 C), and its error probability at a point is p_i = Phi(-s_i V_os,i / sigma_n). The
+kept set follows from one bleed transient a pass: a cell reads after the wake as its residual differential at
+T_B plus its offset gives. The figure is the worst point's mean of p_i over the kept cells. The figures of tt
+are given below (model sim, tt, T_B = 158 us).
+
+| figure | sample 1 | sample 2 |
+|---|---|---|
+| offset sigma at 1.2 V and 27 C | 20.95 mV | 19.99 mV |
+| noise sigma at 27 C (sqrt(kT/C)) | 2.43 mV (2.25) | 2.42 mV (2.24) |
+| cells kept, the model's transistor wakes / its rule | 78.5 / 80.5% | 66.8 / 69.9% |
+| agreement of the rule's mask with the transistor mask | 95.7% | 94.5% |
+| agreement of s_i with the transistor power-up | 98.8% | 95.7% |
+| error_ppm at the worst point (1.32 V, -20 C) | 29,759 | 30,411 |
+
+The error rate misses its limit because the skew mask keeps cells of small offset: the smallest kept |V_os| is
+0.59 mV, and 5% of the kept cells lie below 5.9 mV, against the architecture's target of the drift plus 4.5
+noise sigma (about 11 mV), so the kept cells err at about 6,700 ppm already at the enrollment point. On the
+transistors, `make model-check` (power-ups of the array at the nine points, tt, mismatch draw 1) changes the
+value of 2 of the 147 cells that the transistor mask kept at 146 us at 85 C and of 1 at -20 C, so the miss lies
+in the skew test's selection, not in the model alone. The model's signs agree with those power-ups on 93.4 to
+99.2% of the cells.
+
+## 6. Layout
 
 The array is drawn by `layout/array.py`, a KLayout script that places the kit's `nmos` and `pmos` PCells of
 SG13_dev one at a time (`make layout` writes `build/layout/cavrix_array.gds`). One bitcell of 3.26 x 3.10 um
@@ -187,9 +244,16 @@ of commit 64ac65f (2026-12-25).
 The macro is not drawn. From the device and standard-cell areas it is estimated at about 8,000 um^2
 (0.008 mm^2).
 
-## 6. What is not met
+## 7. What is not met
 
 Every unmet or unbuilt item is listed, with its figure and run, in `signoff/pending`, which CI prints. The
-main ones are the run time of the startup and skew benches (23.4 and 44 CPU-min against 8 and 15), which keeps
-the extracted array out of the macro's sign-off, the drawn cell's systematic lean (0.4 to 0.6 offset sigma
-against 0.1), and the skew test at ss and sf at the enrollment point (`doc/skew_corners.md`).
+main ones are listed below.
+
+- The masked error rate misses 100 ppm by more than a hundredfold at every corner (section 5), because the
+  skew test keeps cells of small offset.
+- The skew test keeps no cell at ss at the enrollment point, and misses its node lag at sf
+  (`doc/skew_corners.md`).
+- The startup and skew benches take 23.4 and 44 CPU-min against 8 and 15, which keeps the extracted array out
+  of the macro's sign-off and the whole sign-off over 200 CPU-min.
+- The drawn cell leans toward one value by 0.4 to 0.6 offset sigma, against 0.1.
+- The skew bench is not yet driven by the controller, and the minimum power-down time is not swept.
