@@ -134,13 +134,14 @@ not the extraction itself, for the run-time reason of section 8.
 | ones_fraction (%) | 40 to 60 at tt | 50.0, 52.3 | | | | | sign-off, startup |
 | kept_fraction (%) | >= 50 at tt | 70.3, 58.2 | | | | | skew sim |
 | wake_read_energy (pJ) | <= 100 at tt | 37.9, 37.7 | | | | | sign-off, startup |
-| masked_error_rate (ppm), worst supply and temperature | <= 100 | **29,759, 30,411** | void: no cell kept | **40,811, 49,373** | **7,449, 14,383** | **35,950, 27,442** | model sim (tt at 158 us; corners at 146 us) |
+| masked_error_rate (ppm), worst supply and temperature | <= 100 | **29,759, 30,411** | void: no cell kept | **40,811, 49,373** | **7,334, 14,387** | **35,950, 27,442** | model sim |
 | model_agreement (%) | >= 95 at tt | 98.8, 95.7 | | | | | model sim, tt |
 
 The model's rows come from the model bench (section 5) on the array's schematic: "model sim" is `signoff sim
-signoff/cavrix.toml model --corner C`, at tt on 2026-12-25 10:30 with T_B = 158 us, and at the other corners on
-2026-12-25 09:58 to 10:11 with the bench of commit 7622243 while the design T_B was 146 us. The error rate is
-missed at every corner (section 7).
+signoff/cavrix.toml model --corner C` with the design T_B of 158 us, at tt on 2026-12-25 10:30 and at the other
+corners from 10:46 to 11:00 (run folders kept in `build/model158`). At a corner other than tt the model
+searches its own T_B, 62 and 63 us at ff_hot, 168 and 176 us at sf_cold and 97 and 98 us at fs_hot. At ss_cold
+the skew bleed turns no cell, so the run voids (R3). The error rate is missed at every corner (section 7).
 
 On the extracted array, `signoff sim signoff/cavrix.toml startup --corner tt` with the array's layout key met
 every startup row (2026-12-25, before the lumped loads were added to the schematic runs): wake 220.2 and 224.3

@@ -138,6 +138,11 @@ bench's (listed in `signoff/pending` as review2-case1).
 | sqrt(kT/C), at 27 C | 2.25 mV | 2.24 mV | |
 | CPU time | 6.0 CPU-min | 6.1 CPU-min | 8 at tt |
 
+The other corners were run the same way at 158 us, one `signoff sim ... --corner C` each (10:46 to 11:00,
+run folders kept in `build/model158`). They gave the same figures as at 146 us below, except sf_cold, whose
+error rate is 7,334 and 14,387 ppm, and ss_cold again voids (R3). A run took 2.0 to 2.4 CPU-min at ff_hot,
+sf_cold and fs_hot.
+
 The first cut was run at the T_B of 146 us that the skew bench then held, as follows.
 
 The figures below come from the model bench on the array's schematic with its lumped wire loads, run by
