@@ -72,6 +72,15 @@ layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/cavrix_array.gds
 
 #--------------------------------------------------------------------------
+# Minimum power-down time
+#--------------------------------------------------------------------------
+# Power-down from a written state at five corners, and a confirming wake at
+# the worst one (doc/pd_sweep.md); design runs, three at a time, outside CI.
+.PHONY: pd-sweep
+pd-sweep: build
+	$(PYTHON) benches/pd_sweep.py --jobs 3
+
+#--------------------------------------------------------------------------
 # Enrollment controller
 #--------------------------------------------------------------------------
 # Command benches of the sign-off: each works in SIGNOFF_DIR when signoff

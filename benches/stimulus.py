@@ -211,6 +211,34 @@ def sweep_ic(value, title):
     return "\n".join(lines) + "\n"
 
 
+PD_ENTRY_NS = 10.0          # the power-down sweep's BLEED rise, after its start in the skew bleed
+
+
+def pd_sweep(pd_ns, wake=False, written=True):
+    """A run of the power-down sweep (benches/pd_sweep.py). Written: the deck starts in the skew bleed with every
+    cell written (benches/stim/sweep_VALUE_ic.inc) and BLEED rises at PD_ENTRY_NS, so SLEEP = BLEED = 1 with CLK
+    low for pd_ns. Not written: the defined power-down of the other decks from t = 0 for pd_ns. With wake, SLEEP
+    then falls as in the startup bench, and the cells are probed at the end of its 50-cycle wait."""
+    s = Sequence()
+    m = {"pd_ns": pd_ns, "written": written}
+    start = 0.0
+    if written:
+        s.set(0.0, {"BLEED": 0})
+        s.set(PD_ENTRY_NS, {"BLEED": 1})
+        start = PD_ENTRY_NS
+        m["powerdown_entry_ns"] = start
+    m["powerdown_ns"] = [start, start + pd_ns]
+    s.t = start + pd_ns
+    if wake:
+        s.t -= INPUT_DELAY_NS
+        m["sleep_fall_ns"] = s.wake()
+        m["skew_wakes_ns"] = [m["sleep_fall_ns"]]
+        m["snapshot_ns"] = s.t
+        s.t += 1.0
+    m["stop_ns"] = s.t
+    m["accesses"] = s.accesses
+    return s, m
+
 # Rows and patterns of the readpath bench: every column reads both values, and the four rows differ in every
 # address bit pair.
 READPATH_ROWS = {1: 0x0F0F, 6: 0xF0F0, 11: 0x3CA5, 14: 0xC35A}
