@@ -218,7 +218,8 @@ def pd_sweep(pd_ns, wake=False, written=True):
     """A run of the power-down sweep (benches/pd_sweep.py). Written: the deck starts in the skew bleed with every
     cell written (benches/stim/sweep_VALUE_ic.inc) and BLEED rises at PD_ENTRY_NS, so SLEEP = BLEED = 1 with CLK
     low for pd_ns. Not written: the defined power-down of the other decks from t = 0 for pd_ns. With wake, SLEEP
-    then falls as in the startup bench, and the cells are probed at the end of its 50-cycle wait."""
+    then falls as in the startup bench, and the cells are probed 10 ns before CLK restarts, where they have
+    resolved and no clock edge has reached the macro."""
     s = Sequence()
     m = {"pd_ns": pd_ns, "written": written}
     start = 0.0
@@ -231,13 +232,15 @@ def pd_sweep(pd_ns, wake=False, written=True):
     s.t = start + pd_ns
     if wake:
         s.t -= INPUT_DELAY_NS
+        restart = s.t + WAKE_QUIET_CYCLES * PERIOD_NS
         m["sleep_fall_ns"] = s.wake()
         m["skew_wakes_ns"] = [m["sleep_fall_ns"]]
-        m["snapshot_ns"] = s.t
-        s.t += 1.0
+        m["snapshot_ns"] = restart - 10.0
+        s.t = m["snapshot_ns"] + 1.0
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
     return s, m
+
 
 # Rows and patterns of the readpath bench: every column reads both values, and the four rows differ in every
 # address bit pair.

@@ -64,4 +64,5 @@ def test_sequence_enters_power_down_and_wakes_after_it():
     assert rows[0].startswith("0.000n 1s 0s") and rows[1].startswith(f"{stimulus.PD_ENTRY_NS:.3f}n 1s 1s")
     assert m["sleep_fall_ns"] == stimulus.PD_ENTRY_NS + 50000.0
     assert rows[-1].startswith(f"{m['sleep_fall_ns']:.3f}n 0s 1s")
-    assert m["snapshot_ns"] == m["sleep_fall_ns"] - 1.0 + stimulus.WAKE_WAIT_CYCLES * stimulus.PERIOD_NS
+    first_clock = m["sleep_fall_ns"] - 1.0 + stimulus.WAKE_QUIET_CYCLES * stimulus.PERIOD_NS
+    assert m["snapshot_ns"] == first_clock - 10.0 and m["stop_ns"] < first_clock
