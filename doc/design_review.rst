@@ -76,7 +76,7 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The first planted model fault cannot be caught.
      - major
      - A fault in a block that the model's runs simulate (see R24).
-     - Sign-off faults check: ``tests/faults/skew_sink_hard_bleed.patch`` caught by ``model_agreement``.
+     - Sign-off faults check: ``tests/faults/skew_sink_hard_bleed.patch`` caught by ``model_mask_kept``.
    * - R11
      - CI time was budgeted per bench, not per run.
      - minor
@@ -91,7 +91,7 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The kept row and the error row can pass on two different masks.
      - binding
      - At tt the model computes error_ppm on the transistor mask at the skew bench's T_B, failing below 50%.
-     - ``model`` at tt fails below 50% (the model fault's runs show it); its mask keeps 78.5 and 66.8% where
+     - ``model`` row ``model_mask_kept`` (at least 50% at tt, no error rate below it); its mask keeps 78.5 and 66.8% where
        the skew bench keeps 70.3 and 58.2%, so the two masks still differ (listed as review2-case1).
    * - Case 2
      - Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.
@@ -114,8 +114,9 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - No one owns the power-down that must precede the enrolled fingerprint.
      - major
      - Every enrollment starts with SLEEP = BLEED = 1 for the swept minimum power-down time.
-     - The controller's power-down of PD_TICKS ticks, checked by ``ctrl``; the sweep of that time not built
-       (listed as review2-case5).
+     - The controller's power-down of PD_TICKS ticks, checked by ``ctrl``; ``make pd-sweep``
+       (``doc/pd_sweep.md``) finds up to 92.7 ms at ss_cold, which the controller's placeholder of 10 ticks and
+       its 12-bit counter do not cover (listed as review2-case5).
    * - R13
      - Simulation cost: startup 41 CPU-min at tt, skew about 2 h, so sign-off judged 1 row of 24.
      - major
@@ -199,8 +200,8 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - major
      - The fault goes in a schematic block that the model's runs still simulate, such as the skew sink.
      - ``tests/faults/skew_sink_hard_bleed.patch`` (the sink at minimum length): the model's transistor mask
-       keeps no cell, the tt runs void by case 1 and ``model_agreement`` fails (``signoff sim`` on a patched
-       copy, 2026-12-25 10:38; sign-off faults check).
+       keeps no cell and ``model_mask_kept`` fails (``signoff sim`` on a patched copy, 2026-12-25 10:38;
+       sign-off faults check).
    * - R25
      - The cell probes vanish on the extracted array, so every startup and skew run would void.
      - binding

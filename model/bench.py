@@ -279,28 +279,30 @@ def measure():
         figures["kept_pct"] = 100.0 * mask.mean()
         figures["kept_model_pct"] = 100.0 * rule.mean()
         figures["t_b_us"] = t_b / 1000.0
+        # Design review 2, case 1: no error rate on a mask under 50%. The run still prints kept_pct, which
+        # the row model_mask_kept judges, and the figures that do not depend on the mask.
         if figures["kept_pct"] < KEPT_MIN_PCT:
-            raise ModelError(f"the transistor skew mask keeps {figures['kept_pct']:.1f}% at T_B = {t_b / 1000:g} us, "
-                             f"under {KEPT_MIN_PCT:g}% (design review 2, case 1); the model's start-up values "
-                             f"agree on {figures['agree_pct']:.1f}% and its kept rule on "
-                             f"{figures['kept_agree_pct']:.1f}% of the cells")
+            notes.append(f"note: the transistor skew mask keeps {figures['kept_pct']:.1f}% at T_B = "
+                         f"{t_b / 1000:g} us, under {KEPT_MIN_PCT:g}% (design review 2, case 1): no error rate")
+            mask = None
     else:
         k, mask, reached = search_tb(times, res_ones, res_zeros, offsets[enroll], KEPT_TARGET)
         if not reached:
             notes.append(f"note: no bleed time up to {bleed_ns / 1000:g} us keeps {100 * KEPT_TARGET:g}%")
         figures["kept_model_pct"] = 100.0 * mask.mean()
         figures["t_b_us"] = times[k] / 1000.0
-    if 100.0 * mask.mean() < KEPT_FLOOR_PCT:
-        raise ModelError(f"{100 * mask.mean():.1f}% of cells kept, under {KEPT_FLOOR_PCT:g}% (R3)")
-    means, worst = error_rate(offsets, s, sigma_n, mask)
-    figures["error_ppm"] = 1e6 * worst
-    worst_point = points()[int(np.argmax(means))]
-    figures["worst_vdd"] = worst_point[0]
-    figures["worst_temp"] = worst_point[3]
+    if mask is not None:
+        if 100.0 * mask.mean() < KEPT_FLOOR_PCT:
+            raise ModelError(f"{100 * mask.mean():.1f}% of cells kept, under {KEPT_FLOOR_PCT:g}% (R3)")
+        means, worst = error_rate(offsets, s, sigma_n, mask)
+        figures["error_ppm"] = 1e6 * worst
+        worst_point = points()[int(np.argmax(means))]
+        figures["worst_vdd"] = worst_point[0]
+        figures["worst_temp"] = worst_point[3]
+        figures["kept_n"] = int(mask.sum())
     figures["offset_sigma_mv"] = 1e3 * float(np.std(offsets[enroll]))
     figures["noise_sigma_mv"] = 1e3 * float(sigma_n[enroll])
     figures["ktc_sigma_mv"] = 1e3 * float(ktc[enroll])
-    figures["kept_n"] = int(mask.sum())
     for name, (wall, cpu) in phases.items():
         figures[f"cpu_s_{name}"] = cpu
         notes.append(f"phase {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")

@@ -44,7 +44,7 @@ included after the macro's instance, so the array draws its mismatch first. The 
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
 | idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
-| model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header and bleed; offsets by DC bisection at nine supply and temperature points, `.noise`, one bleed transient a pass, and at tt the transistor wakes at T_B and a power-up | masked_error_rate, model_agreement, model_kept_agreement |
+| model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header and bleed; offsets by DC bisection at nine supply and temperature points, `.noise`, one bleed transient a pass, and at tt the transistor wakes at T_B and a power-up | masked_error_rate, model_agreement, model_mask_kept, model_kept_agreement |
 | ctrl, ctrl_reset | command benches `make ctrl`, `make ctrl-reset` (`doc/controller.md`): the controller in Icarus around the macro's behavioural model, and its reset test | controller_bench_failures, controller_reset_unknowns |
 | ctrl_flow | command bench `make ctrl-flow`: the controller through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners with a 5% derate | controller_route_violations, controller_slack_slow, controller_slack_fast |
 
@@ -92,8 +92,8 @@ amplifier) is caught: readpath_errors fails on it in sign-off. The layout fault 
 Two faults were added after that run, and `signoff sim` of their rows on a patched copy shows each caught.
 The logic fault (`tests/faults/ctrl_mask_compare.patch`, the mask compare inverted) gives failures = 36 in
 the controller's bench (`doc/controller.md`). The model fault (`tests/faults/skew_sink_hard_bleed.patch`, the
-skew sink at minimum length, a hard bleed) leaves the model's transistor mask at tt with no cell kept, so both
-samples void by design review 2, case 1, and model_agreement is not met (2026-12-25 10:38).
+skew sink at minimum length, a hard bleed) leaves the model's transistor mask at tt with no cell kept
+(2026-12-25 10:38), so the row model_mask_kept (at least 50%, design review 2, case 1) fails.
 
 The fingerprint of tt, sample 1 in sign-off (rows 0 to 15, bit c is column c) is the same as the first cut's:
 `29f2 0ad8 1b65 9a0c 6eeb 2557 2f1e 90f5 8547 6ddc 9659 d40e bb30 9dc0 9b3b 7132`.
@@ -191,6 +191,10 @@ not judge, and each writes its record under `doc/`. They are listed below.
 |---|---|---|
 | `make layout`, `make layout-rules` | draws the array; measures LU.b and the wide-metal spacing on it | section 6 |
 | `make tb-sweep` | the T_B sweep at tt, both passes at each step | `doc/skew_sweep.md` |
+| `make model`, `make model-check` | the model bench at a corner (MODEL_CORNER); the model's start-up values against transistor power-ups at the nine points | `doc/model.md` |
+| `make ctrl-gates` | the controller's benches on its routed netlist | `doc/controller.md` |
+| `make plots` | the datasheet's plots from recorded runs | `doc/plots/` |
+| `make pd-sweep` | the time written data takes to clear in power-down, five corners, samples 1 and 2, and a confirming wake | `doc/pd_sweep.md` |
 | `make skew-corners` | the skew bleed and wake at 27 C and 1.2 V on each process corner (R18) | `doc/skew_corners.md` |
 | `make crossings` | each block's shortest bench at ss_cold and at ff, 85 C, 1.08 V | `doc/crossings.md` |
 | `make blocks` | the block benches under `benches/blocks/` | `doc/blocks.md` |
@@ -203,7 +207,8 @@ not judge, and each writes its record under `doc/`. They are listed below.
 - the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`): the sg13_lv PSP models, the sg13g2_stdcell SPICE and
   the KLayout PCells and rule decks;
 - KLayout, Magic and Netgen;
-- Python 3 with numpy, pytest, matplotlib (`make plots`) and the klayout module;
+- Python 3 with numpy, scipy, pytest, matplotlib (`make plots`) and the klayout module;
+- Icarus Verilog, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`) for the controller;
 - `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off.
   `signoff/cavrix_array.toml` ends `SIGNOFF PASS`. The sign-off of `signoff/cavrix.toml` in section 4 ended
   `SIGNOFF FAIL` on two skew rows, which the skew bench at T_B = 158 us has met since in `signoff sim`.
@@ -213,5 +218,6 @@ not judge, and each writes its record under `doc/`. They are listed below.
 `doc/datasheet.md` is the macro's datasheet, with its plots under `doc/plots/` (`make plots`, from recorded
 runs). `doc/design_review.rst` holds the review findings with the test or run that covers each, `doc/failures.md` the
 design failures with their cause and fix, `doc/blocks.md` each block's behaviour and its bench,
-`doc/crossings.md` the crossing runs, and `doc/skew_sweep.md` and `doc/skew_corners.md` the skew test's sweep
-and corner runs.
+`doc/crossings.md` the crossing runs, `doc/skew_sweep.md` and `doc/skew_corners.md` the skew test's sweep
+and corner runs, `doc/pd_sweep.md` the power-down sweep, `doc/model.md` the error model and
+`doc/controller.md` the enrollment controller.

@@ -111,8 +111,9 @@ bleed. The search steps T_B from 100 to 194 ticks in steps of 2 and stops at the
 cells (60.2%). When no step reaches it, or when the tick stops, the controller stops with its failure flag and
 the macro powered down. A one-step entry runs both passes at a given T_B, with no power-down, fingerprint or
 search. Its ports, states and parameters are given in `doc/controller.md`. The power-down that starts each
-enrollment is held for PD_TICKS ticks, a placeholder of 10 until the sweep of the minimum power-down time is
-built.
+enrollment is held for PD_TICKS ticks, still a placeholder of 10. The sweep of the minimum power-down time
+(`doc/pd_sweep.md`) finds that written data takes up to 92.7 ms to clear at ss_cold, because each stranded high
+node decays only through its own leakage, so the power-down is not yet long enough (section 7).
 
 ## 4. Electrical characteristics
 
@@ -175,6 +176,8 @@ The project's own rows guard the cases that the design reviews found. They are l
 | skew_write_errors (R4) | 0 bits | 0, 0 at tt | skew sim |
 | skew_guard_vvdd, skew_guard_qdiff (R6) | < 1 mV | 7.0e-05 mV, 2.5e-05 mV (tt 2) | skew sim |
 | skew_node_lag (R2, R15) | <= 5 mV | 2.69, 1.41 mV at tt | skew sim |
+| model_mask_kept (review 2, case 1) | >= 50% | 78.5, 66.8% at tt | model sim |
+| model_kept_agreement (R22) | >= 95% | **95.7, 94.5%** at tt | model sim |
 
 The energy at tt, sample 1 (37.9 pJ) is split by block as follows: timing 13.5, columns 9.4, sense amplifiers
 4.7, header and array 4.1, decoder 1.8, IBIAS 1.7, periphery switch 1.6 and Q isolation 1.1 pJ. The timing
@@ -257,4 +260,5 @@ main ones are listed below.
 - The startup and skew benches take 23.4 and 44 CPU-min against 8 and 15, which keeps the extracted array out
   of the macro's sign-off and the whole sign-off over 200 CPU-min.
 - The drawn cell leans toward one value by 0.4 to 0.6 offset sigma, against 0.1.
-- The skew bench is not yet driven by the controller, and the minimum power-down time is not swept.
+- The skew bench is not yet driven by the controller, and the controller's power-down is far shorter than
+  the swept minimum (92.7 ms at ss_cold).

@@ -113,6 +113,16 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   leakage, the hard-bleed case of R2. At sf_enroll the lag is 9.0 mV against 5. Cause not isolated yet; not
   mended, listed in `signoff/pending` (skew-corners).
 
+- **Written data outlasts the controller's power-down by far** (design review 2, case 5; `make pd-sweep`,
+  `doc/pd_sweep.md`, samples 1 and 2). Symptom: from a written state, VVDD falls below 1 mV within 25 ns, but
+  every cell's |q - qb| is below 1 mV only after 0.8 us at ff_hot, 110 to 132 us at tt, 1.8 to 2.7 ms at sf_cold
+  and 74 to 93 ms at ss_cold, against the controller's placeholder of 10 ticks (10 us). Cause: each
+  written-high node is left near the pull-up's threshold once VVDD is gone, and decays only through the cell's
+  own leakage, least at ss and -20 C. The startup bench's guards did not see it, because its decks start with
+  nothing written. Fix, not made: an active discharge of both storage nodes in power-down (for example a
+  wordline pulse with the bitlines at VSS, which R1's wordline clamps must then allow), or PD_TICKS = 185,399
+  with a wider counter; listed in `signoff/pending`.
+
 ## Drawn array (layout/array.py)
 
 - **Ones fell to 37.1 and 30.1% at tt on the first extraction** (ones_fraction row 40 to 60%; `signoff sim` of

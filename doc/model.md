@@ -39,7 +39,7 @@ The steps of architecture section 8 are carried out as follows.
 | operating point check | `offset.sp`, `noise.sp` | V(q) - V(qb) against the source after every operating point, within 0.5 mV, and both ends of the bracket of opposite sign in every cell; a miss fails the run (R9) |
 | noise | `noise.sp` | each source at its cell's balance point in series with 1 H; `.noise` of V(q, qb) of four cells from 1 kHz to 10 GHz at 1.2 V and each temperature, with the sparse solver (KLU breaks `.noise`); sigma_n is the rms of the four; checked against sqrt(kT/C) of the differential node capacitance from its impedance at 100 GHz, within 0.5 to 10 times (R9) |
 | residual | `wake.sp` | the array, its wire loads, header and bleed at 27 C and 1.2 V on the corner's process, started in the skew bleed with every cell written (ones, then zeros), bleeding for T_B at tt and for twice T_B at the other corners |
-| transistor mask | `wake.sp`, tt only | the same transient woken at the design T_B (`T_B_NS` of `benches/stimulus.py`) and read 400 ns after the SLEEP fall; the run fails if the mask keeps under 50% (design review 2, case 1) |
+| transistor mask | `wake.sp`, tt only | the same transient woken at the design T_B (`T_B_NS` of `benches/stimulus.py`) and read 400 ns after the SLEEP fall; when the mask keeps under 50%, the run prints kept_pct (the row model_mask_kept, at least 50%) and no error rate (design review 2, case 1) |
 | power-up | `wake.sp`, tt only | 200 ns of power-down, then a wake, read 400 ns after the SLEEP fall; agree_pct is the share of cells whose s_i equals it |
 
 The bench prints error_ppm, agree_pct, kept_model_pct, kept_agree_pct (tt), offset_sigma_mv and
@@ -121,8 +121,9 @@ the periphery that the macro's wake has.
 
 The design T_B is now 158 us (`benches/stimulus.py`). At that T_B the bench at tt was run by `signoff sim
 signoff/cavrix.toml model --corner tt` (2026-12-25, 10:30 to 10:36, both samples, one ngspice process each,
-run folders kept in `build/model158`). Its figures are given below. Both samples ran through, so case 1 no
-longer voids sample 2. The model's transistor wakes keep 78.5 and 66.8%, where the skew bench on the whole
+run folders kept in `build/model158`). Its figures are given below. Both samples ran through, and both masks
+keep more than 50%. In that run a mask under 50% still voided the run; since, it fails the row
+model_mask_kept instead, with no error rate printed, so that the model fault's catch is a row that fails. The model's transistor wakes keep 78.5 and 66.8%, where the skew bench on the whole
 macro keeps 70.3 and 58.2% at the same T_B (README, section 4), so the model's mask is not yet the skew
 bench's (listed in `signoff/pending` as review2-case1).
 
