@@ -124,7 +124,7 @@ are mismatch samples 1 and 2. "Sign-off" is `signoff run signoff/cavrix.toml` in
 commit 64ac65f (2026-12-25), whose startup, readpath and idle benches are unchanged since. "Skew sim" is
 `signoff sim signoff/cavrix.toml skew --corner tt` at T_B = 158 us (2026-12-25 09:00). The source of every
 transistor figure is the array's schematic with its extracted wire loads lumped (`ip/cavrix_array_wires.spice`),
-not the extraction itself, for the run-time reason of section 8.
+not the extraction itself, for the run-time reason of section 7.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -182,8 +182,7 @@ The project's own rows guard the cases that the design reviews found. They are l
 The energy at tt, sample 1 (37.9 pJ) is split by block as follows: timing 13.5, columns 9.4, sense amplifiers
 4.7, header and array 4.1, decoder 1.8, IBIAS 1.7, periphery switch 1.6 and Q isolation 1.1 pJ. The timing
 block is over the architecture's line for decode and clocks (about 6 pJ), and the whole is under the 50 pJ
-target. The power-down
-current at ff_hot, sample 1 (44.7 nA) is split as follows: periphery switch and its logic 18.9, bleed 8.4,
+target. The power-down current at ff_hot, sample 1 (44.7 nA) is split as follows: periphery switch and its logic 18.9, bleed 8.4,
 header 8.3, Q isolation 6.7, periphery 1.2 and IBIAS 1.1 nA. With VDDP clamped to VSS in sleep, the switch's
 off current flows through the clamp and counts in its own share.
 
@@ -207,8 +206,9 @@ are given below (model sim, tt, T_B = 158 us).
 | agreement of s_i with the transistor power-up | 98.8% | 95.7% |
 | error_ppm at the worst point (1.32 V, -20 C) | 29,759 | 30,411 |
 
-The error rate misses its limit because the skew mask keeps cells of small offset: the smallest kept |V_os| is
-0.59 mV, and 5% of the kept cells lie below 5.9 mV, against the architecture's target of the drift plus 4.5
+The error rate misses its limit because the skew mask keeps cells of small offset: in the first cut's run at
+146 us (sample 1, `doc/model.md`, section 5) the smallest kept |V_os| is 0.59 mV, and 5% of the kept cells lie
+below 5.9 mV, against the architecture's target of the drift plus 4.5
 noise sigma (about 11 mV), so the kept cells err at about 6,700 ppm already at the enrollment point. On the
 transistors, `make model-check` (power-ups of the array at the nine points, tt, mismatch draw 1) changes the
 value of 2 of the 147 cells that the transistor mask kept at 146 us at 85 C and of 1 at -20 C, so the miss lies
@@ -253,8 +253,8 @@ The macro is not drawn. From the device and standard-cell areas it is estimated 
 Every unmet or unbuilt item is listed, with its figure and run, in `signoff/pending`, which CI prints. The
 main ones are listed below.
 
-- The masked error rate misses 100 ppm by more than a hundredfold at every corner (section 5), because the
-  skew test keeps cells of small offset.
+- The masked error rate misses 100 ppm by 70 to 490 times at every corner where it has a figure (section 5),
+  because the skew test keeps cells of small offset.
 - The skew test keeps no cell at ss at the enrollment point, and misses its node lag at sf
   (`doc/skew_corners.md`).
 - The startup and skew benches take 23.4 and 44 CPU-min against 8 and 15, which keeps the extracted array out
