@@ -163,6 +163,12 @@ CPU-min, so it does not fit CI's 120 minutes on a 2-core machine. Its `make test
 configuration's verdict, so `signoff run signoff/cavrix_array.toml` (5 min, SIGNOFF PASS) and pytest (53 passed)
 were run on the same clean clone after it.
 
+`.ci/run` on a clean clone of commit ca11b8b (2026-12-25, 11:40 to 12:59), with the model and the controller
+in sign-off, took 78.5 min of wall time and 436 CPU-min of user time. Its spec check took 68 min (4,081 s) and
+its three faults 8 min (489 s). signoff/cavrix.toml ended SIGNOFF OPEN (25 of 27 spec items, the two open ones
+listed; faults 3 of 3), signoff/cavrix_array.toml SIGNOFF PASS, and pytest gave 86 passed. The figures of that
+run equal those of the datasheet's runs.
+
 The model bench took 6.0 and 6.1 CPU-min at tt (target 8) and 2.1 to 2.4 CPU-min at ff_hot, sf_cold and
 fs_hot (target 3), and about 3.9 CPU-min at ss_cold, where it voids (`doc/model.md`, section 6). The
 controller's benches took 10 s and 2 s, and its flow 6 min of wall time on two threads (`doc/controller.md`).
