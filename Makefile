@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test tb-sweep skew-corners blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
+.PHONY: all build sim test blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
         ctrl ctrl-reset ctrl-flow ctrl-gates model model-check
 
 all: build
@@ -31,14 +31,6 @@ test: build layout-rules
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-
-# Design runs of the whole macro, three at a time; kept out of CI.
-tb-sweep: build
-	$(PYTHON) benches/tb_sweep.py --jobs 3
-
-# The bleed and wake at the design T_B at 27 C and 1.2 V on each process corner, seed 1 (R18).
-skew-corners: build
-	$(PYTHON) benches/tb_sweep.py --corners --jobs 3
 
 blocks:
 	$(PYTHON) benches/blocks/run.py

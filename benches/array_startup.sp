@@ -9,12 +9,12 @@ Cavrix array start-up testbench
 XDUT vsup 0 cavrix_array_environment
 
 * The array as the macro holds it during a wake: wordlines clamped to VSS,
-* bitlines at VSS, VVDD from the header.
+* bitlines at VSS, VVDD from the header, the tilt rail tied to it.
 .subckt cavrix_array_environment VSUP VSS
 XARR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +    VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 +    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+    vvdd VSS cavrix_array
++    vvdd vvdd VSS cavrix_array
 RHDR  VSUP  vvdd  200     ; header on-resistance at the end of the wake
 RWL0  wl0   VSS   1k
 RWL1  wl1   VSS   1k
@@ -51,7 +51,7 @@ VSUP  vsup  0  PWL(0 0 50n 0 200n {vdd})
 *--------------------------------------------------------------------------
 * The step stays below 0.1 ns, short against the cells' regeneration, as the
 * macro benches' governor holds it during their wake.
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .tran 0.1n 300n uic
 .control
 run

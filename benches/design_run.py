@@ -15,7 +15,7 @@ from benches import kit  # noqa: E402
 # Sign-off never uses this script: signoff supplies its own models, cells, seeds and corners.
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cavrix_bitcell", "cavrix_array", "cavrix_array_wires", "cavrix_straps", "cavrix_header",
-         "cavrix_bleed", "cavrix_psw", "cavrix_column", "cavrix_sa", "cavrix_timing", "cavrix_decoder"]
+         "cavrix_bleed", "cavrix_tilt", "cavrix_psw", "cavrix_column", "cavrix_sa", "cavrix_timing", "cavrix_decoder"]
 
 
 def assemble(deck, corner, seed, tstop=None, options=()):

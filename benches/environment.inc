@@ -35,17 +35,30 @@ VMIB     nib   ibias  0
 *--------------------------------------------------------------------------
 * dac_bridge, 100 ps edges, then a minimum kit buffer's 2 kohm and 10 fF of
 * wire to each pin (R14)
-ASTIM [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10
-+ d_d11 d_d12 d_d13 d_d14 d_d15] stim
-ADAC [d_sleep d_bleed d_re d_we d_a0 d_a1 d_a2 d_a3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10
-+ d_d11 d_d12 d_d13 d_d14 d_d15]
-+ [sleep_src bleed_src re_src we_src a0_src a1_src a2_src a3_src d0_src d1_src d2_src d3_src d4_src d5_src
-+ d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src] dac
+ASTIM [d_sleep d_tilt0 d_tilt1 d_tilt2 d_tilt3 d_tilt4 d_tilt5 d_tpol d_re d_we d_a0 d_a1 d_a2 d_a3
++ d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] stim
+ADAC [d_sleep d_tilt0 d_tilt1 d_tilt2 d_tilt3 d_tilt4 d_tilt5 d_tpol d_re d_we d_a0 d_a1 d_a2 d_a3
++ d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_d7 d_d8 d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15]
++ [sleep_src tilt0_src tilt1_src tilt2_src tilt3_src tilt4_src tilt5_src tpol_src re_src we_src
++ a0_src a1_src a2_src a3_src d0_src d1_src d2_src d3_src d4_src d5_src d6_src d7_src d8_src d9_src
++ d10_src d11_src d12_src d13_src d14_src d15_src] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 RIN_SLEEP  sleep_src  sleep  2k
 CIN_SLEEP  sleep      0      10f
-RIN_BLEED  bleed_src  bleed  2k
-CIN_BLEED  bleed      0      10f
+RIN_TILT0  tilt0_src  tilt0  2k
+CIN_TILT0  tilt0      0      10f
+RIN_TILT1  tilt1_src  tilt1  2k
+CIN_TILT1  tilt1      0      10f
+RIN_TILT2  tilt2_src  tilt2  2k
+CIN_TILT2  tilt2      0      10f
+RIN_TILT3  tilt3_src  tilt3  2k
+CIN_TILT3  tilt3      0      10f
+RIN_TILT4  tilt4_src  tilt4  2k
+CIN_TILT4  tilt4      0      10f
+RIN_TILT5  tilt5_src  tilt5  2k
+CIN_TILT5  tilt5      0      10f
+RIN_TPOL   tpol_src   tpol   2k
+CIN_TPOL   tpol       0      10f
 RIN_RE     re_src     re     2k
 CIN_RE     re         0      10f
 RIN_WE     we_src     we     2k
@@ -117,13 +130,14 @@ CQ15  q15  0  10f
 *--------------------------------------------------------------------------
 * .ic holds every always-on node at its sleep value through the initial
 * operating point. No uic: with uic the PSP models' inner gate nodes start
-* at 0 V whatever .ic says.
-.ic v(vdd)={vdd} v(vsup_l)={vdd} v(vb)={vdd} v(xdut.hg)={vdd} v(xdut.nbias)=0 v(xdut.vvdd)=0 v(xdut.vddp)=0
-+ v(xdut.xhdr.pdb)=0 v(xdut.xhdr.pd)={vdd} v(xdut.xhdr.sleepb)=0 v(xdut.xhdr.nst)=0
+* at 0 V whatever .ic says. The pin vdd is left out: KLU cannot hold a node
+* that only the supply's inductor and sources touch, and the inductor fixes
+* it at DC.
+.ic v(vsup_l)={vdd} v(vb)={vdd} v(xdut.hg)={vdd} v(xdut.nbias)=0 v(xdut.vvdd)=0 v(xdut.vvddr)=0
++ v(xdut.vddp)=0 v(xdut.xhdr.sleepb)=0 v(xdut.xhdr.nst)=0
 + v(xdut.xbld.pdb)=0 v(xdut.xbld.en)=0 v(xdut.xbld.en1)={vdd} v(xdut.xbld.sbg)={vdd} v(xdut.xbld.sg1)={vdd}
-+ v(xdut.xbld.lx)=0 v(xdut.xbld.lx1)={vdd} v(xdut.xbld.hgs)=0 v(xdut.xbld.db)={vdd} v(xdut.xbld.skn)=0
-+ v(xdut.xbld.qa)={vdd} v(xdut.xbld.qb)=0 v(xdut.xbld.rsh)={vdd} v(xdut.xbld.slb)=0 v(xdut.xbld.sk)=0
-+ v(xdut.xbld.skb)={vdd} v(xdut.xbld.vcw)=0
++ v(xdut.xbld.lx)=0 v(xdut.xbld.lx1)={vdd} v(xdut.xbld.hgs)=0 v(xdut.xbld.db)={vdd}
++ v(xdut.xbld.qa)={vdd} v(xdut.xbld.qb)=0 v(xdut.xbld.rsh)={vdd}
 + v(xdut.xpsw.swb)=0 v(xdut.xpsw.swg)={vdd} v(xdut.xpsw.db)={vdd} v(xdut.xpsw.vus)=0 v(xdut.xpsw.vd1)={vdd}
 + v(xdut.xpsw.vud)=0 v(xdut.xpsw.en)=0 v(xdut.xpsw.vupl)=0 v(xdut.xpsw.ly)={vdd} v(xdut.xpsw.ly1)={vdd}
 + v(xdut.prst)={vdd} v(xdut.prstb)=0 v(xdut.xpsw.qa)={vdd} v(xdut.xpsw.qb)=0 v(xdut.xpsw.rsv)={vdd}

@@ -6,7 +6,8 @@ Cavrix startup testbench
 *--------------------------------------------------------------------------
 * Device under test
 *--------------------------------------------------------------------------
-XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cavrix_macro
 .include ip/cavrix_macro.spice
 
@@ -34,7 +35,7 @@ XDUT vdd 0 clk ibias sleep bleed re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 * Tolerances only loosen during the run (benches/stim/startup_phases.inc):
 * tightening them amid activity stopped runs. xtrtol keeps the truncation
 * tolerance that the XSPICE sources would otherwise cut to 1.
-.option method=gear
+.option method=gear klu
 .tran 1n 2500n
 .control
 set xtrtol=7

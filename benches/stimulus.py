@@ -21,12 +21,16 @@ SAMPLE_Q_NS = 3.0         # Q is valid 3 ns after the rise that ends a read (arc
 WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls before the first access
 WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
-# The skew bleed time T_B at tt, the design constant of the skew test (architecture, Skew test), chosen by the
-# recorded sweep `make tb-sweep` (doc/skew_sweep.md) for 60 to 65% of cells kept.
-T_B_NS = 158000.0
+# The tilt code of the skew test at tt (architecture, Skew test), which the model reads too. Chosen on mismatch
+# draws 3 to 6 from the model's weighted error curve (doc/model.md); provisional until that record exists.
+TILT_CODE = 24
+# Power-down between the skew bench's passes: the controller's count of the minimum power-down time
+# (make pd-sweep, doc/pd_sweep.md); provisional until the flash-cleared sweep is recorded.
+SKEW_POWERDOWN_NS = 2000.0
 
 EDGE_NS = 0.1             # 100 ps edges, as the dac_bridge gives the other inputs
-COLUMNS = ["SLEEP", "BLEED", "RE", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
+COLUMNS = ["SLEEP"] + [f"TILT{i}" for i in range(6)] + ["TPOL", "RE", "WE", "A0", "A1", "A2", "A3"] + \
+    [f"D{i}" for i in range(16)]
 
 
 def checkerboard(row):
@@ -43,15 +47,22 @@ class Sequence:
         self.clock = [(0.0, 0)]      # (time_ns, level) of each clock edge
         self.accesses = []           # [rise_ns, row] of every read or write cycle
         self.set(0.0, {c: 0 for c in COLUMNS})
-        self.set(0.0, {"SLEEP": 1, "BLEED": 1})
+        self.set(0.0, {"SLEEP": 1})
 
     def set(self, t, changes):
         for col, bit in changes.items():
             self.changes.append((t, len(self.changes), col, bit))
 
-    def sleep(self, duration_ns, bleed):
-        """SLEEP = 1 (after a CLK rise, CLK stopped low) for duration_ns; bleed selects power-down."""
-        self.set(self.t + INPUT_DELAY_NS, {"SLEEP": 1, "BLEED": bleed, "RE": 0, "WE": 0})
+    def tilt(self, t, code, toward):
+        """TILT and TPOL for the next wake: toward 1 is a negative split (TPOL = 0), toward 0 a positive one."""
+        changes = {f"TILT{i}": (code >> i) & 1 for i in range(6)}
+        changes["TPOL"] = 0 if toward else 1
+        self.set(t, changes)
+
+    def sleep(self, duration_ns, code=0, toward=0):
+        """SLEEP = 1 (after a CLK rise, CLK stopped low) for duration_ns, with the next wake's tilt set at once."""
+        self.set(self.t + INPUT_DELAY_NS, {"SLEEP": 1, "RE": 0, "WE": 0})
+        self.tilt(self.t + INPUT_DELAY_NS, code, toward)
         self.t += duration_ns
 
     def cycle(self, re=0, we=0, addr=0, data=0):
@@ -121,10 +132,10 @@ class Sequence:
                 last = rows[t]
         return "\n".join(lines) + "\n"
 
+
 def startup():
     """Power-down, wake, 50 cycles, 16 fingerprint reads (row 15 then an idle cycle, R5), a checkerboard
-    written to 16 rows and read back, then power-down from the awake state (SLEEP = BLEED = 1; BLEED is held
-    high throughout, which the macro ignores while awake)."""
+    written to 16 rows and read back, then power-down from the awake state."""
     s = Sequence()
     s.t = POWERDOWN_NS
     m = {"powerdown_ns": [0.0, POWERDOWN_NS]}
@@ -140,103 +151,32 @@ def startup():
     m["checker_end_ns"] = s.t
     m["checker_data"] = [checkerboard(r) for r in range(16)]
     m["powerdown_entry_ns"] = s.t + INPUT_DELAY_NS
-    s.sleep(300.0, bleed=1)
+    s.sleep(300.0)
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
     return s, m
 
 
 def skew():
-    """Pass 1 (ones) and pass 2 (zeros) at the design T_B after the first wake: each writes its value to all 16
-    rows one row a cycle (R4), sleeps for T_B with BLEED = 0 and CLK stopped (slow skew bleed), wakes, waits 50
-    cycles and reads the 16 rows. The fingerprint and the written states are probed from the cell nodes."""
+    """Pass 1 from the defined power-down: a wake tilted toward 1 at the design code, 50 cycles and 16 reads.
+    Pass 2: power-down from the awake state for SKEW_POWERDOWN_NS with the tilt toward 0 set, a wake, 50 cycles
+    and 16 reads, then an idle cycle."""
     s = Sequence()
+    s.tilt(0.0, TILT_CODE, toward=1)
     s.t = POWERDOWN_NS
-    m = {"powerdown_ns": [0.0, POWERDOWN_NS], "t_b_ns": T_B_NS}
-    m["sleep_fall_ns"] = s.wake()
-    m["snapshot_ns"] = s.t
-    for name, value in (("pass1", 0xFFFF), ("pass2", 0x0000)):
-        s.write_rows(lambda r, v=value: v)
-        s.cycle()                                   # its rise ends the last write
-        m[f"{name}_written_ns"] = s.t
-        m[f"{name}_bleed_ns"] = [s.t + INPUT_DELAY_NS, s.t + INPUT_DELAY_NS + T_B_NS]
-        s.sleep(T_B_NS, bleed=0)
-        m[f"{name}_wake_ns"] = s.wake()
-        m[f"{name}_snapshot_ns"] = s.t
-        m[f"{name}_q_ns"] = s.read_rows()           # row 15 is evaluated by the next rise
+    m = {"powerdown_ns": [0.0, POWERDOWN_NS], "tilt_code": TILT_CODE}
+    m["pass1_wake_ns"] = s.wake()
+    m["sleep_fall_ns"] = m["pass1_wake_ns"]
+    m["pass1_snapshot_ns"] = s.t
+    m["pass1_q_ns"] = s.read_rows()
+    s.cycle()                                       # its rise ends the read of row 15 (R5)
+    m["powerdown_entry_ns"] = s.t + INPUT_DELAY_NS
+    s.sleep(SKEW_POWERDOWN_NS, TILT_CODE, toward=0)
+    m["pass2_wake_ns"] = s.wake()
+    m["pass2_snapshot_ns"] = s.t
+    m["pass2_q_ns"] = s.read_rows()
     s.cycle()
-    m["skew_wakes_ns"] = [m["pass1_wake_ns"], m["pass2_wake_ns"]]
-    m["skew_entries_ns"] = [m["pass1_bleed_ns"][0], m["pass2_bleed_ns"][0]]
-    m["stop_ns"] = s.t
-    m["accesses"] = s.accesses
-    return s, m
-
-
-SWEEP_PROBE_NS = 400.0      # from the SLEEP fall to the cell probe of a sweep step: VVDD up, cells resolved
-
-
-def sweep(t_b_ns):
-    """One step of the T_B sweep (benches/tb_sweep.py): the deck starts in the skew bleed (SLEEP = 1, BLEED = 0,
-    CLK low) with the written state set by benches/stim/sweep_VALUE_ic.inc, bleeds for t_b_ns, and wakes as
-    the skew bench does; the cells are probed SWEEP_PROBE_NS after the SLEEP fall."""
-    s = Sequence()
-    s.set(0.0, {"BLEED": 0})
-    s.t = t_b_ns - INPUT_DELAY_NS
-    m = {"t_b_ns": t_b_ns, "bleed_ns": [0.0, t_b_ns]}
-    fall = s.t + INPUT_DELAY_NS
-    s.cycle()
-    s.set(fall, {"SLEEP": 0})
-    m["wake_ns"] = fall
-    m["skew_wakes_ns"] = [fall]
-    m["probe_ns"] = fall + SWEEP_PROBE_NS
-    m["stop_ns"] = m["probe_ns"] + 1.0
-    s.t = m["stop_ns"]
-    m["accesses"] = s.accesses
-    return s, m
-
-
-def sweep_ic(value, title):
-    """The .ic of a sweep step's start: the skew bleed state of the always-on nodes (after those of
-    benches/environment.inc, which it overrides) and every cell holding `value`."""
-    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
-             ".ic v(xdut.vvdd)={vdd} v(xdut.nbias)=0.3 v(xdut.xhdr.pdb)={vdd} v(xdut.xhdr.pd)=0",
-             "+ v(xdut.xbld.pdb)={vdd} v(xdut.xbld.en1)=0 v(xdut.xbld.sbg)=0 v(xdut.xbld.sg1)=0",
-             "+ v(xdut.xbld.lx)={vdd} v(xdut.xbld.slb)=0 v(xdut.xbld.sk)={vdd} v(xdut.xbld.skb)=0",
-             "+ v(xdut.xbld.vcw)={vdd}"]
-    high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-    for r in range(16):
-        cells = [f"v(xdut.xarr.xr{r}c{c}_q)={high} v(xdut.xarr.xr{r}c{c}_qb)={low}" for c in range(16)]
-        for k in range(0, 16, 4):
-            lines.append(("+ " if lines[-1].startswith(("+", ".ic")) else ".ic ") + " ".join(cells[k:k + 4]))
-    return "\n".join(lines) + "\n"
-
-
-PD_ENTRY_NS = 10.0          # the power-down sweep's BLEED rise, after its start in the skew bleed
-
-
-def pd_sweep(pd_ns, wake=False, written=True):
-    """A run of the power-down sweep (benches/pd_sweep.py). Written: the deck starts in the skew bleed with every
-    cell written (benches/stim/sweep_VALUE_ic.inc) and BLEED rises at PD_ENTRY_NS, so SLEEP = BLEED = 1 with CLK
-    low for pd_ns. Not written: the defined power-down of the other decks from t = 0 for pd_ns. With wake, SLEEP
-    then falls as in the startup bench, and the cells are probed 10 ns before CLK restarts, where they have
-    resolved and no clock edge has reached the macro."""
-    s = Sequence()
-    m = {"pd_ns": pd_ns, "written": written}
-    start = 0.0
-    if written:
-        s.set(0.0, {"BLEED": 0})
-        s.set(PD_ENTRY_NS, {"BLEED": 1})
-        start = PD_ENTRY_NS
-        m["powerdown_entry_ns"] = start
-    m["powerdown_ns"] = [start, start + pd_ns]
-    s.t = start + pd_ns
-    if wake:
-        s.t -= INPUT_DELAY_NS
-        restart = s.t + WAKE_QUIET_CYCLES * PERIOD_NS
-        m["sleep_fall_ns"] = s.wake()
-        m["skew_wakes_ns"] = [m["sleep_fall_ns"]]
-        m["snapshot_ns"] = restart - 10.0
-        s.t = m["snapshot_ns"] + 1.0
+    m["skew_wakes_ns"] = [m["pass2_wake_ns"]]
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
     return s, m
@@ -302,14 +242,6 @@ def phases(marks):
     return [(0.0, first_clock - 5.0, "array"), (first_clock - 5.0, marks["stop_ns"], "latch")]
 
 
-def sweep_control(title):
-    """The control commands of a sweep step: the clocked level throughout, as the skew bench's bleeds and
-    later wakes run."""
-    lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
-             f"option {LEVELS['latch']}", "run", "rusage totiter tranpoints accept rejected time"]
-    return "\n".join(lines) + "\n"
-
-
 def control(marks, title):
     """The control commands that run a deck's transient phase by phase (.include'd in its .control block)."""
     lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand.",
@@ -334,28 +266,18 @@ RISE_WINDOW_NS = (0.15, 1.4)             # after the rise that ends an access: t
 #                                          (a run stopped there: ss_cold, seed 2, 1861.1 ns)
 WRITE_WINDOW_NS = (0.8, 3.2)             # after a write's capturing fall: the wordline rises, the cells flip
 ENTRY_WINDOW_NS = (-0.5, 25.0)           # SLEEP rising from the awake state, through the strong bleed
-WAKE_WINDOW_NS = (0.5, 30.0)             # after a SLEEP fall from a skew bleed: VDDP rises and the periphery's
-#                                          latches power up under reset (a sweep step at clocked tolerances
+WAKE_WINDOW_NS = (0.5, 30.0)             # after a SLEEP fall at clocked tolerances: VDDP rises and the
+#                                          periphery's latches power up under reset (a run at clocked tolerances
 #                                          stopped there: tt, seed 1, 13 ns after the SLEEP fall)
-GOVERNOR_AWAKE_HZ = 160e6                # under 1 ns while SLEEP is low, the cap of the startup deck's .tran, in a
-#                                          deck whose .tran lets a skew bleed take long steps (at 87 MHz steps
-#                                          reached 1.8 ns and a read stopped: tt, sample 2, at a rise, 148.66 us)
 
 
-SWEEP_AWAKE_HZ = 87e6                    # the sweep steps' cap: no clocked access follows their wake
-
-
-def governor(marks, title, awake_cap=False, awake_hz=GOVERNOR_AWAKE_HZ):
-    """The step governor of a deck: on while VVDD crosses between the rails, and over each access window; with
-    awake_cap, also a cap of about 0.16 / awake_hz whenever SLEEP is low."""
+def governor(marks, title):
+    """The step governor of a deck: on while VVDD crosses between the rails, and over each access window."""
     lines = [f"* {title}", "* Generated by benches/stimulus.py; do not edit by hand."]
-    # The VVDD term acts while SLEEP is low, so that a skew bleed's slow descent does not switch it on.
+    # The VVDD term acts while SLEEP is low, so that the power-down's fall of VVDD does not switch it on.
     expression = ("0.25*(tanh((v(xdut.vvdd)-0.15*{vdd})/0.01)-tanh((v(xdut.vvdd)-0.92*{vdd})/0.01))"
                   "*(1-tanh((v(sleep)-0.5*{vdd})/0.05))"
                   f"*sin({6.283185 * GOVERNOR_ARRAY_HZ:.6g}*time)")
-    if awake_cap:
-        expression += (" + 0.5*(1-tanh((v(sleep)-0.5*{vdd})/0.05))"
-                       f"*sin({6.283185 * awake_hz:.6g}*time)")
     windows = []
     for rise, _, kind in marks["accesses"]:
         spans = [tuple(rise + PERIOD_NS + x for x in RISE_WINDOW_NS)]
@@ -365,11 +287,6 @@ def governor(marks, title, awake_cap=False, awake_hz=GOVERNOR_AWAKE_HZ):
             windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     if "powerdown_entry_ns" in marks:
         a, b = (marks["powerdown_entry_ns"] + x for x in ENTRY_WINDOW_NS)
-        windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
-    # SLEEP rising into a skew bleed: the periphery goes down as at the power-down entry (a run stopped 1 ns
-    # after it without this window: tt, sample 1, 149.20 us).
-    for rise in marks.get("skew_entries_ns", []):
-        a, b = (rise + x for x in ENTRY_WINDOW_NS)
         windows.append(f"tanh((time-{a:.3f}n)/0.05n)-tanh((time-{b:.3f}n)/0.05n)")
     for fall in marks.get("skew_wakes_ns", []):
         a, b = (fall + x for x in WAKE_WINDOW_NS)
@@ -409,22 +326,13 @@ def main(argv):
         if "sleep_fall_ns" in marks:
             outputs[STIM / f"{name}_phases.inc"] = control(marks, f"simulator phases of benches/{deck}.sp ({name})")
         if name in ("startup", "readpath", "skew"):
-            outputs[STIM / f"{name}_governor.inc"] = governor(marks, f"step governor of benches/{deck}.sp",
-                                                              awake_cap=name == "skew")
+            outputs[STIM / f"{name}_governor.inc"] = governor(marks, f"step governor of benches/{deck}.sp")
         for path, text in outputs.items():
             if check:
                 if not path.exists() or path.read_text() != text:
                     stale.append(path.name)
             else:
                 path.write_text(text)
-    for name, value in (("ones", 1), ("zeros", 0)):
-        path = STIM / f"sweep_{name}_ic.inc"
-        text = sweep_ic(value, f"start of a step of benches/tb_sweep.sp, {name} written")
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path.name)
-        else:
-            path.write_text(text)
     path = STIM / "save_array.inc"
     if check:
         if not path.exists() or path.read_text() != probes():

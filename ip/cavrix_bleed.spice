@@ -1,18 +1,16 @@
 *==========================================================================
-* cavrix_bleed.spice   VVDD strong bleed, skew sink and decap
+* cavrix_bleed.spice   VVDD strong bleed and decap
 *==========================================================================
-.subckt cavrix_bleed VDD VSS VVDD SLEEP BLEED HG NBIAS
+.subckt cavrix_bleed VDD VSS VVDD SLEEP HG
 
 *--------------------------------------------------------------------------
 * Power-down decode on VDD
 *--------------------------------------------------------------------------
-* PDB = NAND(SLEEP, BLEED); EN = NOR(PDB, SBG) runs the comparator only
-* from the power-down entry until the latch sets. PMOS at L = 0.18 um have
-* a third of the off current of 0.13 um at ff_hot.
-XMNA_P1  PDB  SLEEP  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMNA_P2  PDB  BLEED  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMNA_N1  PDB  SLEEP  NA1  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMNA_N2  NA1  BLEED  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
+* PDB = NOT SLEEP; EN = NOR(PDB, SBG) runs the comparator only from the
+* power-down entry until the latch sets. PMOS at L = 0.18 um have a third
+* of the off current of 0.13 um at ff_hot.
+XMNA_P   PDB  SLEEP  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
+XMNA_N   PDB  SLEEP  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMEN_P1  EN1  PDB    VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
 XMEN_P2  EN   SBG    EN1  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
 XMEN_N1  EN   PDB    VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
@@ -46,7 +44,7 @@ XMQC_N  RSH  QB   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 * Set latch
 *--------------------------------------------------------------------------
 * SBG = NOR(PDB, NOR(HGS, SBG)): on once HG is sensed, off within a gate
-* delay of SLEEP or BLEED falling.
+* delay of SLEEP falling.
 XMLX_P1  LX1  HGS  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
 XMLX_P2  LX   SBG  LX1  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
 XMLX_N1  LX   HGS  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
@@ -62,35 +60,7 @@ XMSG_N2  SBG  LX   VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMSB  VVDD  SBG  VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ; ~1.5 kohm at ss_cold, tau ~4 ns on 2.7 pF
 
 *--------------------------------------------------------------------------
-* Skew sink
-*--------------------------------------------------------------------------
-* The long-L kit devices have a lower Vt, so the mirror ratio is not W/L.
-XMSKS  VVDD  SLEEP  SKN  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ; switch, < 1 mV at 30 nA
-XMSK   SKN   NBIAS  VSS  VSS  sg13_lv_nmos  w=0.15u  l=20u    ; ~30 nA at tt, saturated to ~0.1 V
-
-*--------------------------------------------------------------------------
 * VVDD decap
 *--------------------------------------------------------------------------
-* Two halves hold 2.4 to 3.7 pF from 0.1 to 0.8 V. The NMOS half fades
-* below ~0.3 V. The PMOS half has its well and channel on VCW, which is VDD
-* in the skew bleed only (strong inversion below ~0.8 V) and VVDD
-* otherwise, so it has no voltage across its oxide awake or in power-down.
 XMDC   VSS  VVDD  VSS  VSS  sg13_lv_nmos  w=20u  l=8u  ng=4  ; ~2 pF: a row write drops VVDD < 20 mV
-XMDCP  VCW  VVDD  VCW  VCW  sg13_lv_pmos  w=15u  l=8u  ng=3  ; ~1.45 pF: 8 to 13 mV/us at tt
-
-* SK = SLEEP AND NOT BLEED, SKB = NOT SK
-XMSL_P   SLB  SLEEP  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMSL_N   SLB  SLEEP  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMSK_P1  SK1  SLB    VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMSK_P2  SK   BLEED  SK1  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMSK_N1  SK   SLB    VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMSK_N2  SK   BLEED  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMSKB_P  SKB  SK     VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMSKB_N  SKB  SK     VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-
-* VCW switches: VDD in the skew bleed, VVDD otherwise through a
-* transmission gate; the decap's own charge cancels as it is shorted.
-XMCWP  VCW  SKB  VDD   VDD  sg13_lv_pmos  w=0.15u  l=0.18u  ; L for leakage into VVDD
-XMCWN  VCW  SKB  VVDD  VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ; tau ~10 ns at the skew exit
-XMCWT  VCW  SK   VVDD  VDD  sg13_lv_pmos  w=0.30u  l=0.13u
 .ends cavrix_bleed

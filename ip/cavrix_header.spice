@@ -1,21 +1,12 @@
 *==========================================================================
 * cavrix_header.spice   array header, its slow gate drive and bias leg
 *==========================================================================
-.subckt cavrix_header VDD VSS VVDD IBIAS SLEEP BLEED HG NBIAS
+.subckt cavrix_header VDD VSS VVDD IBIAS SLEEP HG NBIAS
 
 *--------------------------------------------------------------------------
 * Always-on logic
 *--------------------------------------------------------------------------
-* PMOS at L = 0.18 um leak a third of 0.13 um at ff_hot.
-* PDB = NAND(SLEEP, BLEED)
-XMNA_P1  PDB     SLEEP   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.18u        ; off in power-down, L for leakage
-XMNA_P2  PDB     BLEED   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.18u        ; off in power-down, L for leakage
-XMNA_N1  PDB     SLEEP   NA1    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMNA_N2  NA1     BLEED   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-* PD = NOT PDB
-XMPD_P   PD      PDB     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.18u
-XMPD_N   PD      PDB     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-* SLEEPB = NOT SLEEP
+* SLEEPB = NOT SLEEP. PMOS at L = 0.18 um leak a third of 0.13 um at ff_hot.
 XMSB_P   SLEEPB  SLEEP   VDD    VDD  sg13_lv_pmos  w=0.30u  l=0.18u        ; 2x: pull-up on within a gate delay
 XMSB_N   SLEEPB  SLEEP   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 
@@ -23,9 +14,9 @@ XMSB_N   SLEEPB  SLEEP   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 * Bias leg
 *--------------------------------------------------------------------------
 * Open in power-down, so IBIAS carries no current there.
-XMBSW    IBIAS   PDB     NBIAS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u        ; NMOS passes the diode's 0.3 V
+XMBSW    IBIAS   SLEEPB  NBIAS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u        ; NMOS passes the diode's 0.3 V
 XMDIO    NBIAS   NBIAS   VSS    VSS  sg13_lv_nmos  w=1u     l=1u           ; 0.3 V at 1 uA; long for matching
-XMNBCL   NBIAS   PD      VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u        ; NBIAS to VSS in power-down
+XMNBCL   NBIAS   SLEEP   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u        ; NBIAS to VSS in power-down
 
 *--------------------------------------------------------------------------
 * Starved inverter on HG

@@ -34,8 +34,8 @@ def bitcell_devices():
     """(name, nodes, model, sizes) of each device of ip/cavrix_bitcell.spice, in its order."""
     text = (HERE / "cavrix_bitcell.spice").read_text()
     ports = re.search(r"^\.subckt\s+cavrix_bitcell\s+(.*)$", text, re.M | re.I)
-    if not ports or ports.group(1).split() != ["BL", "BLB", "WL", "VVDD", "VSS"]:
-        sys.exit("ip/cavrix_bitcell.spice: expected .subckt cavrix_bitcell BL BLB WL VVDD VSS")
+    if not ports or ports.group(1).split() != ["BL", "BLB", "WL", "VVDD", "VVDDR", "VSS"]:
+        sys.exit("ip/cavrix_bitcell.spice: expected .subckt cavrix_bitcell BL BLB WL VVDD VVDDR VSS")
     devices = []
     for line in text.splitlines():
         line = line.split(";")[0].strip()
@@ -71,7 +71,7 @@ def cell_net(r, c, node):
 
 
 def array():
-    ports = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VSS"
+    ports = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VVDDR VSS"
     devices = bitcell_devices()
     lines = banner("cavrix_array.spice", "16 x 16 bitcells in a ring of edge cells, flat",
                    " from ip/cavrix_bitcell.spice")
@@ -83,7 +83,8 @@ def array():
     lines += section("Active cells, row by row (first: mismatch draws follow this order)")
     for r in range(ROWS):
         for c in range(COLS):
-            ports_of = {"BL": f"BL{c}", "BLB": f"BLB{c}", "WL": f"WL{r}", "VVDD": "VVDD", "VSS": "VSS",
+            ports_of = {"BL": f"BL{c}", "BLB": f"BLB{c}", "WL": f"WL{r}", "VVDD": "VVDD", "VVDDR": "VVDDR",
+                        "VSS": "VSS",
                         "Q": cell_net(r, c, "Q"), "QB": cell_net(r, c, "QB")}
             for name, nodes, model, sizes in devices:
                 mapped = " ".join(ports_of[n] for n in nodes)
@@ -106,10 +107,12 @@ def array():
 C_BL_FF   = 14.1
 C_WL_FF   = 22.7
 C_VVDD_FF = 176
+# The split rail is not drawn yet: VVDDR is estimated at half the drawn VVDD rail.
+C_VVDDR_FF = 88
 
 
 def wires():
-    ports = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VSS"
+    ports = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VVDDR VSS"
     lines = banner("cavrix_array_wires.spice", "extracted array wire loads, lumped")
     lines.append(f".subckt cavrix_array_wires {ports}")
     lines += section("Bitlines")
@@ -120,6 +123,7 @@ def wires():
     for r in range(ROWS):
         lines.append(f"{'CWL' + str(r):<7} WL{r:<3} VSS  {C_WL_FF}f")
     lines.append(f"{'CVVDD':<7} VVDD  VSS  {C_VVDD_FF}f")
+    lines.append(f"{'CVVDDR':<7} VVDDR VSS  {C_VVDDR_FF}f")
     lines.append(".ends cavrix_array_wires")
     return "\n".join(lines) + "\n"
 
@@ -127,7 +131,7 @@ def wires():
 #------------------------------------------------------------------------------
 # Supply straps
 #------------------------------------------------------------------------------
-STRAPS_VDD = ["HDR", "BLD", "PSW", "SA"]
+STRAPS_VDD = ["HDR", "BLD", "TLT", "PSW", "SA"]
 STRAPS_VDDP = ["TIM", "DEC", "COL", "SA"]
 
 
@@ -148,19 +152,20 @@ def straps():
 # Macro top
 #------------------------------------------------------------------------------
 def macro():
-    pins = f"VDD VSS CLK IBIAS SLEEP BLEED RE WE {bus('A', 4)} {bus('D', COLS)} {bus('Q', COLS)}"
-    arr = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VSS"
+    pins = f"VDD VSS CLK IBIAS SLEEP {bus('TILT', 6)} TPOL RE WE {bus('A', 4)} {bus('D', COLS)} {bus('Q', COLS)}"
+    arr = f"{bus('BL', COLS)} {bus('BLB', COLS)} {bus('WL', ROWS)} VVDD VVDDR VSS"
     lines = banner("cavrix_macro.spice", "Cavrix SRAM start-up fingerprint macro, top")
     lines.append(f".subckt cavrix_macro {pins}")
     lines += section("Array (first, so each cell draws the same mismatch in every deck)")
     lines.append(f"XARR {arr} cavrix_array")
     lines.append(f"XWIRES {arr} cavrix_array_wires")
-    lines += section("Supplies: straps, header, bleed, periphery switch")
+    lines += section("Supplies: straps, header, bleed, tilt, periphery switch")
     lines += [
         "XSTRAPS VDD VDDP " + " ".join(f"VDD_{b}" for b in STRAPS_VDD) + " "
         + " ".join(f"VDDP_{b}" for b in STRAPS_VDDP) + " cavrix_straps",
-        "XHDR VDD_HDR VSS VVDD IBIAS SLEEP BLEED HG NBIAS cavrix_header",
-        "XBLD VDD_BLD VSS VVDD SLEEP BLEED HG NBIAS cavrix_bleed",
+        "XHDR VDD_HDR VSS VVDD IBIAS SLEEP HG NBIAS cavrix_header",
+        "XBLD VDD_BLD VSS VVDD SLEEP HG cavrix_bleed",
+        f"XTLT VDD_TLT VSS VVDD VVDDR SLEEP {bus('TILT', 6)} TPOL NBIAS cavrix_tilt",
         "XPSW VDD_PSW VSS VDDP SLEEP PRST PRSTB cavrix_psw",
     ]
     lines += section("Timing and decoder")

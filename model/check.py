@@ -17,7 +17,7 @@ from benches.post import rawfile  # noqa: E402
 from model import bench, decks  # noqa: E402
 from model.error_model import ModelError, agreement  # noqa: E402
 
-CELLS = ["cavrix_array", "cavrix_array_wires", "cavrix_header", "cavrix_bleed"]   # as the bench lists them
+CELLS = ["cavrix_array", "cavrix_array_wires", "cavrix_header", "cavrix_bleed", "cavrix_tilt"]   # as the bench lists them
 
 
 def main():

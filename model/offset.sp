@@ -12,13 +12,14 @@ Cavrix model: start-up offsets
 * array. Wordlines at VSS and bitlines at the supply, as during the wake.
 XARR vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd vvddr 0 cavrix_array
 
 *--------------------------------------------------------------------------
 * Supplies
 *--------------------------------------------------------------------------
-VVVDD  vvdd  0  0.4
-VBL    vbl   0  1.2
+VVVDD  vvdd   0     0.4
+VSPLIT vvddr  vvdd  0     ; the split VVDDR - VVDD of a tilted wake (architecture, section 8, step 2)
+VBL    vbl    0     1.2
 
 *--------------------------------------------------------------------------
 * Bisection sources, q to qb, and charging sinks

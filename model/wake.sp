@@ -1,24 +1,25 @@
 Cavrix model: array wake
 *==========================================================================
-* wake.sp   array with its header and bleed: bleed and wake
+* wake.sp   array with its header, bleed and tilt: a plain or tilted wake
 *==========================================================================
 .include @HEADER@
 .include @NETLIST@
 
 *--------------------------------------------------------------------------
-* Array, header and bleed
+* Array, header, bleed and tilt
 *--------------------------------------------------------------------------
 * The array is the first instance, so that each cell draws the mismatch of
 * the macro's array. Wordlines are clamped to VSS in sleep and unaddressed
 * awake; the bitlines follow the periphery rail, at VSS in sleep.
 XARR vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd vvddr 0 cavrix_array
 XWIRES vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array_wires
-XHDR  vdd  0  vvdd  ibias  sleep  bleed  hg  nbias  cavrix_header
-XBLD  vdd  0  vvdd  sleep  bleed  hg  nbias  cavrix_bleed
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd vvddr 0 cavrix_array_wires
+XHDR  vdd  0  vvdd  ibias  sleep  hg  nbias  cavrix_header
+XBLD  vdd  0  vvdd  sleep  hg  cavrix_bleed
+XTLT  vdd  0  vvdd  vvddr  sleep  tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol  nbias  cavrix_tilt
 
 *--------------------------------------------------------------------------
 * Supply and bias
@@ -40,14 +41,12 @@ XMP_OUT  ibias nref   vb  vb  sg13_lv_pmos  w=2u  l=1u
 .include pins.inc
 RIN_SLEEP  sleep_src  sleep  2k
 CIN_SLEEP  sleep      0      10f
-RIN_BLEED  bleed_src  bleed  2k
-CIN_BLEED  bleed      0      10f
 
 *--------------------------------------------------------------------------
 * Step governor
 *--------------------------------------------------------------------------
 * A sine on a 1 pF capacitor that touches no node of the array: about 50 ps
-* steps while VVDD rises through the cells' decision, none in the bleed.
+* steps while VVDD rises through the cells' decision.
 BGOV gov 0 V = 0.25*(tanh((v(vvdd)-0.15*{vsupply})/0.01)-tanh((v(vvdd)-0.92*{vsupply})/0.01))
 + *(1-tanh((v(sleep)-0.5*{vsupply})/0.05))*sin(1.09327e10*time)
 CGOV gov 0 1p
@@ -60,8 +59,8 @@ CGOV gov 0 1p
 *--------------------------------------------------------------------------
 * Simulation
 *--------------------------------------------------------------------------
-.option method=gear reltol=1e-3 chgtol=1e-16
-.tran 1n @TSTOP@ 0 500n
+.option method=gear reltol=1e-3 chgtol=1e-16 klu
+.tran 1n @TSTOP@
 .control
 set xtrtol=7
 option temp=@TEMP@

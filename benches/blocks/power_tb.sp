@@ -3,7 +3,7 @@ Cavrix power block bench
 * power_tb.sp   header, bleed and periphery switch: wake to power-down
 *==========================================================================
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 *--------------------------------------------------------------------------
 * Supply
@@ -30,15 +30,14 @@ VIB  ibo  ibias  0
 *--------------------------------------------------------------------------
 * Stimulus
 *--------------------------------------------------------------------------
-* 100 ps edges; BLEED stays high, which the awake macro must ignore
+* 100 ps edges
 VSLP sleep 0 PWL(0 {vdd} 200n {vdd} 200.1n 0 1400n 0 1400.1n {vdd})
-VBLD_IN  bleed  0  {vdd}
 
 *--------------------------------------------------------------------------
 * Blocks
 *--------------------------------------------------------------------------
-XHDR  vdd_h  0  vvdd  ibias  sleep  bleed  hg  nbias  cavrix_header
-XBLD  vdd_b  0  vvdd  sleep  bleed  hg  nbias  cavrix_bleed
+XHDR  vdd_h  0  vvdd  ibias  sleep  hg  nbias  cavrix_header
+XBLD  vdd_b  0  vvdd  sleep  hg  cavrix_bleed
 XPSW  vdd_p  0  vddp  sleep  prst  prstb  cavrix_psw
 
 *--------------------------------------------------------------------------
@@ -47,22 +46,22 @@ XPSW  vdd_p  0  vddp  sleep  prst  prstb  cavrix_psw
 * 16 cells and 420 fF for the other 240 on VVDD; 0.4 pF and 250 kohm for the
 * periphery on VDDP, so that VDDP decays to VSS in sleep as the periphery's
 * leakage takes it; 50 fF on each reset line
-XC0   0  0  0  vvdd  0  cavrix_bitcell
-XC1   0  0  0  vvdd  0  cavrix_bitcell
-XC2   0  0  0  vvdd  0  cavrix_bitcell
-XC3   0  0  0  vvdd  0  cavrix_bitcell
-XC4   0  0  0  vvdd  0  cavrix_bitcell
-XC5   0  0  0  vvdd  0  cavrix_bitcell
-XC6   0  0  0  vvdd  0  cavrix_bitcell
-XC7   0  0  0  vvdd  0  cavrix_bitcell
-XC8   0  0  0  vvdd  0  cavrix_bitcell
-XC9   0  0  0  vvdd  0  cavrix_bitcell
-XC10  0  0  0  vvdd  0  cavrix_bitcell
-XC11  0  0  0  vvdd  0  cavrix_bitcell
-XC12  0  0  0  vvdd  0  cavrix_bitcell
-XC13  0  0  0  vvdd  0  cavrix_bitcell
-XC14  0  0  0  vvdd  0  cavrix_bitcell
-XC15  0  0  0  vvdd  0  cavrix_bitcell
+XC0   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC1   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC2   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC3   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC4   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC5   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC6   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC7   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC8   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC9   0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC10  0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC11  0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC12  0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC13  0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC14  0  0  0  vvdd  vvdd  0  cavrix_bitcell
+XC15  0  0  0  vvdd  vvdd  0  cavrix_bitcell
 CARR  vvdd  0  420f
 CPER  vddp  0  0.4p
 RPER  vddp  0  250k
@@ -75,11 +74,10 @@ CPRSTB  prstb  0  50f
 *--------------------------------------------------------------------------
 * .ic without uic: ngspice holds these nodes through the initial operating
 * point. With uic the PSP models' inner gate nodes start at 0 V.
-.ic v(vdd)={vdd} v(vdd_h)={vdd} v(vdd_b)={vdd} v(vdd_p)={vdd} v(hg)={vdd} v(nbias)=0 v(vvdd)=0 v(vddp)=0
-+ v(xhdr.pdb)=0 v(xhdr.pd)={vdd} v(xhdr.sleepb)=0 v(xhdr.nst)=0
+.ic v(vdd_h)={vdd} v(vdd_b)={vdd} v(vdd_p)={vdd} v(hg)={vdd} v(nbias)=0 v(vvdd)=0 v(vddp)=0
++ v(xhdr.sleepb)=0 v(xhdr.nst)=0
 + v(xbld.pdb)=0 v(xbld.en)=0 v(xbld.en1)={vdd} v(xbld.sbg)={vdd} v(xbld.sg1)={vdd} v(xbld.lx)=0
-+ v(xbld.lx1)={vdd} v(xbld.hgs)=0 v(xbld.db)={vdd} v(xbld.skn)=0 v(xbld.qa)={vdd} v(xbld.qb)=0 v(xbld.rsh)={vdd}
-+ v(xbld.slb)=0 v(xbld.sk)=0 v(xbld.skb)={vdd} v(xbld.vcw)=0
++ v(xbld.lx1)={vdd} v(xbld.hgs)=0 v(xbld.db)={vdd} v(xbld.qa)={vdd} v(xbld.qb)=0 v(xbld.rsh)={vdd}
 + v(xpsw.swb)=0 v(xpsw.swg)={vdd} v(xpsw.db)={vdd} v(xpsw.vus)=0 v(xpsw.vd1)={vdd} v(xpsw.vud)=0
 + v(xpsw.en)=0 v(xpsw.vupl)=0 v(xpsw.ly)={vdd} v(xpsw.ly1)={vdd} v(prst)={vdd} v(prstb)=0
 + v(xpsw.qa)={vdd} v(xpsw.qb)=0 v(xpsw.rsv)={vdd}

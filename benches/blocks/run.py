@@ -12,8 +12,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 # Each deck is plain ngspice without models; design_run.py adds the kit at the corner and the cells.
-# power_skew_tb's identical cells need offsets of their own: the mismatch draw of seed 1.
-SEEDED = {"power_skew_tb": 1}
+# Decks whose identical cells need offsets of their own run on a mismatch draw (none at present).
+SEEDED = {}
 
 
 def main():

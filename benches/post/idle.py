@@ -27,11 +27,12 @@ def measure():
         raise MeasureError("the average must start at least 2 us into power-down")
     na = 1e9
     periphery = sum(strap(raw, b, True) for b in STRAPS_VDDP)
-    # header with the array behind it, bleed, the switch's always-on logic, leakage through the switch into
+    # header with the array behind it, bleed, tilt, the switch's always-on logic, leakage through the switch into
     # the gated blocks, the Q isolation gates, the IBIAS pin: they sum to the total
     shares = {
         "i_header_na": strap(raw, "hdr"),
         "i_bleed_na": strap(raw, "bld"),
+        "i_tilt_na": strap(raw, "tlt"),
         "i_psw_logic_na": strap(raw, "psw") - periphery,
         "i_periphery_na": periphery,
         "i_sa_iso_na": strap(raw, "sa"),

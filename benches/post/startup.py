@@ -10,7 +10,7 @@ from .common import NS, ROWS, COLS, MeasureError
 WAKE_FRACTION = 0.95      # wake: VVDD within 5% of VDD (specification, wake_time)
 GLITCH_FRACTION = 0.1     # an unaddressed wordline above 10% of VDD is a glitch (architecture, cavrix_decoder)
 PD_VVDD_MV = 20.0         # power-down: VVDD below 20 mV (architecture, cavrix_bleed)
-STRAPS_VDD = ["hdr", "bld", "psw", "sa"]
+STRAPS_VDD = ["hdr", "bld", "tlt", "psw", "sa"]
 STRAPS_VDDP = ["tim", "dec", "col", "sa"]
 
 
@@ -95,6 +95,7 @@ def measure():
     figures["energy_ibias_pj"] = energy_pj(raw, t0, t1, supply, rawfile.vector(raw, "i(vmib)"))
     figures["energy_header_array_pj"] = energy_pj(raw, t0, t1, supply, strap(raw, "hdr"))
     figures["energy_bleed_pj"] = energy_pj(raw, t0, t1, supply, strap(raw, "bld"))
+    figures["energy_tilt_pj"] = energy_pj(raw, t0, t1, supply, strap(raw, "tlt"))
     figures["energy_psw_pj"] = energy_pj(raw, t0, t1, supply, strap(raw, "psw") - vddp_total)
     figures["energy_sa_iso_pj"] = energy_pj(raw, t0, t1, supply, strap(raw, "sa"))
     for b, name in zip(STRAPS_VDDP, ["timing", "decoder", "columns", "sa"]):
