@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim test blocks cost cost-startup cost-readpath crossings layout layout-rules clean \
-        ctrl ctrl-reset ctrl-flow ctrl-gates model model-check
+        ctrl ctrl-reset ctrl-flow ctrl-gates model model-check model-draws
 
 all: build
 
@@ -118,10 +118,16 @@ model:
 	CAVRIX_MODEL_PROCESSES=1 $(SIGNOFF) sim signoff/cavrix.toml model --corner $(MODEL_CORNER)
 
 # The model's start-up values against transistor power-ups of the array at the nine supply and temperature
-# points, tt, one mismatch draw (MODEL_SEED), two ngspice processes (doc/model.md, section 3).
-MODEL_SEED ?= 1
+# points, and its keep rule against tilted power-ups at three codes, tt, one mismatch draw (MODEL_SEED) that
+# sign-off does not judge (doc/model.md).
+MODEL_SEED ?= 3
 model-check:
-	$(PYTHON) -m model.check --seed $(MODEL_SEED)
+	CAVRIX_MODEL_PROCESSES=2 $(PYTHON) -m model.check --seed $(MODEL_SEED)
+
+# The model bench on draws 3 to 6 and its weighted curve over codes and reads a pass, from which the skew
+# test's constants in benches/stimulus.py are chosen (doc/model.md).
+model-draws:
+	$(PYTHON) -m model.draws --corner $(MODEL_CORNER) --seeds 3 4 5 6 --jobs 2
 
 clean:
 	rm -rf build

@@ -31,14 +31,13 @@ RESTART_NS = 65.0         # the clock restart: the last cycles of the wake wait
 
 
 def skew_phase_ends():
-    """Phase ends (ns) of the skew bench from its marks: each wake, wake wait and clock restart, then a
-    pass's writes, its bleed, and the reads after its wake."""
+    """Phase ends (ns) of the skew bench from its marks: each pass's tilted wake, wake wait, clock restart and
+    reads; the power-down between the passes ends at the second wake."""
     m = json.loads((ROOT / "benches" / "stim" / "skew.json").read_text())
     ends = []
-    for wake, snapshot in ((m["sleep_fall_ns"], m["snapshot_ns"]), (m["pass1_wake_ns"], m["pass1_snapshot_ns"]),
-                           (m["pass2_wake_ns"], m["pass2_snapshot_ns"])):
-        ends += [wake, wake + WAKE_NS, snapshot - RESTART_NS, snapshot]
-    ends += [m["pass1_written_ns"], m["pass2_written_ns"], m["pass1_snapshot_ns"] + 16 * PERIOD_NS]
+    for name in ("pass1", "pass2"):
+        wake, snapshot = m[f"{name}_wake_ns"], m[f"{name}_snapshot_ns"]
+        ends += [wake, wake + WAKE_NS, snapshot - RESTART_NS, snapshot, m[f"{name}_q_ns"][-1]]
     return sorted(ends)
 
 

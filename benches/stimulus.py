@@ -21,9 +21,15 @@ SAMPLE_Q_NS = 3.0         # Q is valid 3 ns after the rise that ends a read (arc
 WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls before the first access
 WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
-# The tilt code of the skew test at tt (architecture, Skew test), which the model reads too. Chosen on mismatch
-# draws 3 to 6 from the model's weighted error curve (doc/model.md); provisional until that record exists.
+# The skew test (architecture, section 4), which the model reads too: the nominal split a code step, the design
+# code of the skew bench and the model's error row, the reads a pass and the kept target of the search. Chosen
+# on mismatch draws 3 to 6 from the model's weighted error curve (doc/model.md); provisional until that record
+# exists.
+TILT_STEP_MV = 0.4
+TILT_CODES = range(1, 64)
 TILT_CODE = 24
+READS_PER_PASS = 4
+KEPT_TARGET_PCT = 52.0
 # Power-down between the skew bench's passes: the controller's count of the minimum power-down time
 # (make pd-sweep, doc/pd_sweep.md); provisional until the flash-cleared sweep is recorded.
 SKEW_POWERDOWN_NS = 2000.0

@@ -18,15 +18,16 @@ sys.path.insert(0, str(ROOT))
 from benches import stimulus  # noqa: E402
 from benches.post import rawfile  # noqa: E402
 from model import decks  # noqa: E402
-from model.error_model import (ModelError, agreement, enrolled_value, error_rate, kept, ktc_sigma,  # noqa: E402
-                               noise_sigma, read_after_wake, search_tb, startup_offset)
+from model.error_model import (ModelError, agreement, enrolled_value, error_rate, keep_probability,  # noqa: E402
+                               kept, kept_rule, ktc_sigma, noise_sigma, search_code, startup_offset,
+                               tilt_gain)
 
 #--------------------------------------------------------------------------
 # Operating points and constants
 #--------------------------------------------------------------------------
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPS = (-20, 27, 85)
-ENROLL = (1.2, 27)                  # enrollment: s_i and the skew bleed
+ENROLL = (1.2, 27)                  # enrollment: s_i and the tilt gain
 # Start-up decides while VVDD rises through the cells' decision supply, with each storage node charging at
 # the ramp's pace. In the tt wake (sample 1) 96.5% of the cells hold their final sign from VVDD = 0.45 V on,
 # where the nodes' median common mode is 0.171 V, 0.38 of VVDD. The decision supply of each point is where
@@ -38,11 +39,9 @@ CHARGE_A = 2.0e-9                   # at 1.2 V
 DECIDE_FRACTIONS = tuple(round(0.1 + 0.05 * k, 2) for k in range(15))   # 0.1 to 0.8 of the supply
 RESOLUTION_V = 0.5e-3               # bisection and operating point checks (R9)
 KTC_BOUNDS = (0.5, 10.0)            # sigma_n within these multiples of sqrt(kT/C) (R9)
-KEPT_TARGET = 0.60                  # the T_B search's target (architecture, Skew test)
+GAIN_SPLIT_V = 10e-3                # step 2: VVDDR split by +-10 mV, about the design code's split
 KEPT_MIN_PCT = 50.0                 # design review 2, case 1: the transistor mask at tt
 KEPT_FLOOR_PCT = 10.0               # R3: a kept set under 10% fails the run
-BLEED_SPAN = 2.0                    # the corner bleeds run to this multiple of the design T_B
-SEARCH_STEP_NS = 1000.0
 PROCESSES = int(os.environ.get("CAVRIX_MODEL_PROCESSES", "1"))     # ngspice processes at once
 FAIL = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no convergence|aborted|"
                   r"no such vector|not available or has zero length|can't find", re.I | re.M)
@@ -117,10 +116,22 @@ def offset_run(top, header, netlist):
         decks.fill("offset.sp", run, header, netlist)
         (run / "sources.inc").write_text(decks.offset_sources())
         control = (decks.common_mode_control(points(), DECIDE_FRACTIONS) if name == "decision" else
-                   decks.offset_control(points(decision_supply(top / "decision"))))
+                   decks.offset_control(*offset_points(decision_supply(top / "decision"))))
         (run / "offset_control.inc").write_text(control)
         times.append(ngspice(run, "offset.sp"))
     return run, tuple(map(sum, zip(*times)))
+
+
+def offset_points(decision):
+    """The nine points, then the enrollment point with VVDDR split by +GAIN_SPLIT_V and -GAIN_SPLIT_V
+    (step 2): (points, splits)."""
+    nine = points(decision)
+    enroll = nine[enroll_index()]
+    return nine + [enroll, enroll], [0.0] * len(nine) + [GAIN_SPLIT_V, -GAIN_SPLIT_V]
+
+
+def enroll_index():
+    return [(p[0], p[3]) for p in points()].index(ENROLL)
 
 
 def noise_points():
@@ -140,20 +151,44 @@ def noise_run(top, header, netlist, balances):
     return run, ngspice(run, "noise.sp")
 
 
-def wake_run(top, header, netlist, name, written, bleed_ns, wake, vdd=None, temp=ENROLL[1]):
-    """A transient of the array with its header and bleed: the power-up (written None) at the corner's supply
-    or at vdd, or a skew bleed of bleed_ns from a written state at the enrollment point, with or without the
-    wake that ends it."""
+def wake_run(top, header, netlist, name, code=0, toward=1, vdd=None, temp=ENROLL[1]):
+    """A transistor power-up of the array with its header, bleed and tilt from the defined power-down: plain
+    (code 0) at the corner's supply or at vdd, or tilted at the enrollment point."""
     run = top / name
     run.mkdir(parents=True, exist_ok=True)
-    fall = decks.POWERDOWN_NS + 1.0 if written is None else (bleed_ns if wake else None)
-    stop = (fall + decks.PROBE_NS) if fall is not None else bleed_ns
-    vsupply = ENROLL[0] if written is not None else (vdd or supply())
+    fall = decks.POWERDOWN_NS + 1.0
+    stop = fall + decks.PROBE_NS
+    vsupply = ENROLL[0] if code else (vdd or supply())
     decks.fill("wake.sp", run, header, netlist, vsupply=vsupply, temp=temp, tstop=f"{stop + 1.0:.1f}n",
                raw=f"{name}.raw")
-    (run / "pins.inc").write_text(decks.pins(fall, bleed=written is None))
-    (run / "start.inc").write_text(decks.start(written))
+    (run / "pins.inc").write_text(decks.pins(fall, code, toward))
+    (run / "start.inc").write_text(decks.start())
     return run, ngspice(run, "wake.sp"), fall, stop
+
+
+def tilt_run(top, header, netlist, name, code, toward):
+    """A tilted wake of the header, bleed and tilt on the array's lumped load at the enrollment point."""
+    run = top / name
+    run.mkdir(parents=True, exist_ok=True)
+    fall = decks.POWERDOWN_NS + 1.0
+    stop = fall + decks.PROBE_NS
+    decks.fill("tilt.sp", run, header, netlist, vsupply=ENROLL[0], temp=ENROLL[1], tstop=f"{stop + 1.0:.1f}n",
+               raw=f"{name}.raw")
+    (run / "pins.inc").write_text(decks.pins(fall, code, toward))
+    (run / "start.inc").write_text(decks.start(cells=False))
+    return run, ngspice(run, "tilt.sp"), fall, stop
+
+
+def split_at(raw, fall_ns, vvdd):
+    """VVDDR - VVDD (V) where VVDD first rises through vvdd after the SLEEP fall."""
+    time = raw["time"]
+    v, split = rawfile.vector(raw, "vvdd"), rawfile.vector(raw, "vvddr") - rawfile.vector(raw, "vvdd")
+    k = np.nonzero((time > fall_ns * 1e-9) & (v >= vvdd))[0]
+    if not len(k) or v[k[0] - 1] >= vvdd:
+        raise ModelError(f"VVDD does not rise through {vvdd:g} V in the tilt deck")
+    i = k[0]
+    f = (vvdd - v[i - 1]) / (v[i] - v[i - 1])
+    return float(split[i - 1] + f * (split[i] - split[i - 1]))
 
 
 def supply():
@@ -178,9 +213,10 @@ def cell_read(raw, t, vdd):
 
 
 def offsets_from(run):
-    """V_os,i at every point [point, cell], and the balance points that .noise holds."""
+    """V_os,i at the nine points [point, cell], the balance points that .noise holds, and the tilt gain k_i
+    from the two split points."""
     out, balances = [], []
-    for k in range(len(points())):
+    for k in range(len(points()) + 2):
         raw = rawfile.read(run / f"offset{k}.raw")
         if int(round(rawfile.vector(raw, "ops")[0])) != 2 + decks.STEPS:
             raise ModelError(f"point {k}: {raw['ops'][0]:g} of {2 + decks.STEPS} operating points solved")
@@ -188,7 +224,8 @@ def offsets_from(run):
             raise ModelError(f"point {k}: V(q) - V(qb) misses its source by {raw['checks'][0] * 1e3:.3f} mV (R9)")
         out.append(startup_offset(rawfile.vector(raw, "lo"), rawfile.vector(raw, "hi"), rawfile.vector(raw, "ilo"), rawfile.vector(raw, "ihi"), RESOLUTION_V))
         balances.append(0.5 * (rawfile.vector(raw, "lo") + rawfile.vector(raw, "hi")))
-    return np.array(out), balances
+    gain = tilt_gain(out[-2], out[-1], GAIN_SPLIT_V)
+    return np.array(out[:-2]), balances[:-2], gain
 
 
 def noise_from(run):
@@ -224,11 +261,23 @@ def log_value(log, name):
     return float(found[0])
 
 
-def residuals(raw, bleed_ns):
-    """Bleed times (ns) on a 1 us grid and each cell's q - qb at them [time, cell]."""
-    times = np.arange(SEARCH_STEP_NS, bleed_ns + 0.5, SEARCH_STEP_NS)
-    times[-1] = min(times[-1], bleed_ns - 1.0)          # just before the SLEEP fall that ends the bleed
-    return times, np.array([cell_diff(raw, t * 1e-9) for t in times])
+def split_at_decision(raw, fall_ns, stop_ns):
+    """VVDDR - VVDD (V) at each cell's decision, when its |q - qb| first exceeds DECIDED_V after the SLEEP
+    fall, as the skew bench measures it."""
+    time = raw["time"]
+    inside = (time >= fall_ns * 1e-9) & (time <= stop_ns * 1e-9)
+    split = (rawfile.vector(raw, "vvddr") - rawfile.vector(raw, "vvdd"))[inside]
+    out = []
+    for r, c in decks.CELLS:
+        d = np.abs(rawfile.vector(raw, decks.node(r, c, "q")) - rawfile.vector(raw, decks.node(r, c, "qb")))[inside]
+        k = np.nonzero(d > DECIDED_V)[0]
+        if not len(k):
+            raise ModelError(f"cell r{r}c{c} never decided in the tilted wake")
+        out.append(split[k[0]])
+    return np.array(out)
+
+
+DECIDED_V = 0.1                     # as benches/post/skew.py
 
 
 #--------------------------------------------------------------------------
@@ -237,70 +286,88 @@ def residuals(raw, bleed_ns):
 def measure():
     top = Path(env("SIGNOFF_DIR"))
     header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
-    corner = env("SIGNOFF_CORNER")
-    typical = corner == "tt"
-    t_b = stimulus.T_B_NS
-    bleed_ns = t_b if typical else BLEED_SPAN * t_b
+    typical = env("SIGNOFF_CORNER") == "tt"
+    code, reads = stimulus.TILT_CODE, stimulus.READS_PER_PASS
     notes, phases = [], PHASES
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = {"offset": pool.submit(offset_run, top, header, netlist),
-                "bleed_ones": pool.submit(wake_run, top, header, netlist, "bleed_ones", 1, bleed_ns, typical),
-                "bleed_zeros": pool.submit(wake_run, top, header, netlist, "bleed_zeros", 0, bleed_ns, typical)}
+                "split_one": pool.submit(tilt_run, top, header, netlist, "split_one", code, 1),
+                "split_zero": pool.submit(tilt_run, top, header, netlist, "split_zero", code, 0)}
         if typical:
-            jobs["powerup"] = pool.submit(wake_run, top, header, netlist, "powerup", None, None, True)
+            # step 6: a plain power-up, and the two tilted power-ups of the skew test at the design code
+            jobs["powerup"] = pool.submit(wake_run, top, header, netlist, "powerup")
+            jobs["tilt_one"] = pool.submit(wake_run, top, header, netlist, "tilt_one", code, 1)
+            jobs["tilt_zero"] = pool.submit(wake_run, top, header, netlist, "tilt_zero", code, 0)
         run, phases["offset"] = jobs["offset"].result()
-        offsets, balances = offsets_from(run)
+        offsets, balances, gain = offsets_from(run)
         noise_job = pool.submit(noise_run, top, header, netlist, balances)
         runs = {}
         for name in [n for n in jobs if n != "offset"]:
-            out = jobs[name].result()
-            runs[name] = out
-            phases[name] = out[1]
+            runs[name] = jobs[name].result()
+            phases[name] = runs[name][1]
         run, phases["noise"] = noise_job.result()
     sigma_n, ktc = noise_from(run)
 
-    # Enrollment and kept set
-    enroll = points().index(next(p for p in points() if (p[0], p[3]) == ENROLL))
-    s = enrolled_value(offsets[enroll])
-    raws = {n: rawfile.read(runs[n][0] / f"{n}.raw") for n in runs}
-    times, res_ones = residuals(raws["bleed_ones"], bleed_ns)
-    _, res_zeros = residuals(raws["bleed_zeros"], bleed_ns)
+    # The split at the design code where the cells decide at the enrollment point, as the tilt block makes
+    # it at this corner; the step of every other code follows from it.
+    enroll = enroll_index()
+    vdec = decision_supply(top / "decision")[enroll]
     figures = {}
+    split = {n: split_at(rawfile.read(runs[n][0] / f"{n}.raw"), runs[n][2], vdec) for n in ("split_one", "split_zero")}
+    figures["split_block_one_mv"] = 1e3 * split["split_one"]
+    figures["split_block_zero_mv"] = 1e3 * split["split_zero"]
+    step = np.array([split["split_one"], split["split_zero"]]) / code        # a code step of each pass (V)
+    np.savez(top / "model.npz", offsets=offsets, gain=gain, sigma_n=sigma_n, enroll=enroll, step=step)
+
+    # Enrollment, keep probability and weighted error at the design code (steps 4 and 5)
+    v_enroll, s = offsets[enroll], enrolled_value(offsets[enroll])
+    weight = keep_probability(v_enroll, gain, *(code * step), sigma_n[enroll], reads)
+    figures["kept_model_pct"] = 100.0 * float(weight.mean())
+    if figures["kept_model_pct"] < KEPT_FLOOR_PCT:
+        raise ModelError(f"{figures['kept_model_pct']:.1f}% of cells expected kept, under {KEPT_FLOOR_PCT:g}% (R3)")
+
+    # The search of section 4 on the expected kept share, reported beside the design code
+    found, share, ok = search_code(stimulus.TILT_CODES,
+                                   lambda c: 100.0 * keep_probability(v_enroll, gain, *(c * step), sigma_n[enroll],
+                                                                      reads).mean(),
+                                   stimulus.KEPT_TARGET_PCT)
+    figures["search_code"] = found
+    figures["search_kept_pct"] = share
+    figures["search_error_ppm"] = 1e6 * error_rate(
+        offsets, s, sigma_n, keep_probability(v_enroll, gain, *(found * step), sigma_n[enroll], reads))[1]
+    if not ok:
+        notes.append(f"note: the search reaches {stimulus.KEPT_TARGET_PCT:g}% at its first code or at none "
+                     f"(code {found}, {share:.1f}%): the controller would end with its failure flag")
+
     if typical:
-        # the rule at the design T_B, against the transistor mask of the wakes from it
-        k = len(times) - 1
-        rule = kept(read_after_wake(res_ones[k], offsets[enroll]), read_after_wake(res_zeros[k], offsets[enroll]))
-        read = {n: cell_read(raws[n], (runs[n][2] + decks.PROBE_NS) * 1e-9, ENROLL[0])
-                for n in ("bleed_ones", "bleed_zeros")}
-        mask = kept(read["bleed_ones"], read["bleed_zeros"])
-        powerup = cell_read(raws["powerup"], (runs["powerup"][2] + decks.PROBE_NS) * 1e-9, supply())
+        raws = {n: rawfile.read(runs[n][0] / f"{n}.raw") for n in ("powerup", "tilt_one", "tilt_zero")}
+        probe = {n: (runs[n][2] + decks.PROBE_NS) * 1e-9 for n in raws}
+        powerup = cell_read(raws["powerup"], probe["powerup"], supply())
         figures["agree_pct"] = agreement((s > 0).astype(int), powerup)
-        figures["kept_agree_pct"] = agreement(rule, mask)
-        figures["kept_pct"] = 100.0 * mask.mean()
-        figures["kept_model_pct"] = 100.0 * rule.mean()
-        figures["t_b_us"] = t_b / 1000.0
-        # Design review 2, case 1: no error rate on a mask under 50%. The run still prints kept_pct, which
-        # the row model_mask_kept judges, and the figures that do not depend on the mask.
+        mask = kept(cell_read(raws["tilt_one"], probe["tilt_one"], ENROLL[0]),
+                    cell_read(raws["tilt_zero"], probe["tilt_zero"], ENROLL[0]))
+        splits = {n: float(np.median(split_at_decision(raws[n], runs[n][2], runs[n][3])))
+                  for n in ("tilt_one", "tilt_zero")}
+        figures["split_one_mv"] = 1e3 * splits["tilt_one"]
+        figures["split_zero_mv"] = 1e3 * splits["tilt_zero"]
+        figures["kept_pct"] = 100.0 * float(mask.mean())
+        figures["kept_agree_pct"] = agreement(kept_rule(v_enroll, gain, splits["tilt_one"], splits["tilt_zero"]), mask)
+        # Design review 2, case 1: no error rate on a transistor mask under 50%. The run still prints
+        # kept_pct, which the row model_mask_kept judges, and the figures that do not depend on it.
         if figures["kept_pct"] < KEPT_MIN_PCT:
-            notes.append(f"note: the transistor skew mask keeps {figures['kept_pct']:.1f}% at T_B = "
-                         f"{t_b / 1000:g} us, under {KEPT_MIN_PCT:g}% (design review 2, case 1): no error rate")
-            mask = None
-    else:
-        k, mask, reached = search_tb(times, res_ones, res_zeros, offsets[enroll], KEPT_TARGET)
-        if not reached:
-            notes.append(f"note: no bleed time up to {bleed_ns / 1000:g} us keeps {100 * KEPT_TARGET:g}%")
-        figures["kept_model_pct"] = 100.0 * mask.mean()
-        figures["t_b_us"] = times[k] / 1000.0
-    if mask is not None:
-        if 100.0 * mask.mean() < KEPT_FLOOR_PCT:
-            raise ModelError(f"{100 * mask.mean():.1f}% of cells kept, under {KEPT_FLOOR_PCT:g}% (R3)")
-        means, worst = error_rate(offsets, s, sigma_n, mask)
+            notes.append(f"note: the transistor skew mask keeps {figures['kept_pct']:.1f}% at code {code}, "
+                         f"under {KEPT_MIN_PCT:g}% (design review 2, case 1): no error rate")
+            weight = None
+    if weight is not None:
+        means, worst = error_rate(offsets, s, sigma_n, weight)
         figures["error_ppm"] = 1e6 * worst
         worst_point = points()[int(np.argmax(means))]
         figures["worst_vdd"] = worst_point[0]
         figures["worst_temp"] = worst_point[3]
-        figures["kept_n"] = int(mask.sum())
-    figures["offset_sigma_mv"] = 1e3 * float(np.std(offsets[enroll]))
+    figures["tilt_code"] = code
+    figures["tilt_gain"] = float(np.median(gain))
+    figures["tilt_gain_spread_pct"] = 100.0 * float(np.std(gain) / np.median(gain))
+    figures["offset_sigma_mv"] = 1e3 * float(np.std(v_enroll))
     figures["noise_sigma_mv"] = 1e3 * float(sigma_n[enroll])
     figures["ktc_sigma_mv"] = 1e3 * float(ktc[enroll])
     for name, (wall, cpu) in phases.items():

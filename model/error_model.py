@@ -61,32 +61,57 @@ def ktc_sigma(c_diff, temp_c):
 
 
 #--------------------------------------------------------------------------
-# Kept set
+# Tilt and kept set
 #--------------------------------------------------------------------------
-def read_after_wake(residual, offset):
-    """Read after a wake from a bleed: 1 where the residual q - qb at the wake plus the start-up offset
-    is positive."""
-    return (np.asarray(residual) + np.asarray(offset) > 0).astype(int)
+def tilt_gain(offset_plus, offset_minus, split):
+    """k_i = (V_os,i(-d) - V_os,i(+d)) / 2d: the shift of each cell's start-up offset per volt of split
+    VVDDR - VVDD (a positive split moves the offset down, toward 0)."""
+    offset_plus, offset_minus = np.asarray(offset_plus, dtype=float), np.asarray(offset_minus, dtype=float)
+    if not split > 0:
+        raise ModelError("the tilt gain needs a positive split")
+    k = (offset_minus - offset_plus) / (2.0 * split)
+    if not np.all(np.isfinite(k)):
+        raise ModelError("tilt gain is not finite")
+    return k
 
 
-def kept(read_ones, read_zeros):
-    """A cell is kept when both passes read the same value, whichever pass flipped it."""
-    return np.asarray(read_ones) == np.asarray(read_zeros)
+def keep_probability(offset_enroll, k, split_one, split_zero, sigma_n, reads):
+    """P_i = [Phi(s_i (V_os,i - k_i x_1)/sigma_n) Phi(s_i (V_os,i - k_i x_0)/sigma_n)]^N: every read of both
+    passes, N a pass, returns s_i. x_1 < 0 is the split of the pass toward 1 and x_0 > 0 that of the pass
+    toward 0; a read in a pass of split x returns 1 with probability Phi((V_os,i - k_i x)/sigma_n)."""
+    if reads < 1:
+        raise ModelError("a pass needs at least one read")
+    v = np.asarray(offset_enroll, dtype=float)
+    k = np.asarray(k, dtype=float)
+    s = np.where(v > 0, 1.0, -1.0)
+    return (norm.cdf(s * (v - k * split_one) / sigma_n) * norm.cdf(s * (v - k * split_zero) / sigma_n)) ** reads
 
 
-def search_tb(times, residual_ones, residual_zeros, offset, target):
-    """The shortest bleed time whose total kept share reaches the target (both passes at each step).
+def kept_rule(offset_enroll, k, split_one, split_zero):
+    """The noiseless rule with one read a pass: kept where V_os,i - k_i x has one sign in both passes, that is
+    |V_os,i| > k_i t for a split of -t and +t."""
+    v, k = np.asarray(offset_enroll, dtype=float), np.asarray(k, dtype=float)
+    return (v - k * split_one > 0) == (v - k * split_zero > 0)
 
-    residual_*: [time, cell]. Returns (index, kept mask, reached); where no step reaches the target,
-    the step with the largest share."""
-    shares = []
-    for k in range(len(times)):
-        mask = kept(read_after_wake(residual_ones[k], offset), read_after_wake(residual_zeros[k], offset))
-        shares.append(mask.mean())
-        if shares[-1] >= target:
-            return k, mask, True
-    k = int(np.argmax(shares))
-    return k, kept(read_after_wake(residual_ones[k], offset), read_after_wake(residual_zeros[k], offset)), False
+
+def kept(read_one, read_zero):
+    """A cell is kept when the reads of both passes return the same value."""
+    return np.asarray(read_one) == np.asarray(read_zero)
+
+
+def search_code(codes, share, target):
+    """The controller's search (architecture, section 4): from the largest code down, the first code whose
+    kept share share(code) reaches the target. Returns (code, share, ok); ok is False when the target is
+    reached at the first code or at none (a dead tilt keeps most cells at every code), and the code is then
+    the first one or the last one tried."""
+    codes = sorted(codes, reverse=True)
+    if not codes:
+        raise ModelError("no tilt code to search")
+    for n, code in enumerate(codes):
+        got = share(code)
+        if got >= target:
+            return code, got, n > 0
+    return codes[-1], got, False
 
 
 #--------------------------------------------------------------------------
@@ -103,15 +128,16 @@ def error_probability(offset, s, sigma_n):
     return norm.cdf(-np.asarray(s) * np.asarray(offset) / sigma_n)
 
 
-def error_rate(offsets, s, sigma_n, mask):
-    """Mean p_i over kept cells at each (V,T) point, and the worst point's mean (per unit).
+def error_rate(offsets, s, sigma_n, weight):
+    """Weighted mean error at each (V,T) point, sum_i P_i p_i / sum_i P_i, and the worst point's (per unit).
 
-    offsets: [point, cell]; sigma_n: [point]."""
-    mask = np.asarray(mask, dtype=bool)
-    if not mask.any():
+    offsets: [point, cell]; sigma_n: [point]; weight: P_i of each cell (a 0/1 mask is a plain kept set)."""
+    weight = np.asarray(weight, dtype=float)
+    if not weight.sum() > 0:
         raise ModelError("no cell is kept: the error rate of kept bits has no value")
     offsets = np.atleast_2d(np.asarray(offsets, dtype=float))
-    means = np.array([error_probability(o[mask], s[mask], sn).mean() for o, sn in zip(offsets, sigma_n)])
+    means = np.array([np.sum(weight * error_probability(o, s, sn)) / weight.sum()
+                      for o, sn in zip(offsets, sigma_n)])
     return means, float(means.max())
 
 

@@ -12,13 +12,14 @@ Cavrix model: cell noise
 * holds the cell's balance point at DC and leaves the cell free in .noise.
 XARR vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd 0 cavrix_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vvdd vvddr 0 cavrix_array
 
 *--------------------------------------------------------------------------
 * Supplies
 *--------------------------------------------------------------------------
-VVVDD  vvdd  0  0.4
-VBL    vbl   0  1.2
+VVVDD  vvdd   0     0.4
+VSPLIT vvddr  vvdd  0
+VBL    vbl    0     1.2
 
 *--------------------------------------------------------------------------
 * Balance sources, charging sinks and probe

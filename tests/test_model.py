@@ -11,8 +11,8 @@ from scipy.stats import norm
 
 from benches.post import rawfile
 from model import bench, decks
-from model.error_model import (ModelError, bisect_step, enrolled_value, error_rate, kept, noise_sigma,
-                               read_after_wake, search_tb, startup_offset)
+from model.error_model import (ModelError, bisect_step, enrolled_value, error_rate, keep_probability, kept,
+                               kept_rule, noise_sigma, search_code, startup_offset, tilt_gain)
 from tests.rawwriter import ROOT, write_raw
 
 CELLS = len(decks.CELLS)
@@ -39,6 +39,14 @@ def test_error_rate_known_answer_in_both_orders():
     assert worst_r == pytest.approx(worst, rel=1e-12)
 
 
+def test_weighted_error_rate_known_answer():
+    # two cells at one point, kept with probability 1 and 0.25: (1 p_1 + 0.25 p_2) / 1.25
+    offsets = np.array([[1e-3, -3e-3]])
+    s = np.array([1.0, -1.0])
+    means, worst = error_rate(offsets, s, np.array([1e-3]), np.array([1.0, 0.25]))
+    assert worst == pytest.approx((norm.cdf(-1) + 0.25 * norm.cdf(-3)) / 1.25, rel=1e-12)
+
+
 def test_error_rate_of_no_kept_cell_fails():
     with pytest.raises(ModelError):
         error_rate(np.ones((1, 4)), np.ones(4), np.ones(1), np.zeros(4, dtype=bool))
@@ -46,25 +54,36 @@ def test_error_rate_of_no_kept_cell_fails():
 
 def test_enrolled_value_and_kept_rule():
     assert list(enrolled_value([2e-3, -1e-3, 0.0])) == [1.0, -1.0, -1.0]
-    # a cell that held its written value in neither pass is kept; one that followed both is not
-    ones = read_after_wake([-0.02, 0.02, 0.02], [5e-3, -5e-3, 5e-3])
-    zeros = read_after_wake([-0.02, -0.02, -0.02], [5e-3, -5e-3, 30e-3])
-    assert list(ones) == [0, 1, 1] and list(zeros) == [0, 0, 1]
-    assert list(kept(ones, zeros)) == [True, False, True]
+    # kept where |V_os| > k t: 12 mV split at a gain of 1.1 keeps offsets beyond 13.2 mV
+    offset = np.array([14e-3, -14e-3, 13e-3, -2e-3])
+    assert list(kept_rule(offset, np.full(4, 1.1), -12e-3, 12e-3)) == [True, True, False, False]
+    # a split of -6 mV and +12 mV keeps a cell of -10 mV (below -6.6) but not one of +10 mV (below 13.2)
+    assert list(kept_rule(np.array([-10e-3, 10e-3]), np.full(2, 1.1), -6e-3, 12e-3)) == [True, False]
+    assert list(kept([1, 0, 1], [1, 1, 0])) == [True, False, False]
 
 
-def test_search_stops_at_the_first_step_that_reaches_the_target():
-    offset = np.array([10e-3, -10e-3, 4e-3, -4e-3])
-    times = np.array([1.0, 2.0, 3.0])
-    # residuals shrink with the bleed: the written value fades to the floor
-    ones = np.array([[20e-3] * 4, [8e-3] * 4, [2e-3] * 4])
-    zeros = -ones
-    k, mask, reached = search_tb(times, ones, zeros, offset, 0.5)
-    assert (k, reached) == (1, True) and mask.mean() == 0.5
-    k, mask, reached = search_tb(times, ones, zeros, offset, 0.9)
-    assert (k, reached) == (2, True) and mask.all()
-    _, _, reached = search_tb(times[:1], ones[:1], zeros[:1], offset, 0.5)
-    assert not reached
+def test_tilt_gain_known_answer():
+    # a 10 mV split moves one cell by -11 mV and another by -9 mV
+    k = tilt_gain(np.array([-1e-3, 21e-3]), np.array([21e-3, 39e-3]), 10e-3)
+    assert k == pytest.approx([1.1, 0.9], rel=1e-12)
+    with pytest.raises(ModelError):
+        tilt_gain(np.zeros(2), np.zeros(2), 0.0)
+
+
+def test_keep_probability_known_answer():
+    # |V_os| = 15 mV, k t = 13 mV, sigma 1 mV: Phi(2) Phi(28) per read, squared with two reads a pass
+    p = keep_probability(np.array([15e-3, -15e-3]), np.array([1.0, 1.0]), -13e-3, 13e-3, 1e-3, 2)
+    assert p == pytest.approx([(norm.cdf(2) * norm.cdf(28)) ** 2] * 2, rel=1e-12)
+    with pytest.raises(ModelError):
+        keep_probability(np.ones(2), np.ones(2), -1e-3, 1e-3, 1e-3, 0)
+
+
+def test_search_stops_at_the_first_code_that_reaches_the_target():
+    share = {5: 10.0, 4: 30.0, 3: 55.0, 2: 80.0, 1: 95.0}.get
+    assert search_code(range(1, 6), share, 50.0) == (3, 55.0, True)
+    # the target reached at the first code, or at none, is a failure (R31)
+    assert search_code(range(1, 6), share, 5.0)[2] is False
+    assert search_code(range(1, 6), share, 99.0) == (1, 95.0, False)
 
 
 #--------------------------------------------------------------------------
@@ -97,7 +116,7 @@ def offset_raws(folder, miss=0.0, lost_cell=None):
     i_lo, i_hi = np.full(CELLS, -1e-9), np.full(CELLS, 1e-9)
     if lost_cell is not None:
         i_lo[lost_cell] = 1e-9
-    for k in range(len(bench.points())):
+    for k in range(len(bench.points()) + 2):
         write_raw(folder / f"offset{k}.raw", {"time": np.arange(CELLS, dtype=float), "lo": lo, "hi": hi,
                                                "ilo": i_lo, "ihi": i_hi, "checks": np.full(CELLS, miss),
                                                "ops": np.full(CELLS, 2.0 + decks.STEPS)})
@@ -105,7 +124,7 @@ def offset_raws(folder, miss=0.0, lost_cell=None):
 
 def test_offsets_read_back(tmp_path):
     offset_raws(tmp_path)
-    offsets, balances = bench.offsets_from(tmp_path)
+    offsets, balances, gain = bench.offsets_from(tmp_path)
     assert offsets.shape == (9, CELLS) and np.allclose(offsets, -0.0102)
 
 

@@ -14,7 +14,7 @@ import rawwriter
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
-STRAPS = ["vm_hdr", "vm_bld", "vm_psw", "vm_sa", "vmp_tim", "vmp_dec", "vmp_col", "vmp_sa"]
+STRAPS = ["vm_hdr", "vm_bld", "vm_tlt", "vm_psw", "vm_sa", "vmp_tim", "vmp_dec", "vmp_col", "vmp_sa"]
 
 
 def synthetic_startup(bits, guard_mv=0.0, drop=None, changed=None):

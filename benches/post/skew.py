@@ -11,6 +11,7 @@ import numpy as np
 
 from . import common, rawfile
 from .common import NS, ROWS, COLS
+from .. import stimulus
 
 #--------------------------------------------------------------------------
 # Limits of the measures
@@ -82,6 +83,9 @@ def measure():
     figures["read_errors"] = read_errors
     figures["split_mv"] = 0.5 * (figures["split2_mv"] - figures["split1_mv"])
     figures["split_spread_mv"] = max(figures["split1_spread_mv"], figures["split2_spread_mv"])
+    design = stimulus.TILT_CODE * stimulus.TILT_STEP_MV
+    figures["split_error_pct"] = 100.0 * max(abs(-figures["split1_mv"] - design),
+                                             abs(figures["split2_mv"] - design)) / design
     mask = "".join(f"{common.hexword(kept[r].astype(int)):04x}" for r in range(ROWS))
     values = "".join(f"{common.hexword(reads['pass1'][r]):04x}" for r in range(ROWS))
     return figures, [f"mask: {mask}  (rows 0 to 15; bit c is column c)",

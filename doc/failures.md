@@ -123,6 +123,18 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   wordline pulse with the bitlines at VSS, which R1's wordline clamps must then allow), or PD_TICKS = 185,399
   with a wider counter; listed in `signoff/pending`.
 
+- **The bleed-based tilt keeps cells on their leakage, not on their start-up offset** (R26; the model at T_B =
+  158 us, `signoff sim signoff/cavrix.toml model --corner tt`, 2026-12-25 10:30). Symptom: masked error rates of
+  29,759 and 30,411 ppm at tt against 100, no cell kept at ss, nearly every cell kept at ff, and no T_B that
+  keeps 50% under 1,000 ppm. Cause: below about 150 mV each high node leaves VVDD and relaxes on its own
+  leakage, so the residual at the wake is not common to the cells; it spreads by 60% of its mean and carries a
+  write-independent part of 4.5 mV sd. Fix: the tilted wake (architecture, section 4). The right pull-up's
+  source moves to a split rail VVDDR, which `cavrix_tilt` holds at VVDD -+ code x step through the wake, a
+  shift common to every cell (R27). What went with the bleed tilt, because no figure needs it now: the BLEED
+  pin and its decode, the slow skew sink and its comparator in `cavrix_bleed`, the switch that moved the
+  decap's well, the T_B sweep (`make tb-sweep`, `make skew-corners`) and its records, and the skew bench's
+  writes, bleeds and node-lag row. The strong bleed stays as the power-down's discharge.
+
 ## Drawn array (layout/array.py)
 
 - **Ones fell to 37.1 and 30.1% at tt on the first extraction** (ones_fraction row 40 to 60%; `signoff sim` of
