@@ -43,6 +43,31 @@ def startup_offset(lo, hi, i_lo, i_hi, resolution=0.5e-3):
 
 
 #--------------------------------------------------------------------------
+# Drift
+#--------------------------------------------------------------------------
+def drift_gain(offsets, enroll):
+    """g_p = sum_i V_os,i(p) V_os,i(enroll) / sum_i V_os,i(enroll)^2, the least-squares gain of each point.
+
+    offsets: [point, cell]; enroll: the index of the enrollment point."""
+    offsets = np.atleast_2d(np.asarray(offsets, dtype=float))
+    x = offsets[enroll]
+    if not np.all(np.isfinite(offsets)) or not np.any(x):
+        raise ModelError("no usable offsets for the drift")
+    return offsets @ x / float(x @ x)
+
+
+def drift_residual(offsets, enroll):
+    """r_i(p) = V_os,i(p) - g_p V_os,i(enroll) [point, cell]."""
+    offsets = np.atleast_2d(np.asarray(offsets, dtype=float))
+    return offsets - np.outer(drift_gain(offsets, enroll), offsets[enroll])
+
+
+def drift_sigma(offsets, enroll):
+    """sigma_d = max over p of sd_i r_i(p) (V): the drift that a gain common to the cells leaves."""
+    return float(np.max(np.std(drift_residual(offsets, enroll), axis=1)))
+
+
+#--------------------------------------------------------------------------
 # Noise
 #--------------------------------------------------------------------------
 def noise_sigma(totals):

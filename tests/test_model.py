@@ -190,3 +190,21 @@ def test_netlist_with_a_stuck_cell_fails(tmp_path, monkeypatch):
     run, _ = bench.offset_run(tmp_path, header, netlist)
     with pytest.raises(ModelError, match="operating point cannot be found"):
         bench.offsets_from(run)
+
+
+#--------------------------------------------------------------------------
+# Drift
+#--------------------------------------------------------------------------
+from model.error_model import drift_gain, drift_residual, drift_sigma  # noqa: E402
+
+
+def test_drift_sigma_known_answer():
+    # enrollment point first; point 1 is 0.9 times it plus a residual of sd 1 mV orthogonal to it
+    enroll = np.array([10e-3, -10e-3, 20e-3, -20e-3])
+    residual = np.array([1e-3, 1e-3, -1e-3, -1e-3])
+    offsets = np.array([enroll, 0.9 * enroll + residual, 1.1 * enroll])
+    assert drift_gain(offsets, 0) == pytest.approx([1.0, 0.9, 1.1], rel=1e-12)
+    assert drift_residual(offsets, 0)[1] == pytest.approx(residual, abs=1e-15)
+    assert drift_sigma(offsets, 0) == pytest.approx(1e-3, rel=1e-12)
+    with pytest.raises(ModelError):
+        drift_sigma(np.zeros((2, 4)), 0)
