@@ -175,11 +175,11 @@ def equivalent_charge(wake_cm, dc_cms):
                      for j, cm in enumerate(wake_cm)])
 
 
-def fit_control(prefix_cm="fitcm", prefix_os="fitos"):
-    """Common mode of CM_CELLS and a bisection at 1.2 V, 27 C for every trial supply and charging current."""
-    trial = [(1.2, v, i, 27) for i in FIT_CHARGES for v in FIT_SUPPLIES]
-    cm = decks.common_mode_control([(1.2, None, i, 27) for i in FIT_CHARGES],
-                                   [v / 1.2 for v in FIT_SUPPLIES], raw_prefix=prefix_cm)
+def fit_control(supplies, temp=27, prefix_cm="fitcm", prefix_os="fitos"):
+    """Common mode of CM_CELLS and a bisection at 1.2 V for every trial supply and charging current."""
+    trial = [(1.2, v, i, temp) for i in FIT_CHARGES for v in supplies]
+    cm = decks.common_mode_control([(1.2, None, i, temp) for i in FIT_CHARGES],
+                                   [v / 1.2 for v in supplies], raw_prefix=prefix_cm)
     return cm + decks.offset_control(trial, raw_prefix=prefix_os), trial
 
 
@@ -195,24 +195,24 @@ def fit_offsets(run, trial, prefix="fitos"):
     return np.array(out)
 
 
-def fit_run(top, header, netlist, ibias, bitline):
+def fit_run(top, header, netlist, ibias, bitline, supplies=FIT_SUPPLIES, temp=27):
     """The transistor wake and the DC trials of one draw."""
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        wake_job = pool.submit(wake, top, header, netlist, ibias, bitline)
+        wake_job = pool.submit(wake, top, header, netlist, ibias, bitline, 1.2, temp)
         run = top / "fit"
         run.mkdir(parents=True, exist_ok=True)
         decks.fill("offset.sp", run, header, netlist)
         (run / "sources.inc").write_text(decks.offset_sources())
-        control, trial = fit_control()
+        control, trial = fit_control(supplies, temp)
         (run / "offset_control.inc").write_text(bitline_at(control, bitline))
         fit_job = pool.submit(bench.ngspice, run, "offset.sp")
         raw, probe, cpu_wake = wake_job.result()
         _, cpu_fit = fit_job.result()
     bits, decided = wake_decision(raw, probe, 1.2)
     cms = np.array([[float(np.median(rawfile.vector(rawfile.read(run / f"fitcm{i}_{j}.raw"), "cm")))
-                     for j in range(len(FIT_SUPPLIES))] for i in range(len(FIT_CHARGES))])
+                     for j in range(len(supplies))] for i in range(len(FIT_CHARGES))])
     signs = (fit_offsets(run, trial) > 0).astype(int)
-    agree = np.array([agreement(s, bits) for s in signs]).reshape(len(FIT_CHARGES), len(FIT_SUPPLIES))
+    agree = np.array([agreement(s, bits) for s in signs]).reshape(len(FIT_CHARGES), len(supplies))
     return bits, decided, cms, agree, cpu_wake, cpu_fit
 
 
@@ -245,7 +245,8 @@ def study_drift(a, seed):
 def study_fit(a, seed):
     top = Path(a.rundir).resolve() / f"{a.corner}_seed{seed}"
     header, netlist = prepare(top, a.corner, seed, a.tie)
-    bits, decided, cms, agree, cpu_wake, cpu_fit = fit_run(top, header, netlist, a.ibias, a.bitline)
+    bits, decided, cms, agree, cpu_wake, cpu_fit = fit_run(top, header, netlist, a.ibias, a.bitline, a.supplies,
+                                                           a.temp)
     np.savez(top / "fit.npz", bits=bits, cms=cms, agree=agree)
     lines = [f"seed = {seed}", f"ones_pct = {100 * bits.mean():.1f}", f"cpu_s_wake = {cpu_wake:.1f}",
              f"cpu_s_fit = {cpu_fit:.1f}"]
@@ -298,16 +299,16 @@ def study_check(a, seed):
     return check_lines(seed, list(a.temps), bits, offsets, [cpu for _, _, cpu in out])
 
 
-def fitted_constants(cms, agrees):
+def fitted_constants(cms, agrees, supplies=FIT_SUPPLIES):
     """The trial (decision supply, charging current) of the best mean agreement over the draws, and
     CM_SHARE = the DC median common mode there over that supply, so that the decision search at 1.2 V and
     27 C returns that supply."""
     mean = np.mean(agrees, axis=0)
     i, j = np.unravel_index(int(np.argmax(mean)), mean.shape)
-    supply, charge = FIT_SUPPLIES[j], FIT_CHARGES[i]
+    supply, charge = supplies[j], FIT_CHARGES[i]
     share = float(np.mean(np.asarray(cms)[:, i, j])) / supply
     lines = ["mean agreement over the draws (%), charge (rows) by decision supply " +
-             " ".join(f"{v:g}" for v in FIT_SUPPLIES) + " V"]
+             " ".join(f"{v:g}" for v in supplies) + " V"]
     lines += [f"  {1e9 * c:g} nA: " + " ".join(f"{x:.1f}" for x in row) for c, row in zip(FIT_CHARGES, mean)]
     lines += [f"fit: decision supply {supply:g} V, CHARGE_A = {charge:g} A, CM_SHARE = {share:.3f}, "
               f"agreement {mean[i, j]:.1f}% (draws " + " ".join(f"{a[i, j]:.1f}" for a in agrees) + ")"]
@@ -325,7 +326,9 @@ def main():
     ap.add_argument("--hold", action="store_true", help="every point at the enrollment point's decision supply")
     ap.add_argument("--ibias", type=float, default=1e-6, help="IBIAS of the transistor wakes (A)")
     ap.add_argument("--tie", choices=TIES, default="ip", help="VVDDR to VVDD in the transistor wakes")
-    ap.add_argument("--fit", action="store_true", help="transistor wake and DC trials at 1.2 V, 27 C")
+    ap.add_argument("--fit", action="store_true", help="transistor wake and DC trials at 1.2 V")
+    ap.add_argument("--temp", type=int, default=27, help="temperature of the fit (C)")
+    ap.add_argument("--supplies", type=float, nargs="+", default=list(FIT_SUPPLIES), help="trial decision supplies (V)")
     ap.add_argument("--offsets", help="a drift run folder: transistor wakes at --temps against its signs")
     ap.add_argument("--temps", type=int, nargs="+", default=[27, -20, 85])
     ap.add_argument("--collect", action="store_true", help="the fit, or with --offsets the check, from the recorded runs")
@@ -363,7 +366,7 @@ def main():
                 cms.append(out[1])
                 agrees.append(out[2])
     if a.fit:
-        print("\n".join(fitted_constants(cms, agrees)))
+        print("\n".join(fitted_constants(cms, agrees, a.supplies)))
 
 
 if __name__ == "__main__":

@@ -225,3 +225,14 @@ The next four notes record the first cut's tolerance fixes, which the first note
   The device load dominates, so the KLU solver cannot help (tried: it also refuses the `.ic` of a node that only
   voltage sources touch, and ran the wake slower). At this cost the startup bench's 20,000 or so time points take
   far more than the architecture's 5-minute budget (Budgets; R11); the measured times are in the README.
+
+## Error model and drift study (model/)
+
+- **A plain wake gave 95.7% ones** (model wake of the array with header, bleed and tilt, tt, draw 3, IBIAS
+  1 uA). Cause: the first-cut tie of `cavrix_tilt`, a PMOS with its gate at VSS from VVDD to VVDDR, is below
+  threshold while the cells decide, so VVDDR lags VVDD (0.066 V at VVDD = 0.30 V, 0.21 V at 0.40 V, within
+  5 mV from 0.5 V on) and every right pull-up starts weak. Fix: not made on this branch, whose brief leaves
+  `ip/` alone; listed for the tilt's owner, since the architecture asks code 0 and the tie to leave under
+  0.5 mV. The drift study's transistor wakes put 1 ohm in the tie's place (`python3 -m model.drift --tie
+  ideal`), which gave 51.2% ones on the same draw (`/work/runs/drift/fit_ib1u` against
+  `/work/runs/drift/fit_ib1u_ideal`, 2026-12-25).
