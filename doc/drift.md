@@ -245,6 +245,11 @@ command names its run folder. The CPU time is the operating system's count for e
 | `--fit --tie ideal --temp 85 --supplies 0.3 0.35 0.4 0.45 0.5 --seeds 3 4 --rundir fit85_ib1u_ideal` | section 6 | 67 and 79 s a wake, 121 and 123 s a DC fit |
 | `--seeds 3 4 --hold --rundir hold --charge 3e-09 --share 0.417` | section 6 | 92 and 93 s a draw |
 
+Every run's header came from `benches/kit.py` as this worktree held it. That file was changed at 17:45,
+outside this study and not committed here, so that the header also loads the kit's resistor and capacitor
+corner libraries. The offsets of draw 3 at the constants of `model/bench.py`, run again with the header of the
+committed `kit.py` (run folder `kitcheck`, 93 CPU-s), equal those of `old_const` in every cell and point.
+
 The check of `check_ib1u` was printed again in its present form by `--collect --offsets refit`. Every drift
 run's decision supplies were recomputed afterwards from its own results and constants, and were found as the run
 used them.
