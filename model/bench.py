@@ -18,9 +18,9 @@ sys.path.insert(0, str(ROOT))
 from benches import stimulus  # noqa: E402
 from benches.post import rawfile  # noqa: E402
 from model import decks  # noqa: E402
-from model.error_model import (ModelError, agreement, enrolled_value, error_rate, keep_probability,  # noqa: E402
-                               kept, kept_rule, ktc_sigma, noise_sigma, search_code, startup_offset,
-                               tilt_gain)
+from model.error_model import (ModelError, agreement, drift_sigma, enrolled_value, error_rate,  # noqa: E402
+                               keep_probability, kept, kept_rule, ktc_sigma, noise_sigma, search_code,
+                               startup_offset, tilt_gain)
 
 #--------------------------------------------------------------------------
 # Operating points and constants
@@ -29,13 +29,13 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TEMPS = (-20, 27, 85)
 ENROLL = (1.2, 27)                  # enrollment: s_i and the tilt gain
 # Start-up decides while VVDD rises through the cells' decision supply, with each storage node charging at
-# the ramp's pace. In the tt wake (sample 1) 96.5% of the cells hold their final sign from VVDD = 0.45 V on,
-# where the nodes' median common mode is 0.171 V, 0.38 of VVDD. The decision supply of each point is where
-# the bisection deck, its sources at 0 V and a charging sink on each node, puts the common mode at that
-# share: cells at 85 C decide at a lower VVDD, cells at -20 C at a higher one. The sink (2 nA at 1.2 V) puts
-# the common mode at 0.175 V at 0.45 V and 27 C; it scales with the supply, whose ramp runs in a fixed time.
-CM_SHARE = 0.38
-CHARGE_A = 2.0e-9                   # at 1.2 V
+# the ramp's pace. The decision supply of each point is where the bisection deck, its sources at 0 V and a
+# charging sink on each node, puts the nodes' median common mode at CM_SHARE of VVDD: cells at 85 C decide at
+# a lower VVDD, cells at -20 C at a higher one. The sink scales with the supply, whose ramp runs in a fixed
+# time. Both constants were fitted on transistor wakes of draws 3 to 6 at tt, which sign-off does not judge
+# (doc/drift.md, section 3): 0.50 V at 1.2 V and 27 C, 96.9 to 99.6% of cells agreeing with the wake there.
+CM_SHARE = 0.417
+CHARGE_A = 3.0e-9                   # at 1.2 V
 DECIDE_FRACTIONS = tuple(round(0.1 + 0.05 * k, 2) for k in range(15))   # 0.1 to 0.8 of the supply
 RESOLUTION_V = 0.5e-3               # bisection and operating point checks (R9)
 KTC_BOUNDS = (0.5, 10.0)            # sigma_n within these multiples of sqrt(kT/C) (R9)
@@ -368,6 +368,7 @@ def measure():
     figures["tilt_gain"] = float(np.median(gain))
     figures["tilt_gain_spread_pct"] = 100.0 * float(np.std(gain) / np.median(gain))
     figures["offset_sigma_mv"] = 1e3 * float(np.std(v_enroll))
+    figures["drift_sigma_mv"] = 1e3 * drift_sigma(offsets, enroll)
     figures["noise_sigma_mv"] = 1e3 * float(sigma_n[enroll])
     figures["ktc_sigma_mv"] = 1e3 * float(ktc[enroll])
     for name, (wall, cpu) in phases.items():
