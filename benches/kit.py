@@ -43,13 +43,18 @@ def kit_root(kit):
 
 
 def header(kit, corner, seed=None):
-    """Deck lines of a corner: MOS models (with mismatch when seeded), standard cells, temperature, vdd."""
+    """Deck lines of a corner: MOS, resistor and capacitor models (with mismatch when seeded), standard cells,
+    temperature, vdd."""
     if corner not in CORNERS:
         raise KitError(f"unknown corner '{corner}'")
     root = kit_root(kit)
     process, vdd, temp = CORNERS[corner]
-    section = f"mos_{process}" + ("_mismatch" if seed is not None else "")
-    lines = [f".lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib {section}"]
+    end = "_mismatch" if seed is not None else ""
+    # the passive corner that sign-off pairs with the process (signoff/cavrix.limits.toml)
+    passive = {"ss": "wcs", "sf": "wcs", "ff": "bcs", "fs": "bcs"}.get(process, "typ")
+    lines = [f".lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}{end}",
+             f".lib {root}/libs.tech/ngspice/models/cornerRES.lib res_{passive}{end}",
+             f".lib {root}/libs.tech/ngspice/models/cornerCAP.lib cap_{passive}{end}"]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {temp}", f".param vdd={vdd}",

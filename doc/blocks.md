@@ -16,6 +16,7 @@ does not judge. The figures named here are recorded at the crossing corners in `
 | cavrix_column | Precharge and equaliser from VDDP; the write driver pulls one bitline to VSS while cross-coupled keepers hold the other at VDDP. | bl_def_mv (within 50 mV of VDDP before the next fall), driven line under 130 mV (the cell's 3-sigma trip at sf_cold), held dip under 65 mV (column_tb) |
 | cavrix_timing | Fall-capture flip-flops for RE, WE and A, latches for D, clock gates, PRE, WEN, SAE and WLEN. | error counts 0, idle_clock_edges 0, hold_margin_ns (timing_tb) |
 | cavrix_bleed | Strong NMOS for power-down, after HG is within 0.1 V of VDD; a long-L sink mirrored from IBIAS with a VVDD decap for the skew bleed. | VVDD below 20 mV within 200 ns of power-down (power_tb); node lag and descent rate (power_skew_tb) |
+| cavrix_tilt | TILT and TPOL are latched while SLEEP is high and held through the wake. In a tilted wake a binary current DAC (2 uA a step, from NBIAS through a local mirror) drives a current through a 146 ohm poly resistor between VVDD and VVDDR, with an equal sink on the other rail, so VVDDR = VVDD + sign x code x step. The DAC waits until VVDD has passed about 0.1 V and stops about 0.1 V below VDD. A comparator ties VVDDR to VVDD once VVDD is within about 3% of VDD, and a latch keeps the tie closed until SLEEP rises. With TILT = 0 and in power-down the rails are tied. | split at VVDD = 0.2 to 0.8 V, step, range, code-0 and post-tie split, i_pd_tilt_na (tilt_tb) |
 
 ## 2. Block benches
 
@@ -67,6 +68,20 @@ glitch_max_mv must stay under 10% of VDD. The clock-edge counts must be 0 (idle_
 after_clock_edges_ad, read_clock_edges_d), except after_clock_edges_rw, which is 2. The e_* energies are from
 VDDP per cycle, from 1 ns before a fall to 1 ns before the next.
 
+**tilt_tb.** The bench runs the header, the bleed and the tilt block on VDD through 1 ohm and 1 nH, with one
+0 V branch per block, and IBIAS 1 uA from a PMOS mirror (L = 1 um). The array is lumped as 0.7 pF on VVDD
+besides the bleed's 2 pF, and 0.32 pF on VVDDR, which draws the 2.1 to 2.5 uA that the whole array's right
+pull-ups and wire drew while VVDD passed 0.2 to 0.8 V (array with its wire loads, header and bleed, VVDDR tied
+through a 0 V branch, tt and ff_hot, seed 3). SLEEP, TILT[5:0] and TPOL reach their pins through 2 kohm and
+10 fF. Ten wakes of 1.2 us follow each other, each with 300 ns of power-down first: code 0, then codes 1, 8, 24
+and 63 toward 0 (TPOL = 1) and toward 1, then code 24 toward 0 with the inputs changed to 63 toward 1 at 150 ns
+and to 8 toward 1 at 550 ns after the SLEEP fall. The run ends with 2.6 us of power-down, and the block's VDD
+current is averaged over its last 200 ns. step_mv is the code-63 split at VVDD = 0.4 V, from toward 0 to toward
+1, over 126, and each split error is taken against sign x code x step_mv. The split after the tie is averaged
+over the last 100 ns of each wake, and dead_vvdd_mv is VVDD 60 ns after the SLEEP fall. tilt_fails counts the
+split errors over 10%, a code-0 split over 0.5 mV anywhere in its wake, a split after the tie over 0.5 mV, a tie
+below 95% of VDD, a step over 0.5 mV, a range under 20 mV and a power-down current over 10 nA.
+
 ## 3. Measurement scripts
 
 The idle bench's shares (`benches/post/idle.py`) sum to i_pd_na. i_header_na is the header with the array
@@ -74,3 +89,44 @@ behind it, i_bleed_na the bleed, i_psw_logic_na the always-on part of cavrix_psw
 through the switch into the gated blocks, i_sa_iso_na the Q isolation gates and i_ibias_na the IBIAS pin. The
 startup bench's glitch window (`benches/post/startup.py`) runs from 2 ns after each rise to 2 ns after the next,
 in every cycle from the snapshot to the end of the checkerboard reads.
+
+## 4. Tilt rail figures
+
+The split is held to the budgets of the architecture, section 5. The figures below come from the schematic in
+`benches/blocks/tilt_tb.sp` (section 2), run on 2026-12-25 by `python3 benches/blocks/run.py tilt_tb --corner C
+--rundir /work/runs/tilt/final` at each corner, without mismatch, in about 300 s of analysis time each. Every
+run printed tilt_fails = 15. The split error is the largest over VVDD = 0.2, 0.4, 0.6 and 0.8 V.
+
+| figure | budget | tt | ss_cold | ff_hot | met |
+|---|---|---|---|---|---|
+| step_mv | <= 0.5 | 0.381 | 0.334 | 0.395 | yes |
+| range_p_mv, range_n_mv | >= 20 | 24.9, 23.1 | 21.2, 20.9 | 26.2, 23.6 | yes |
+| split error, code 63 toward 0, toward 1 (%) | <= 10 | 5.8, 18.8 | 5.1, 8.0 | 6.0, 30.2 | no |
+| split error, code 24 toward 0, toward 1 (%) | <= 10 | 3.2, 12.6 | 7.0, 14.3 | 3.4, 13.3 | no |
+| split error, code 8 toward 0, toward 1 (%) | <= 10 | 16.3, 27.4 | 21.0, 30.5 | 12.9, 28.0 | no |
+| split error, code 1 toward 0, toward 1 (%) | <= 10 | 159, 159 | 175, 167 | 148, 162 | no |
+| split_c0_max_mv, whole code-0 wake | < 0.5 | 0.362 | 0.340 | 0.362 | yes |
+| largest split after the tie (mV) | < 0.5 | 0.00004 | 0.000003 | 0.001 | yes |
+| tie, VVDD in % of VDD | >= 95 | 97.2 to 98.1 | 97.7 to 98.7 | 96.9 to 97.6 | yes |
+| i_pd_tilt_na | <= 10 at ff_hot | 2.1 | 0.45 | 59.3 | no |
+| VVDD 60 ns after the SLEEP fall, code 0 and tilted (mV) | no net current | 30; 46 to 89 | 18; 52 to 76 | 59; 87 to 94 | no |
+| wake_ns, code 0, 24 and 63 toward 0 | (macro: <= 600 at ss_cold) | 240, 252, 339 | 274, 294, 418 | 215, 224, 277 | |
+
+The split errors that miss come from two causes. The right pull-ups' charging current, about 3 uA while VVDD
+rises, flows through the 146 ohm resistor and lowers VVDDR by 0.15 to 0.6 mV, growing with VVDD, whatever the
+code. This is most of a step, so codes 1 and 8 miss by far, while at code 24 toward 0 it is inside 10%. Toward
+1 the same drop adds to the split, and the sink's current grows with its drain voltage, so the split toward 1
+runs 10 to 14% large at 0.8 V at code 24. At code 63 toward 1 the sink is short of headroom at VVDD = 0.2 V.
+The load is the lumped estimate above, so the skew bench must confirm the split at the decision on the array,
+where the cells' regeneration drew up to 8.8 uA (tt, seed 3).
+
+In the bad-input wake the block keeps the code and sign latched at the SLEEP fall: the split follows code 24
+toward 0 (9.18, 9.32, 9.14 and 8.85 mV at tt) while the pins change to 63 toward 1 and to 8 toward 1, and the
+tie closes at 97.3% of VDD as in the plain code-24 wake. After the tie the split is under 0.001 mV at every
+corner, because the tie latch holds the DAC off until SLEEP rises.
+
+VVDDR is one node in the schematic. The drawn rail must keep it common to the cells within 0.3 mV. The DAC's
+current enters and leaves VVDDR at the resistor's tap, so none of it runs along the rail, and only the right
+pull-ups' charging current does (2.5 uA on average, 8.8 uA at the peak). With the tap at the centre of the
+array and at most 30 ohm from it to the farthest cell, the drop is under 0.13 mV for a current spread along
+the rail.

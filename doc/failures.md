@@ -123,6 +123,49 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   wordline pulse with the bitlines at VSS, which R1's wordline clamps must then allow), or PD_TICKS = 185,399
   with a wider counter; listed in `signoff/pending`.
 
+## Tilt rail (cavrix_tilt)
+
+All runs below are `python3 benches/blocks/run.py tilt_tb --corner C --rundir /work/runs/tilt` of 2026-12-25,
+on the block as it stood at the time. The run folder keeps only the last run of each corner.
+
+- **The split DAC lifted VVDD by 60 to 450 mV during the header's dead time** (60 ns after the SLEEP fall, codes
+  1 to 63, tt; the plain wake 29 mV). Cause: at VVDD = 0 the sink has no headroom while the source still
+  pushes its current into VVDDR and through the resistor into VVDD, and with matched mirrors the two currents
+  only agree where the sink's drain sits at its reference diode's voltage, about 0.4 V. The 63-step wake also
+  took 448 ns to 95% against 240 ns. Fix: the DAC waits until VVDD has passed about 0.1 V (common-gate detector,
+  0.13 uA into VVDD while it waits), its current sources have L = 1 um, and a second comparator stops it about
+  0.1 V below VDD. The 63-step wake then took 339 ns at tt. The lift fell to 46 to 89 mV at tt against 30 mV in
+  the plain wake (18 and 52 to 76 mV at ss_cold, 59 and 87 to 94 mV at ff_hot; `/work/runs/tilt/final`), and
+  that miss stands, its cause not yet isolated (candidates: the charge of the floating DAC output nodes as the
+  steering closes, and the detector's 0.25 uA). A detector with its own diode let its output rise before its
+  diode had settled and lifted VVDD by up to 240 mV at ss_cold; it now hangs on the sink line.
+- **At code 63 VVDD never reached the tie.** Cause: near VDD the source runs out of headroom while the sink does
+  not, and 126 uA through the header's on-resistance held VVDD below 95% of VDD. Fix: the DAC stops about 0.1 V
+  below VDD (the HI comparator); the tie follows at 98% of VDD.
+- **Step 0.545 mV with a 199 ohm resistor at tt** (budget at most 0.5 mV). Cause: the PMOS mirror at L = 0.5 um
+  gave about 2.7 uA a step. Fix: 146 ohm.
+- **The tie closed at 92.4 to 94.6% of VDD** (tt), before VVDD was within 5% of VDD. Cause: a width ratio of 3 in
+  the common-gate comparator. Fix: ratio 2, 97 to 98% of VDD.
+- **Code 0 left 0.56 mV of split during the ramp** (tt) with 8 um tie devices: at mid-rail both the NMOS and the
+  PMOS of the tie are near threshold, and the right pull-ups' charging current (about 3 uA) ran through the
+  resistor. Fix: 32 um each.
+- **Power-down current 95 to 106 nA at ff_hot** (budget 10). Cause: the long NMOS of the bias chain leaked with
+  VDD across them, the NMOS tie's gate sat at VDD over a grounded channel (about 11 nA), the long sinks leaked
+  through their dump switches from VDD (about 30 nA) and the wide steering NMOS leaked through their gates. Fix:
+  each long bias NMOS is cut by a minimum-length switch when off, the sink DAC sits on a footer that is off in
+  power-down, the NMOS tie and the steering switches are off in power-down, where the resistor joins the rails.
+  This brought it to 69 nA (a power-down probe of the block alone at ff_hot), and the miss stands: the
+  remaining leakage is the DAC's 252 um of long devices at Vgs = 0 behind minimum-length switches. A header
+  on the PMOS side did not help (63 nA), because the clamped gate line kept feeding the cut node.
+- **A 1.3 mV split at the start of a plain wake** (ff_hot). Cause: the NMOS tie's gate rose in about 0.1 ns at the
+  SLEEP fall and kicked VVDDR through its overlap capacitance. Fix: a slow pull-up (L = 4 um) on that gate.
+- **The split reached 1.7 times its value for tens of ns after the DAC turned on** (code 24, tt, 17.4 mV against
+  9.8 mV at VVDD = 0.2 V). Cause: a switched-off current source's drain rose to VDD, and at turn-on it pulled the
+  shared gate line, which its 8 uA diode restores only slowly. Fix: a chosen bit runs into a dump until the DAC
+  turns on, so its source never swings.
+- **At ss_cold the split fell short at VVDD = 0.2 V at code 63** (9.0 mV against 21.5 mV). Cause: the 8 uA
+  reference diodes had not yet charged the DAC's gate lines (about 1.3 pF). Fix: 32 uA diodes.
+
 ## Drawn array (layout/array.py)
 
 - **Ones fell to 37.1 and 30.1% at tt on the first extraction** (ones_fraction row 40 to 60%; `signoff sim` of
