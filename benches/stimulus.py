@@ -21,14 +21,15 @@ SAMPLE_Q_NS = 3.0         # Q is valid 3 ns after the rise that ends a read (arc
 WAKE_WAIT_CYCLES = 50     # the system waits 50 cycles (1 us) after SLEEP falls before the first access
 WAKE_QUIET_CYCLES = 47    # of which the first 47 with CLK held low by the system (the cells resolve then)
 POWERDOWN_NS = 200.0      # defined power-down at the start of every deck, before the first wake
-# The skew test (architecture, section 4), which the model reads too: the nominal split a code step, the design
-# code of the skew bench and the model's error row, the reads a pass and the kept target of the search. Chosen
-# on mismatch draws 3 to 6 from the model's weighted error curve (doc/model.md); provisional until that record
-# exists.
+# The skew test (architecture, section 4), which the model reads too: the nominal split a code step, the codes
+# of the search, the reads a pass and its kept target, and the design code of the skew bench and of the model's
+# tilted wakes. Chosen on mismatch draws 3 to 6 from the model's weighted error curve (doc/model.md, section 5):
+# with 8 reads a pass and a 52% target the search ends at codes 20 to 27 there at 18 to 82 ppm, and the design
+# code is the largest of them, where the skew bench keeps the fewest cells.
 TILT_STEP_MV = 0.4
 TILT_CODES = range(1, 64)
-TILT_CODE = 24
-READS_PER_PASS = 4
+TILT_CODE = 27
+READS_PER_PASS = 8
 KEPT_TARGET_PCT = 52.0
 # Power-down between the skew bench's passes: the controller's count of the minimum power-down time
 # (make pd-sweep, doc/pd_sweep.md); provisional until the flash-cleared sweep is recorded.

@@ -204,8 +204,9 @@ XMK5_N   DB5   D5    VSS   VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 *--------------------------------------------------------------------------
 * NBIAS reaches the block only in a tilted wake, so a plain wake's header
 * sees one switch junction more. 32 uA diodes charge the DAC gates within
-* the header's dead time (8 uA left the split short at 0.2 V, ss_cold). Long NMOS leak most at ff_hot, so each is cut by a
-* minimum-length switch when off.
+* the header's dead time (8 uA left the split short at 0.2 V, ss_cold).
+* Long NMOS leak most at ff_hot, so each is cut by a minimum-length switch
+* when off.
 * The sink DAC sits on NSS, cut from VSS when off: with VDD across them
 * through the dumps the long sinks leaked about 30 nA at ff_hot.
 XMNH     NSS    EN     VSS   VSS  sg13_lv_nmos  w=32u    l=0.13u ng=8   ; 2 mV at 126 uA

@@ -166,31 +166,6 @@ def wake_run(top, header, netlist, name, code=0, toward=1, vdd=None, temp=ENROLL
     return run, ngspice(run, "wake.sp"), fall, stop
 
 
-def tilt_run(top, header, netlist, name, code, toward):
-    """A tilted wake of the header, bleed and tilt on the array's lumped load at the enrollment point."""
-    run = top / name
-    run.mkdir(parents=True, exist_ok=True)
-    fall = decks.POWERDOWN_NS + 1.0
-    stop = fall + decks.PROBE_NS
-    decks.fill("tilt.sp", run, header, netlist, vsupply=ENROLL[0], temp=ENROLL[1], tstop=f"{stop + 1.0:.1f}n",
-               raw=f"{name}.raw")
-    (run / "pins.inc").write_text(decks.pins(fall, code, toward))
-    (run / "start.inc").write_text(decks.start(cells=False))
-    return run, ngspice(run, "tilt.sp"), fall, stop
-
-
-def split_at(raw, fall_ns, vvdd):
-    """VVDDR - VVDD (V) where VVDD first rises through vvdd after the SLEEP fall."""
-    time = raw["time"]
-    v, split = rawfile.vector(raw, "vvdd"), rawfile.vector(raw, "vvddr") - rawfile.vector(raw, "vvdd")
-    k = np.nonzero((time > fall_ns * 1e-9) & (v >= vvdd))[0]
-    if not len(k) or v[k[0] - 1] >= vvdd:
-        raise ModelError(f"VVDD does not rise through {vvdd:g} V in the tilt deck")
-    i = k[0]
-    f = (vvdd - v[i - 1]) / (v[i] - v[i - 1])
-    return float(split[i - 1] + f * (split[i] - split[i - 1]))
-
-
 def supply():
     return float(env("SIGNOFF_VDD"))
 
@@ -290,14 +265,13 @@ def measure():
     code, reads = stimulus.TILT_CODE, stimulus.READS_PER_PASS
     notes, phases = [], PHASES
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        # the two tilted power-ups of the skew test at the design code, at the enrollment point on the corner's
+        # process: the split that the tilt block makes in the array; at tt also a plain power-up (step 6)
         jobs = {"offset": pool.submit(offset_run, top, header, netlist),
-                "split_one": pool.submit(tilt_run, top, header, netlist, "split_one", code, 1),
-                "split_zero": pool.submit(tilt_run, top, header, netlist, "split_zero", code, 0)}
+                "tilt_one": pool.submit(wake_run, top, header, netlist, "tilt_one", code, 1),
+                "tilt_zero": pool.submit(wake_run, top, header, netlist, "tilt_zero", code, 0)}
         if typical:
-            # step 6: a plain power-up, and the two tilted power-ups of the skew test at the design code
             jobs["powerup"] = pool.submit(wake_run, top, header, netlist, "powerup")
-            jobs["tilt_one"] = pool.submit(wake_run, top, header, netlist, "tilt_one", code, 1)
-            jobs["tilt_zero"] = pool.submit(wake_run, top, header, netlist, "tilt_zero", code, 0)
         run, phases["offset"] = jobs["offset"].result()
         offsets, balances, gain = offsets_from(run)
         noise_job = pool.submit(noise_run, top, header, netlist, balances)
@@ -308,56 +282,51 @@ def measure():
         run, phases["noise"] = noise_job.result()
     sigma_n, ktc = noise_from(run)
 
-    # The split at the design code where the cells decide at the enrollment point, as the tilt block makes
-    # it at this corner; the step of every other code follows from it.
+    # The split at the cells' decision in each tilted wake at the design code; every other code's split
+    # follows in proportion (a code step of each pass)
     enroll = enroll_index()
-    vdec = decision_supply(top / "decision")[enroll]
-    figures = {}
-    split = {n: split_at(rawfile.read(runs[n][0] / f"{n}.raw"), runs[n][2], vdec) for n in ("split_one", "split_zero")}
-    figures["split_block_one_mv"] = 1e3 * split["split_one"]
-    figures["split_block_zero_mv"] = 1e3 * split["split_zero"]
-    step = np.array([split["split_one"], split["split_zero"]]) / code        # a code step of each pass (V)
+    v_enroll, s = offsets[enroll], enrolled_value(offsets[enroll])
+    raws = {n: rawfile.read(runs[n][0] / f"{n}.raw") for n in runs}
+    probe = {n: (runs[n][2] + decks.PROBE_NS) * 1e-9 for n in runs}
+    split = {n: float(np.median(split_at_decision(raws[n], runs[n][2], runs[n][3]))) for n in ("tilt_one", "tilt_zero")}
+    figures = {"split_one_mv": 1e3 * split["tilt_one"], "split_zero_mv": 1e3 * split["tilt_zero"]}
+    step = np.array([split["tilt_one"], split["tilt_zero"]]) / code
     np.savez(top / "model.npz", offsets=offsets, gain=gain, sigma_n=sigma_n, enroll=enroll, step=step)
 
-    # Enrollment, keep probability and weighted error at the design code (steps 4 and 5)
-    v_enroll, s = offsets[enroll], enrolled_value(offsets[enroll])
-    weight = keep_probability(v_enroll, gain, *(code * step), sigma_n[enroll], reads)
-    figures["kept_model_pct"] = 100.0 * float(weight.mean())
-    if figures["kept_model_pct"] < KEPT_FLOOR_PCT:
-        raise ModelError(f"{figures['kept_model_pct']:.1f}% of cells expected kept, under {KEPT_FLOOR_PCT:g}% (R3)")
-
-    # The search of section 4 on the expected kept share, reported beside the design code
-    found, share, ok = search_code(stimulus.TILT_CODES,
-                                   lambda c: 100.0 * keep_probability(v_enroll, gain, *(c * step), sigma_n[enroll],
-                                                                      reads).mean(),
-                                   stimulus.KEPT_TARGET_PCT)
-    figures["search_code"] = found
-    figures["search_kept_pct"] = share
-    figures["search_error_ppm"] = 1e6 * error_rate(
-        offsets, s, sigma_n, keep_probability(v_enroll, gain, *(found * step), sigma_n[enroll], reads))[1]
-    if not ok:
-        notes.append(f"note: the search reaches {stimulus.KEPT_TARGET_PCT:g}% at its first code or at none "
-                     f"(code {found}, {share:.1f}%): the controller would end with its failure flag")
-
+    # The transistor mask of the two tilted wakes, against the noiseless rule |V_os,i| > k_i t (R32)
+    mask = kept(cell_read(raws["tilt_one"], probe["tilt_one"], ENROLL[0]),
+                cell_read(raws["tilt_zero"], probe["tilt_zero"], ENROLL[0]))
+    figures["kept_pct"] = 100.0 * float(mask.mean())
+    figures["kept_agree_pct"] = agreement(kept_rule(v_enroll, gain, split["tilt_one"], split["tilt_zero"]), mask)
     if typical:
-        raws = {n: rawfile.read(runs[n][0] / f"{n}.raw") for n in ("powerup", "tilt_one", "tilt_zero")}
-        probe = {n: (runs[n][2] + decks.PROBE_NS) * 1e-9 for n in raws}
         powerup = cell_read(raws["powerup"], probe["powerup"], supply())
         figures["agree_pct"] = agreement((s > 0).astype(int), powerup)
-        mask = kept(cell_read(raws["tilt_one"], probe["tilt_one"], ENROLL[0]),
-                    cell_read(raws["tilt_zero"], probe["tilt_zero"], ENROLL[0]))
-        splits = {n: float(np.median(split_at_decision(raws[n], runs[n][2], runs[n][3])))
-                  for n in ("tilt_one", "tilt_zero")}
-        figures["split_one_mv"] = 1e3 * splits["tilt_one"]
-        figures["split_zero_mv"] = 1e3 * splits["tilt_zero"]
-        figures["kept_pct"] = 100.0 * float(mask.mean())
-        figures["kept_agree_pct"] = agreement(kept_rule(v_enroll, gain, splits["tilt_one"], splits["tilt_zero"]), mask)
-        # Design review 2, case 1: no error rate on a transistor mask under 50%. The run still prints
-        # kept_pct, which the row model_mask_kept judges, and the figures that do not depend on it.
-        if figures["kept_pct"] < KEPT_MIN_PCT:
-            notes.append(f"note: the transistor skew mask keeps {figures['kept_pct']:.1f}% at code {code}, "
-                         f"under {KEPT_MIN_PCT:g}% (design review 2, case 1): no error rate")
-            weight = None
+
+    # Steps 4 and 5: the controller's search on the expected kept share with N reads a pass, and the
+    # weighted error at the die's own code; the same at the design code for comparison
+    def weight_at(c):
+        return keep_probability(v_enroll, gain, *(c * step), sigma_n[enroll], reads)
+
+    found, share, ok = search_code(stimulus.TILT_CODES, lambda c: 100.0 * weight_at(c).mean(),
+                                   stimulus.KEPT_TARGET_PCT)
+    figures["search_code"] = found
+    figures["kept_model_pct"] = share
+    figures["design_kept_model_pct"] = 100.0 * float(weight_at(code).mean())
+    figures["design_error_ppm"] = 1e6 * error_rate(offsets, s, sigma_n, weight_at(code))[1]
+    weight = weight_at(found)
+    if not ok:
+        notes.append(f"note: the search reaches {stimulus.KEPT_TARGET_PCT:g}% at its first code or at none "
+                     f"(code {found}, {share:.1f}%): the controller ends with its failure flag, so the die is "
+                     "not enrolled and no error rate is given")
+        weight = None
+    elif share < KEPT_FLOOR_PCT:
+        raise ModelError(f"{share:.1f}% of cells expected kept, under {KEPT_FLOOR_PCT:g}% (R3)")
+    # Design review 2, case 1: no error rate on a transistor mask under 50% at tt. The run still prints
+    # kept_pct, which the row model_mask_kept judges, and the figures that do not depend on it.
+    if typical and figures["kept_pct"] < KEPT_MIN_PCT:
+        notes.append(f"note: the transistor skew mask keeps {figures['kept_pct']:.1f}% at code {code}, "
+                     f"under {KEPT_MIN_PCT:g}% (design review 2, case 1): no error rate")
+        weight = None
     if weight is not None:
         means, worst = error_rate(offsets, s, sigma_n, weight)
         figures["error_ppm"] = 1e6 * worst

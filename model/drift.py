@@ -94,10 +94,10 @@ def offset_phase(top, header, netlist, charge, share, bitline, hold=False):
             found = with_constants(charge, share, bench.decision_supply, top / "decision")
             if hold:
                 found = [found[enroll_index()]] * len(found)
-            control = decks.offset_control(with_constants(charge, share, bench.points, found))
+            control = decks.offset_control(*with_constants(charge, share, bench.offset_points, found))
         (run / "offset_control.inc").write_text(bitline_at(control, bitline))
         cpu += bench.ngspice(run, "offset.sp")[1]
-    offsets, _ = with_constants(charge, share, bench.offsets_from, run)
+    offsets, _, _ = with_constants(charge, share, bench.offsets_from, run)
     return offsets, found, cpu
 
 
