@@ -141,3 +141,7 @@ CQ15  q15  0  10f
 + v(xdut.xpsw.swb)=0 v(xdut.xpsw.swg)={vdd} v(xdut.xpsw.db)={vdd} v(xdut.xpsw.vus)=0 v(xdut.xpsw.vd1)={vdd}
 + v(xdut.xpsw.vud)=0 v(xdut.xpsw.en)=0 v(xdut.xpsw.vupl)=0 v(xdut.xpsw.ly)={vdd} v(xdut.xpsw.ly1)={vdd}
 + v(xdut.prst)={vdd} v(xdut.prstb)=0 v(xdut.xpsw.qa)={vdd} v(xdut.xpsw.qb)=0 v(xdut.xpsw.rsv)={vdd}
++ v(xdut.xpsw.pdb)=0 v(xdut.xpsw.go)={vdd} v(xdut.xpsw.s1n)=0 v(xdut.xpsw.s1)={vdd} v(xdut.xpsw.t1b)=0
++ v(xdut.xpsw.t1)={vdd} v(xdut.xpsw.s2n)=0 v(xdut.xpsw.s2)={vdd} v(xdut.xpsw.t2b)=0 v(xdut.xpsw.t2)={vdd}
++ v(xdut.xpsw.s3n)=0 v(xdut.xpsw.s3)={vdd} v(xdut.xpsw.pslpb)=0 v(xdut.xpsw.pslp)={vdd}
++ v(xdut.xpsw.wlon)=0 v(xdut.clrb)=0 v(xdut.wlcl)={vdd} v(xdut.xpsw.clrbn)={vdd} v(xdut.xpsw.blclb)=0 v(xdut.blcl)={vdd}

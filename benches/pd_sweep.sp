@@ -1,6 +1,6 @@
 Cavrix power-down sweep run
 *==========================================================================
-* pd_sweep.sp   power-down from a written state
+* pd_sweep.sp   power-down from a written state, flash-cleared
 *==========================================================================
 
 *--------------------------------------------------------------------------
@@ -14,10 +14,10 @@ XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 
 .model stim d_source(input_file="RUN/pd.vec")
 .include RUN/pd_clk.inc
 
-* Start in the skew bleed with every cell written, as a T_B sweep step does;
-* its .ic overrides the power-down state of the environment. A reference
-* run starts in that power-down state instead and drops this line.
-.include benches/stim/sweep_VALUE_ic.inc
+* Awake with every cell written (cleared = 1), as the clear bench starts,
+* or the reference in the defined power-down (cleared = 0)
+.param cleared=CLEARED
+.include RUN/pd_ic.inc
 
 * Step governor, and a step cap in proportion to the time: the truncation
 * error of a sine of ln(time) on 1 pF holds the step near 0.55 time / PACE.
@@ -32,6 +32,7 @@ CPACE  pace  0  1p
 *--------------------------------------------------------------------------
 .include benches/stim/save_array.inc
 .include benches/save_common.inc
+.save v(xdut.xpsw.pslp)
 
 *--------------------------------------------------------------------------
 * Simulation

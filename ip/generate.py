@@ -159,23 +159,23 @@ def macro():
     lines += section("Array (first, so each cell draws the same mismatch in every deck)")
     lines.append(f"XARR {arr} cavrix_array")
     lines.append(f"XWIRES {arr} cavrix_array_wires")
-    lines += section("Supplies: straps, header, bleed, tilt, periphery switch")
+    lines += section("Supplies: straps, header, bleed, tilt, periphery switch and clear")
     lines += [
         "XSTRAPS VDD VDDP " + " ".join(f"VDD_{b}" for b in STRAPS_VDD) + " "
         + " ".join(f"VDDP_{b}" for b in STRAPS_VDDP) + " cavrix_straps",
         "XHDR VDD_HDR VSS VVDD IBIAS SLEEP HG NBIAS cavrix_header",
         "XBLD VDD_BLD VSS VVDD SLEEP HG cavrix_bleed",
         f"XTLT VDD_TLT VSS VVDD VVDDR SLEEP {bus('TILT', 6)} TPOL NBIAS cavrix_tilt",
-        "XPSW VDD_PSW VSS VDDP SLEEP PRST PRSTB cavrix_psw",
+        "XPSW VDD_PSW VSS VDDP VVDD SLEEP PRST PRSTB CLRB WLCL BLCL cavrix_psw",
     ]
     lines += section("Timing and decoder")
     lines += [
         f"XTIM CLK RE WE {bus('A', 4)} {bus('D', COLS)} PRSTB {bus('AQ', 4)} {bus('DQ', COLS)} "
         "WLEN PREB WEN SAE VDDP_TIM VSS cavrix_timing",
-        f"XDEC {bus('AQ', 4)} WLEN PRST {bus('WL', ROWS)} VDDP_DEC VSS cavrix_decoder",
+        f"XDEC {bus('AQ', 4)} WLEN CLRB WLCL {bus('WL', ROWS)} VDDP_DEC VSS cavrix_decoder",
     ]
     lines += section("Columns and sense amplifiers")
-    lines += [f"XCOL{c} BL{c} BLB{c} PREB WEN DQ{c} VDDP_COL VSS cavrix_column" for c in range(COLS)]
+    lines += [f"XCOL{c} BL{c} BLB{c} PREB WEN DQ{c} BLCL VDDP_COL VSS cavrix_column" for c in range(COLS)]
     lines += [f"XSA{c} BL{c} BLB{c} SAE PRST Q{c} VDDP_SA VDD_SA VSS cavrix_sa" for c in range(COLS)]
     lines.append(".ends cavrix_macro")
     return "\n".join(lines) + "\n"

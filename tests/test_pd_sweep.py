@@ -58,11 +58,23 @@ def test_pd_ticks_rounds_up_after_the_margin():
     assert pd_sweep.pd_ticks(10.0) == int(pd_sweep.MARGIN * 10)
 
 
-def test_sequence_enters_power_down_and_wakes_after_it():
+def test_sequence_starts_awake_enters_power_down_and_wakes_after_it():
     seq, m = stimulus.pd_sweep(50000.0, wake=True)
     rows = seq.write_vec("t").splitlines()[3:]
-    assert rows[0].startswith("0.000n 1s 0s") and rows[1].startswith(f"{stimulus.PD_ENTRY_NS:.3f}n 1s 1s")
-    assert m["sleep_fall_ns"] == stimulus.PD_ENTRY_NS + 50000.0
-    assert rows[-1].startswith(f"{m['sleep_fall_ns']:.3f}n 0s 1s")
-    first_clock = m["sleep_fall_ns"] - 1.0 + stimulus.WAKE_QUIET_CYCLES * stimulus.PERIOD_NS
-    assert m["snapshot_ns"] == first_clock - 10.0 and m["stop_ns"] < first_clock
+    assert rows[0].startswith("0.000n 0s") and rows[1].startswith(f"{stimulus.INPUT_DELAY_NS:.3f}n 1s")
+    assert m["sleep_fall_ns"] == stimulus.INPUT_DELAY_NS + 50000.0
+    assert rows[-1].startswith(f"{m['sleep_fall_ns']:.3f}n 0s")
+    assert m["snapshot_ns"] == m["sleep_fall_ns"] + stimulus.CLEAR_SNAPSHOT_NS < m["stop_ns"]
+
+
+def test_all_nodes_time_follows_the_slowest_node(tmp_path):
+    # every |q - qb| is 0, but node q of r3c5 and its qb sit at -5 mV until 150 ns, then 0
+    t = np.linspace(0.0, 200e-9, 201)
+    v = vectors(t, np.zeros_like(t), np.zeros_like(t))
+    kick = np.where(t < 150e-9, -0.005, 0.0)
+    q, qb = common.cell_nodes(3, 5)
+    v[f"v({q})"], v[f"v({qb})"] = kick, kick
+    write_raw(tmp_path / "pd.raw", v)
+    r = pd_sweep.clear(tmp_path / "pd.raw", MARKS)
+    assert r["qdiff_us"] == pytest.approx(0.0, abs=2e-3)
+    assert r["nodes_us"] == pytest.approx(0.140, abs=1.5e-3)

@@ -10,25 +10,25 @@ Cavrix column block bench
 * Device under test
 *--------------------------------------------------------------------------
 * The 16 cells come first: mismatch draws follow netlist order
-XC0   BL  BLB  WL0  VVDD  0  cavrix_bitcell
-XC1   BL  BLB  WL1  VVDD  0  cavrix_bitcell
-XC2   BL  BLB  WL2  VVDD  0  cavrix_bitcell
-XC3   BL  BLB  WL3  VVDD  0  cavrix_bitcell
-XC4   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC5   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC6   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC7   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC8   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC9   BL  BLB  0    VVDD  0  cavrix_bitcell
-XC10  BL  BLB  0    VVDD  0  cavrix_bitcell
-XC11  BL  BLB  0    VVDD  0  cavrix_bitcell
-XC12  BL  BLB  0    VVDD  0  cavrix_bitcell
-XC13  BL  BLB  0    VVDD  0  cavrix_bitcell
-XC14  BL  BLB  0    VVDD  0  cavrix_bitcell
-XC15  BL  BLB  0    VVDD  0  cavrix_bitcell
+XC0   BL  BLB  WL0  VVDD  VVDD  0  cavrix_bitcell
+XC1   BL  BLB  WL1  VVDD  VVDD  0  cavrix_bitcell
+XC2   BL  BLB  WL2  VVDD  VVDD  0  cavrix_bitcell
+XC3   BL  BLB  WL3  VVDD  VVDD  0  cavrix_bitcell
+XC4   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC5   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC6   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC7   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC8   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC9   BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC10  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC11  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC12  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC13  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC14  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
+XC15  BL  BLB  0    VVDD  VVDD  0  cavrix_bitcell
 CW_BL   BL   0  10f  ; bitline wire, estimate
 CW_BLB  BLB  0  10f  ; bitline wire, estimate
-XCOL  BL  BLB  PREB  WEN  D  VDDP  0  cavrix_column
+XCOL  BL  BLB  PREB  WEN  D  0  VDDP  0  cavrix_column
 XSA  BL  BLB  SAE  PRST  Q  VDDP  VAON  0  cavrix_sa
 CQ  Q  0  10f  ; Q pin and the next input, estimate
 

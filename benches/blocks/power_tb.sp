@@ -31,14 +31,17 @@ VIB  ibo  ibias  0
 * Stimulus
 *--------------------------------------------------------------------------
 * 100 ps edges
-VSLP sleep 0 PWL(0 {vdd} 200n {vdd} 200.1n 0 1400n 0 1400.1n {vdd})
+* then a wake at 3900 ns, and at 5100 ns a SLEEP pulse of 50 ns, shorter
+* than the clear (a bad input): it falls while the wordlines are high
+VSLP sleep 0 PWL(0 {vdd} 200n {vdd} 200.1n 0 1400n 0 1400.1n {vdd} 3900n {vdd} 3900.1n 0 5100n 0 5100.1n {vdd}
++ 5150n {vdd} 5150.1n 0)
 
 *--------------------------------------------------------------------------
 * Blocks
 *--------------------------------------------------------------------------
 XHDR  vdd_h  0  vvdd  ibias  sleep  hg  nbias  cavrix_header
 XBLD  vdd_b  0  vvdd  sleep  hg  cavrix_bleed
-XPSW  vdd_p  0  vddp  sleep  prst  prstb  cavrix_psw
+XPSW  vdd_p  0  vddp  vvdd  sleep  prst  prstb  clrb  wlcl  blcl  cavrix_psw
 
 *--------------------------------------------------------------------------
 * Loads
@@ -68,6 +71,11 @@ RPER  vddp  0  250k
 IPRE vddp 0 PULSE(0 150u 700n 0.1n 0.1n 1.8n 20n 35)
 CPRST   prst   0  50f
 CPRSTB  prstb  0  50f
+* Flash clear controls: 16 nand2_2 inputs, 16 columns' cut and clear
+* devices, 16 wordline clamps, each with its wire
+CCLRB   clrb   0  0.2p
+CBLCL   blcl   0  0.4p
+CWLCL   wlcl   0  30f
 
 *--------------------------------------------------------------------------
 * Defined power-down start (R6)
@@ -81,17 +89,21 @@ CPRSTB  prstb  0  50f
 + v(xpsw.swb)=0 v(xpsw.swg)={vdd} v(xpsw.db)={vdd} v(xpsw.vus)=0 v(xpsw.vd1)={vdd} v(xpsw.vud)=0
 + v(xpsw.en)=0 v(xpsw.vupl)=0 v(xpsw.ly)={vdd} v(xpsw.ly1)={vdd} v(prst)={vdd} v(prstb)=0
 + v(xpsw.qa)={vdd} v(xpsw.qb)=0 v(xpsw.rsv)={vdd}
++ v(xpsw.pdb)=0 v(xpsw.go)={vdd} v(xpsw.s1n)=0 v(xpsw.s1)={vdd} v(xpsw.t1b)=0 v(xpsw.t1)={vdd} v(xpsw.s2n)=0
++ v(xpsw.s2)={vdd} v(xpsw.t2b)=0 v(xpsw.t2)={vdd} v(xpsw.s3n)=0 v(xpsw.s3)={vdd} v(xpsw.pslpb)=0
++ v(xpsw.pslp)={vdd} v(xpsw.wlon)=0 v(clrb)=0 v(wlcl)={vdd} v(xpsw.clrbn)={vdd} v(xpsw.blclb)=0 v(blcl)={vdd}
 
 *--------------------------------------------------------------------------
 * Saved nodes
 *--------------------------------------------------------------------------
 .save v(vdd) v(vvdd) v(hg) v(nbias) v(vddp) v(prst) v(prstb) v(xbld.sbg) v(ibias)
++ v(clrb) v(wlcl) v(blcl) v(xpsw.pslp) v(xpsw.go)
 + i(VSUP) i(VIB) i(VHDR) i(VBLD) i(VPSW)
 
 *--------------------------------------------------------------------------
 * Simulation and measures
 *--------------------------------------------------------------------------
-.tran 0.1n 3900n
+.tran 0.1n 5600n
 * Guards: the power-down state just before the wake
 .meas tran vvdd_prewake find v(vvdd) at=199n
 .meas tran vvdd_prewake_mv param='vvdd_prewake*1e3'
@@ -136,6 +148,27 @@ CPRSTB  prstb  0  50f
 .meas tran hg_sense_mv param='(vdd_at_sbon-hg_at_sbon)*1e3'
 .meas tran t_v20 when v(vvdd)=0.02 fall=1 td=1400n
 .meas tran t_vvdd20_ns param='(t_v20-1400.05n)*1e9'
+* Flash clear at the power-down entry: wordlines forced high (CLRB low),
+* then released (CLRB at 90%: wordlines at VSS), then the periphery switch
+* opens (PSLP)
+.meas tran t_go when v(xpsw.go)='vdd/2' rise=1 td=1400n
+.meas tran t_clr_on when v(clrb)='vdd/2' fall=1 td=1400n
+.meas tran t_clr_off when v(clrb)='vdd/2' rise=1 td=1400n
+.meas tran t_pslp when v(xpsw.pslp)='vdd/2' rise=1 td=1400n
+.meas tran t_blcl when v(blcl)='vdd/2' rise=1 td=1400n
+.meas tran go_ns param='(t_go-1400.05n)*1e9'
+.meas tran clear_on_ns param='(t_clr_on-1400.05n)*1e9'
+.meas tran clear_off_ns param='(t_clr_off-1400.05n)*1e9'
+.meas tran clear_pulse_ns param='(t_clr_off-t_clr_on)*1e9'
+.meas tran t_clr_hi when v(clrb)='0.9*vdd' rise=1 td=1400n
+.meas tran pslp_after_clear_ns param='(t_pslp-t_clr_hi)*1e9'
+.meas tran blcl_ns param='(t_blcl-1400.05n)*1e9'
+.meas tran vvdd_at_go find v(vvdd) when v(xpsw.go)='vdd/2' rise=1 td=1400n
+.meas tran vvdd_at_clear find v(vvdd) when v(clrb)='vdd/2' fall=1 td=1400n
+.meas tran vvdd_at_go_mv param='vvdd_at_go*1e3'
+.meas tran vvdd_at_clear_mv param='vvdd_at_clear*1e3'
+.meas tran vddp_at_clear_end find v(vddp) when v(clrb)='vdd/2' rise=1 td=1400n
+.meas tran wlcl_at_clear find v(wlcl) when v(clrb)=0.1 fall=1 td=1400n
 * Power-down currents, last 200 ns
 .meas tran i_vsup avg i(VSUP) from=3700n to=3900n
 .meas tran i_vib avg i(VIB) from=3700n to=3900n
@@ -152,4 +185,20 @@ CPRSTB  prstb  0  50f
 .meas tran vddp_pd avg v(vddp) from=3700n to=3900n
 .meas tran vvdd_pd_mv param='vvdd_pd*1e3'
 .meas tran vddp_pd_mv param='vddp_pd*1e3'
+* Aborted clear: SLEEP rises at 5100.05 ns and falls at 5150.05 ns, while
+* the wordlines are high. The clear stops, the bitlines are released after
+* the wordlines fall, VDDP stays up and the wake that follows is a normal one.
+.meas tran ab_clr_on when v(clrb)='vdd/2' fall=1 td=5100n
+.meas tran ab_clr_off when v(clrb)='vdd/2' rise=1 td=5150n
+.meas tran ab_blcl_off when v(blcl)='vdd/2' fall=1 td=5150n
+.meas tran ab_wlon_ns param='(ab_clr_on-5100.05n)*1e9'
+.meas tran ab_wl_release_ns param='(ab_clr_off-5150.05n)*1e9'
+.meas tran ab_bl_release_ns param='(ab_blcl_off-5150.05n)*1e9'
+.meas tran ab_pslp_max max v(xpsw.pslp) from=5100n to=5600n
+.meas tran ab_vddp_min min v(vddp) from=5100n to=5600n
+.meas tran ab_t_prst when v(prst)='vdd/2' fall=1 td=5150n
+.meas tran ab_prst_release_ns param='(ab_t_prst-5150.05n)*1e9'
+.meas tran ab_vvdd_min min v(vvdd) from=5100n to=5300n
+.meas tran ab_t_w95 when v(vvdd)='0.95*vdd' rise=1 td=5150n
+.meas tran ab_wake_ns param='(ab_t_w95-5150.05n)*1e9'
 .end

@@ -144,7 +144,7 @@ VD15 D15 0 PWL(0n 0 101n 0 101.1n {vdd} 121n {vdd} 121.1n 0 161n 0 161.1n {vdd} 
 XT CLK RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PRSTB
 + AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
 + WLEN PREB WEN SAE VDDP 0 cavrix_timing
-XD AQ0 AQ1 AQ2 AQ3 WLEN PRST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+XD AQ0 AQ1 AQ2 AQ3 WLEN VCK PRST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDP 0 cavrix_decoder
 
 *--------------------------------------------------------------------------

@@ -42,6 +42,7 @@ included after the macro's instance, so the array draws its mismatch first. The 
 | startup | 200 ns of power-down (SLEEP = BLEED = 1, CLK low); SLEEP falls; a 50-cycle wait, CLK held low for its first 47 cycles; all 256 cells snapshot (R7); rows 0 to 15 read, row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) written one row a cycle and read back; CLK stops and SLEEP rises from the awake state (BLEED high throughout), then 300 ns of power-down | checkerboard_errors, startup_read_errors, wake_time, ones_fraction, wake_read_energy, the guards, wordline_glitches, powerdown_entry, bbm_hg_drop, bbm_wake_lead |
 | skew | power-down, wake, 50 cycles, the fingerprint taken from the cell nodes; pass 1: ones written one row a cycle and checked at the cell nodes, SLEEP = 1 with BLEED = 0 for T_B = 158 us (CLK low), wake, 50 cycles, 16 reads; pass 2: the same with zeros | kept_fraction, skew_write_errors, the skew guards, skew_node_lag |
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
+| clear | two transients of one mismatch draw: awake by `.ic` with a checkerboard stored, SLEEP rises (the flash clear), power-down for the controller's count (POWERDOWN_MIN_NS), a plain wake with CLK low, every cell taken 1 us after the SLEEP fall; then the reference, a plain wake from the defined power-down | clear_stored_cells (with clear_ns, the reference's guards, wake_wl_max_mv) |
 | idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
 | model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header and bleed; offsets by DC bisection at nine supply and temperature points, `.noise`, one bleed transient a pass, and at tt the transistor wakes at T_B and a power-up | masked_error_rate, model_agreement, model_mask_kept, model_kept_agreement |

@@ -123,6 +123,52 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   wordline pulse with the bitlines at VSS, which R1's wordline clamps must then allow), or PD_TICKS = 185,399
   with a wider counter; listed in `signoff/pending`.
 
+## Flash clear (cavrix_psw, cavrix_decoder, cavrix_column)
+
+- **The wordlines' fall leaves a residue that the cells amplify, so the clear does not shorten the power-down
+  at tt.** Symptom: in the first cut (wordlines falling in 0.3 ns) every storage node is below 1 mV while
+  the wordlines are high, but 4 ns after their fall the nodes sit at about -98 mV and |q - qb| grows to 79 mV
+  within 1 us (clear design run tt, seed 3, `/work/runs/clear/clear_tt_s3`). With the wordlines falling over
+  about 20 ns the power-down sweep still finds |q - qb| up to 66 mV at 1 us and below 1 mV only after 110 us,
+  as long as without the clear (`make pd-sweep` runs of 2026-12-25, tt, sample 1, ones,
+  `/work/runs/clear/pd_sweep`). Cause: each pass gate's overlap and channel charge pull its node below VSS by
+  tens of mV as the wordline falls below its threshold. The pass gates' Vt mismatch makes that kick differ by
+  a few mV between q and qb, and the 40 to 100 mV between VVDD (0 V) and the nodes is enough supply for the
+  cross-coupled pair to regenerate that difference slowly. The residue does not depend on the stored data.
+  A trial of 8 cells on one bitline (VVDD and the bitline clamp ideal, seed 3) gave kicks of -93, -48, -41 and
+  -37 mV at tt for falls of 0.3, 10, 40 and 100 ns, and |q - qb| of 2 to 15 mV 1.4 us later; holding the
+  bitlines at 20 to 60 mV during the clear moved the nodes' common level up by as much but left |q - qb| at 3
+  to 4 mV. Fix made: CLRB rises through a long PMOS, so the wordlines fall over about 20 ns. Not fixed: the
+  residue stays above the 1 mV guard, so the controller's power-down count is not yet shortened
+  (`signoff/pending`). Candidate fixes: a bitline level during the clear that leaves the nodes at or above
+  VSS after the kick (stops the regeneration), or an equal wordline pulse at every wake, so that the plain wake
+  and the wake after a clear start from the same residue.
+- **Power-down current of the first cut of the clear: i_psw_logic_na 43.1 nA at ff_hot against 18.9**
+  (idle design run ff_hot, seed 1, `/work/runs/clear/idle_ff_s1`). Cause: CLRB held 16 nand2_2 gates at VDD
+  with VDDP off (0.46 nA of gate tunnelling each at ff_hot); each sequencer node at VDD leaked through one
+  minimum NMOS (0.53 nA); the PMOS off in power-down at L = 0.18 um leaked 0.50 nA each; the three long delay
+  PMOS, on in power-down, tunnel 0.43 nA each. Fix: CLRB driven from VDDP, so it sits at VSS in power-down;
+  stacked minimum NMOS pull-downs (0.16 nA); PMOS off in power-down at L = 0.5 um (0.12 nA); the column's clear
+  NMOS at minimum width. The sequencer now adds about 10 nA (figures in `doc/blocks.md`).
+- **CLRB floated up in power-down** once the bitline release sensed it (power_tb at tt: 2.05 nA against 1.05).
+  Cause: with VDDP off both of CLRB's drivers are off, and the gate leakage of the sensing PMOS charged it.
+  Fix: an off NMOS (gate at VSS) holds CLRB at VSS.
+- **A SLEEP pulse shorter than the clear released the bitlines while the wordlines were still falling**
+  (power_tb at tt, SLEEP high for 50 ns: bitlines free 6.5 ns after SLEEP fell, CLRB at half VDDP only after
+  24 ns). Fix: the bitline clamp is released only once CLRB is near VDDP (BLCL = OR(SLEEP, CLRBN)): 32 ns.
+- **Every wordline rose at the wake** once CLRB was driven from VDDP through the slow PMOS alone: CLRB lagged
+  the 8 ns VDDP ramp by tens of ns, so the drivers raised every wordline against the clamps, and the plain
+  wake gave 97% ones (clear design run tt, seed 3, reference run, `/work/runs/clear/clear_tt_s3c`). Fix: a
+  second pull-up gated by SLEEP, on while SLEEP is low, so CLRB follows VDDP at the wake; the clear bench now
+  prints wake_wl_max_mv and the reference's ones_pct.
+- **"Timestep too small" in the clear bench** at 33.5 ns, as the wordlines rose after steps of 4 ns (tt, seed
+  3). Fix: a governor window of about 200 ps from 20 to 450 ns after the power-down entry. The bench also
+  stopped right after each `stop when` (201.1, 601.1 and 1401.1 ns), even where nothing moved, and could not
+  resume. Fix: one `run` without stops; the post step counts each phase's time points from the raw file.
+- Bench faults found and fixed: `column_tb.sp` still gave the bitcell five ports after the split rail added
+  VVDDR, so it stopped at parse; `timing_tb.sp` and `power_tb.sp` gained the decoder's and the switch's new
+  ports.
+
 ## Drawn array (layout/array.py)
 
 - **Ones fell to 37.1 and 30.1% at tt on the first extraction** (ones_fraction row 40 to 60%; `signoff sim` of
