@@ -59,7 +59,7 @@ def clear_timing(raw, supply):
         raise MeasureError("the wordlines never reached 90% of VDD and fell after the flash clear")
     nodes = node_max(raw)
     t_nodes = first_crossing(t, nodes, NODE_MV * 1e-3, t_up, rising=False)
-    # the level just before the wordlines start to fall, and VDDP's switch-off after they have
+    # the nodes 2 ns before the wordlines start to fall, and VDDP's switch-off after they have
     t_start = first_crossing(t, high, 0.9 * supply, t_top, rising=False)
     t_pslp = rawfile.crossing(raw, "xdut.xpsw.pslp", 0.5 * supply, t_fall, rising=True)
     if t_start is None or t_pslp is None:
@@ -67,7 +67,7 @@ def clear_timing(raw, supply):
     return {
         "clear_ns": (t_fall - t_sleep) / NS,
         "clear_nodes_ns": (t_nodes - t_sleep) / NS if t_nodes is not None and t_nodes < t_fall else float("nan"),
-        "clear_node_max_mv": float(np.interp(t_start, t, nodes)) * 1e3,
+        "clear_node_max_mv": float(np.interp(max(t_top, t_start - 2 * NS), t, nodes)) * 1e3,
         "clear_vvdd_wl_up_mv": rawfile.at(raw, "xdut.vvdd", t_up) * 1e3,
         "clear_wl_at_psw_off_mv": float(np.interp(t_pslp, t, high)) * 1e3,
         "clear_psw_off_ns": (t_pslp - t_sleep) / NS,

@@ -10,7 +10,7 @@ does not judge. The figures named here are recorded at the crossing corners in `
 | block | behaviour | budget figures (bench) |
 |---|---|---|
 | cavrix_header | Awake, the bias leg is on and the starved pull-down holds HG at VSS. In the skew bleed HG sits at VDD and the bias leg stays on, so NBIAS feeds the skew sink. In power-down the bias leg is open and NBIAS is at VSS, so IBIAS carries no current. From power-down NBIAS rises first (about 15 ns), so HG starts to fall only after the bleed has released VVDD. The dead time to VVDD at 10% is 80 to 130 ns, and the 10 to 90% ramp takes about 120 ns at 1 uA and 76 ns at 2 uA. | wake_ns, ramp_ns, i_pd_hdr_na: off current at most 20 nA at ff_hot with VVDD at 0 (power_tb) |
-| cavrix_psw | When SLEEP falls, VDDP rises in 21 to 28 ns. PRST is held high until VDDP is sensed above 90.0 to 92.9% of VDD (five corners, 12 mismatch draws), then for about 2 ns more; the comparator is then switched off and a latch holds PRST low. When SLEEP rises, PRST goes high within two gate delays, and the flash clear of section 4 runs before the switch opens. While SLEEP is high VDDP and the bitlines sit at VSS. | vddp_rise_ns (within 100 ns at ss_cold), prst_release_ns, vddp_droop_mv (under 60 mV with 150 uA for 2 ns every 20 ns), i_pd_psw_na (at most 40 nA at ff_hot), the clear's figures of section 4 (power_tb) |
+| cavrix_psw | When SLEEP falls, VDDP rises in 21 to 28 ns (90%). PRST is held high until VDDP is sensed above 90.0 to 92.9% of VDD (five corners, 12 mismatch draws), then for about 2 ns more; the comparator is then switched off and a latch holds PRST low. When SLEEP rises, PRST goes high within two gate delays, and the flash clear of section 4 runs before the switch opens. While SLEEP is high VDDP and the bitlines sit at VSS. | vddp_rise_ns (within 100 ns at ss_cold), prst_release_ns, vddp_droop_mv (under 60 mV with 150 uA for 2 ns every 20 ns), i_pd_psw_na (at most 40 nA at ff_hot), the clear's figures of section 4 (power_tb) |
 | cavrix_sa | Q = 1 when BL stayed high, that is when the cell's node Q holds 1. Q is held until the next read evaluates, and is 0 while PRST is high. SAE rises 0.3 to 0.5 ns after the rise, with the wordline already low. The isolation gate on VDD leaks 0.48 nA at ff_hot (16 in the macro). | tq_max_ns (Q within 10% of its final level at most 3 ns after the rise at ss_cold), read_errors, kick_mv (column_tb) |
 | cavrix_decoder | AQ changes only just after a capturing fall, while WLEN is low. WLEN rises once the predecode has settled, and WLEN and the wordline fall at the next rise. In sleep and reset the clamps (WLCL: PRST high, no clear) hold every wordline at VSS. CLRB low raises every wordline through its nand2_2 driver for the flash clear. Each wordline drives 32 pass gates of 0.15/0.13 um and about 6 fF of wire. | wl_rise_ns (within 2 ns of the fall at ss_cold), wl_fall_ns (about 0.3 ns), glitch_max_mv (under 10% of VDD on an unaddressed wordline) (timing_tb) |
 | cavrix_column | Precharge and equaliser from VDDP; the write driver pulls one bitline to VSS while cross-coupled keepers hold the other at VDDP. BLCL (from VDD) opens the precharge and keepers' supply (XMCUT, 8 um) and holds both bitlines at VSS through the flash clear and the power-down. | bl_def_mv (within 50 mV of VDDP before the next fall), driven line under 130 mV (the cell's 3-sigma trip at sf_cold), held dip under 65 mV (column_tb) |
@@ -87,23 +87,26 @@ are long PMOS charging PMOS capacitors, so they track one another over the corne
 when SLEEP falls. In power-down CLRB sits at VSS with VDDP, so that no driver's gate is biased, and the
 wordline clamps (WLCL) and BLCL are on.
 
-The figures of `benches/blocks/power_tb.sp` (ideal loads of 0.2 pF on CLRB and 0.4 pF on BLCL; runs of
-2026-12-25 in `/work/runs/clear/blk3`, `blk4`, `blk5` and `blk6`) are given below, in ns after SLEEP rises.
+The figures of `benches/blocks/power_tb.sp` (ideal loads of 0.2 pF on CLRB and 0.4 pF on BLCL) are given below,
+in ns after SLEEP rises. The tt and ff_hot columns come from the runs of 2026-12-25 on the committed netlist
+(`/work/runs/clear/blk7`, `blk8`), the ss_cold column from the run before CLRB's wake pull-up and the bitline
+release on CLRB were added, which do not act at the entry (`blk3`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---:|---:|---:|
 | GO (VVDD below the NOR's trip) | 12.7 | 18.6 | 10.2 |
 | VVDD when the wordlines rise (mV) | 0.018 | 0.013 | 0.028 |
-| wordlines up (CLRB at half VDD) | 33.9 | 46.8 | 27.2 |
-| CLRB back at half VDD | 74.7 | 98.9 | 62.2 |
-| periphery switch opens, after CLRB at 90% | 25.5 | 44.9 | 12.3 |
-| VDDP up after the SLEEP fall | 22.8 | 27.8 | 20.8 |
+| wordlines up (CLRB at half VDD) | 33.8 | 46.8 | 27.2 |
+| CLRB back at half VDD | 74.9 | 98.9 | 62.3 |
+| periphery switch opens, after CLRB at 90% | 25.4 | 44.9 | 12.3 |
+| VDDP at 90% after the SLEEP fall | 23.4 | 27.8 | 21.4 |
 
 A SLEEP pulse shorter than the clear aborts it (power_tb, SLEEP high for 50 ns, falling while the wordlines are
-high, tt and ff_hot). The wordlines start to fall at once and CLRB is at half VDDP 24.5 and 12.2 ns after the
-SLEEP fall. The bitlines are released 32.0 and 17.1 ns after it, once CLRB is near VDDP, VDDP never leaves VDD,
-PRST is released after 8.7 and 7.2 ns, and VVDD is within 5% of VDD 222 and 199 ns after the fall, as in a
-plain wake. The array is not cleared then: the wake that follows is a normal wake, from whatever the cells hold.
+high; tt and ff_hot, the same runs). CLRB is back at half VDDP 2.8 and 0.5 ns after the SLEEP fall, so the
+wordlines fall at once. The bitlines are released 7.4 and 3.9 ns after the fall, once CLRB is near VDDP. VDDP
+stays up (it dips to 1.18 and 1.30 V), PRST is released after 8.7 and 7.2 ns, and VVDD is within 5% of VDD
+222 and 199 ns after the fall, as in a plain wake. The array is not cleared then: the wake that follows is a
+normal wake from whatever the cells hold.
 
 The clear's power-down current at ff_hot, in the share of `cavrix_psw` (i_psw_logic_na), is given in
 `doc/failures.md` (flash clear) with the idle runs that measured it. The storage nodes do not end at VSS: the

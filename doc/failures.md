@@ -131,8 +131,9 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   within 1 us (clear design run tt, seed 3, `/work/runs/clear/clear_tt_s3`). With the wordlines falling over
   about 20 ns the power-down sweep still finds |q - qb| up to 66 mV at 1 us and below 1 mV only after 110 us,
   as long as without the clear (`make pd-sweep` runs of 2026-12-25, tt, sample 1, ones,
-  `/work/runs/clear/pd_sweep`). Cause: each pass gate's overlap and channel charge pull its node below VSS by
-  tens of mV as the wordline falls below its threshold. The pass gates' Vt mismatch makes that kick differ by
+  `/work/runs/clear/pd_sweep`). Ones and zeros written give the same times (110.3 and 110.8 us, sample 1; 104.8
+  and 105.3 us, sample 2) and the same last cell, so the data itself is erased. Cause: each pass gate's
+  overlap and channel charge pull its node below VSS by tens of mV as the wordline falls below its threshold. The pass gates' Vt mismatch makes that kick differ by
   a few mV between q and qb, and the 40 to 100 mV between VVDD (0 V) and the nodes is enough supply for the
   cross-coupled pair to regenerate that difference slowly. The residue does not depend on the stored data.
   A trial of 8 cells on one bitline (VVDD and the bitline clamp ideal, seed 3) gave kicks of -93, -48, -41 and
