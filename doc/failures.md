@@ -150,7 +150,9 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   minimum NMOS (0.53 nA); the PMOS off in power-down at L = 0.18 um leaked 0.50 nA each; the three long delay
   PMOS, on in power-down, tunnel 0.43 nA each. Fix: CLRB driven from VDDP, so it sits at VSS in power-down;
   stacked minimum NMOS pull-downs (0.16 nA); PMOS off in power-down at L = 0.5 um (0.12 nA); the column's clear
-  NMOS at minimum width. The sequencer now adds about 10 nA (figures in `doc/blocks.md`).
+  NMOS at minimum width. The sequencer now adds about 10 nA: `signoff sim signoff/cavrix.toml idle --corner
+  ff_hot` (2026-12-25 19:06) gave i_pd_na 49.8 and 50.4 nA and i_psw_logic_na 27.9 to 28.9 nA on samples 1
+  and 2, against 43.8 and 46.8 nA and 18.9 nA before.
 - **CLRB floated up in power-down** once the bitline release sensed it (power_tb at tt: 2.05 nA against 1.05).
   Cause: with VDDP off both of CLRB's drivers are off, and the gate leakage of the sensing PMOS charged it.
   Fix: an off NMOS (gate at VSS) holds CLRB at VSS.
