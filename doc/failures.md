@@ -168,6 +168,12 @@ Block benches are under `benches/blocks/`; macro benches under `benches/`.
   3). Fix: a governor window of about 200 ps from 20 to 450 ns after the power-down entry. The bench also
   stopped right after each `stop when` (201.1, 601.1 and 1401.1 ns), even where nothing moved, and could not
   resume. Fix: one `run` without stops; the post step counts each phase's time points from the raw file.
+- **Open: the startup bench stops at its tolerance change** (design run tt, seed 3, 2026-12-25,
+  `/work/runs/clear/startup_tt`): "singular matrix" at an array pull-up's inner gate node, then "timestep too
+  small" at 1135.1 ns, where the phases switch to the clocked tolerances. The landed netlist (main, 9938af7)
+  runs through that point on the same draw (`/work/runs/clear/startup_tt_main`, stopped at 1200 ns). Cause
+  not isolated: the clear bench met the same stop after each `stop when` and was mended by running without
+  stops, which the startup bench cannot do. Not fixed.
 - Bench faults found and fixed: `column_tb.sp` still gave the bitcell five ports after the split rail added
   VVDDR, so it stopped at parse; `timing_tb.sp` and `power_tb.sp` gained the decoder's and the switch's new
   ports.
