@@ -28,6 +28,12 @@ XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 
 * reference run's entry, which it does not have)
 .include benches/stim/clear_governor.inc
 
+* Step pace through the power-down, as in benches/pd_sweep.sp: the step
+* stays near a hundredth of the time, so that the clear's residue decays as
+* it does at short steps.
+BPACE  pace  0  V = sin(55*ln(time/1n + 1))
+CPACE  pace  0  1p
+
 *--------------------------------------------------------------------------
 * Saved nodes
 *--------------------------------------------------------------------------
@@ -41,7 +47,7 @@ XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 
 * One tolerance level throughout: no clock runs. The reference run opens
 * the pin's own SLEEP driver and takes the one of benches/stim/clear_ic.inc.
 .option method=gear klu
-.tran 1n 2002n
+.tran 1n 158002n 0 500n
 .control
 set xtrtol=7
 echo run = cleared

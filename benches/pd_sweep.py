@@ -30,7 +30,7 @@ from benches.post import common, rawfile  # noqa: E402
 # Sweep
 #--------------------------------------------------------------------------
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
-SEEDS = (1, 2)
+SEEDS = (3, 4)                           # draws that sign-off does not judge: the count is a design constant
 VALUES = {"ones": 1, "zeros": 0}
 GUARD_V = common.GUARD_MV * 1e-3
 TICK_US = 1.0                           # the controller's tick (rtl/cavrix_enroll.sv, PD_TICKS)

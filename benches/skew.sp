@@ -14,8 +14,17 @@ XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 
 .model stim d_source(input_file="$ROOT/benches/stim/skew.vec")
 .include benches/stim/skew_clk.inc
 
-* Step governor, as in benches/startup.sp: over both wakes and every read.
+* Step governor, as in benches/startup.sp. While SLEEP is low it also caps
+* the step at about 1 ns, as the startup deck's .tran does, so that only the
+* power-down between the passes takes the long steps that .tran allows.
 .include benches/stim/skew_governor.inc
+
+* Step pace through the power-down between the passes, as in
+* benches/pd_sweep.sp: the truncation error of a sine of ln(time) on 1 pF
+* holds the step near a hundredth of the time, so that the clear's residue
+* decays as it does at short steps.
+BPACE  pace  0  V = sin(55*ln(time/1n + 1))
+CPACE  pace  0  1p
 
 *--------------------------------------------------------------------------
 * Saved nodes
@@ -30,7 +39,7 @@ XDUT vdd 0 clk ibias sleep tilt0 tilt1 tilt2 tilt3 tilt4 tilt5 tpol re we a0 a1 
 * Simulation
 *--------------------------------------------------------------------------
 .option method=gear klu
-.tran 1n 4880n
+.tran 1n 159880n 0 500n
 .control
 set xtrtol=7
 .include benches/stim/skew_phases.inc
