@@ -2,9 +2,10 @@
 Cavrix design review
 =====================
 
-The findings of the three reviews of Cavrix are held in the table below: R1 to R12 from the review of the plan,
-cases 1 to 5 from its second review, R13 to R20 from the review of the first cut, and R21 to R25 from the review
-of the revised plan (design review, sections of those names). Each row gives the failing case, its severity,
+The findings of the reviews of Cavrix are held in the table below: R1 to R12 from the review of the plan, cases 1
+to 5 from its second review, R13 to R20 from the review of the first cut, R21 to R25 from the review of the
+revised plan, and R26 to R33 from the review of the model and the drawn array (design review, sections of those
+names). Each row gives the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "Sign-off" is ``signoff run
 signoff/cavrix.toml`` as recorded in the README (section 4, Results), which names the run and date of every
 figure. A finding whose cover is not built yet is listed in ``signoff/pending``.
@@ -76,7 +77,7 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The first planted model fault cannot be caught.
      - major
      - A fault in a block that the model's runs simulate (see R24).
-     - Sign-off faults check: ``tests/faults/skew_sink_hard_bleed.patch`` caught by ``model_mask_kept``.
+     - Sign-off faults check: ``tests/faults/tilt_mirror_doubled.patch`` caught by ``model_mask_kept`` (R33).
    * - R11
      - CI time was budgeted per bench, not per run.
      - minor
@@ -90,15 +91,18 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - Case 1
      - The kept row and the error row can pass on two different masks.
      - binding
-     - At tt the model computes error_ppm on the transistor mask at the skew bench's T_B, failing below 50%.
-     - ``model`` row ``model_mask_kept`` (at least 50% at tt, no error rate below it); its mask keeps 78.5 and 66.8% where
-       the skew bench keeps 70.3 and 58.2%, so the two masks still differ (listed as review2-case1).
+     - At tt the model's transistor mask from two tilted wakes at the design code must keep at least 50%, or
+       the run prints no error rate; the error row is judged at the die's searched code, and the skew bench at
+       the design code, the largest that the search found on draws 3 to 6 (``doc/model.md``, section 3).
+     - ``model`` row ``model_mask_kept`` at tt (sign-off). The two rows still judge two kept sets, the skew
+       bench's on the whole macro at the design code and the model's at the searched code (listed as
+       one-kept-set).
    * - Case 2
      - Searching T_B on pass 1 alone makes the mask depend on the die's balance of ones.
      - major
-     - The search runs both passes at each step and stops on the total kept share.
-     - ``make tb-sweep`` (``doc/skew_sweep.md``) and the controller's search, checked by ``ctrl``; the model not
-       built (listed as review2-case2).
+     - The search runs both passes at each tilt code, from code 63 down, and stops on the total kept share.
+     - The model's search on its expected share (``model/error_model.py``, ``tests/test_model.py``); the
+       controller still searches the bleed time (listed as review2-case2).
    * - Case 3
      - No bench entered power-down from the awake state.
      - binding
@@ -108,28 +112,29 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - The model drops kept cells whose skew value opposes their start-up value.
      - binding
      - The model keeps a cell whichever pass flipped it and counts its error against the enrolled value.
-     - ``skew`` prints kept_differs; ``model/error_model.py`` counts each kept cell against s_i
+     - ``model/error_model.py`` counts each kept cell against s_i, whichever pass it agreed with
        (``tests/test_model.py``).
    * - Case 5
      - No one owns the power-down that must precede the enrolled fingerprint.
      - major
      - Every enrollment starts with SLEEP = BLEED = 1 for the swept minimum power-down time.
-     - The controller's power-down of PD_TICKS ticks, checked by ``ctrl``; ``make pd-sweep``
-       (``doc/pd_sweep.md``) finds up to 92.7 ms at ss_cold, which the controller's placeholder of 10 ticks and
-       its 12-bit counter do not cover (listed as review2-case5).
+     - ``make pd-sweep`` after the flash clear (``doc/pd_sweep.md``, tt, draws 3 and 4: 78.2 us) sets the
+       count of 157 us, with which the clear and skew benches power down; the other corners are not swept
+       (listed as flash-clear-sweep), and the controller still holds a placeholder of 10 ticks (listed as
+       review2-case5).
    * - R13
      - Simulation cost: startup 41 CPU-min at tt, skew about 2 h, so sign-off judged 1 row of 24.
      - major
      - The cause of the Newton failures was found (the first failed iteration leaves NaN at every node, and the
        kit's OSDI models restart each shorter step from it); a step governor over the wake, each sense, each
-       write and each entry into sleep, and tolerances that only loosen. The skew bleeds take steps of up to
-       500 ns. The tolerances were shown not to move the startup figures against a tight run at tt and
-       ss_cold, nor the bleed and wake of the skew test at 158 us (no cell differs). The per-run targets are still missed after three recorded attempts (``doc/failures.md``,
-       simulator notes).
+       write and each entry into sleep, and tolerances that only loosen. The power-down of the clear and skew
+       benches takes paced steps of about a hundredth of the elapsed time. The tolerances were shown not to
+       move the startup figures against a tight run at tt and ss_cold. The per-run targets are still missed
+       after three recorded attempts (``doc/failures.md``, simulator notes).
      - Every transistor row judged by sign-off (README, section 4); per-phase cost in the README (section 5);
-       ``benches/tolerance.py`` at tt and ss_cold (README, section 3); ``tb_sweep.py --tight`` at 158 us
-       (``doc/skew_sweep.md``). The run-time targets are listed as
-       run-time-startup, run-time-readpath, run-time-skew and run-time-signoff.
+       ``benches/tolerance.py`` at tt and ss_cold (README, section 3); the clear bench's paced power-down
+       against steps of at most 10 ns (README, section 3). The run-time targets are listed as
+       run-time-startup, run-time-readpath, run-time-skew, run-time-clear, run-time-model and run-time-signoff.
    * - R14
      - Inputs came from ``dac_bridge`` outputs wired to the pins, with ideal 100 ps edges.
      - major
@@ -143,11 +148,10 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - binding
      - VDDP clamped to VSS by a 0.15/1 um NMOS gated by SLEEP, so the bitlines discharge through the precharge
        devices and no bitline leaks into a cell whose supply descends (``ip/cavrix_psw.spice``).
-     - ``skew`` row ``skew_node_lag`` at tt on both samples: met at 4.0 and 1.8 mV by ``signoff sim`` on the
-       netlist before the array's lumped loads, missed at 11.0 and 9.1 mV by sign-off on the present one
-       (listed: the sweep run again chose 158 us, not yet run in the bench); ``idle`` row ``powerdown_current`` at ff_hot with each block's share,
-       met (sign-off). VDDP and the bitlines at most 0.29 and 0.14 mV at ff_hot in
-       power-down (idle deck with the bitlines saved, design run, seed 1).
+     - The skew bleed and its row ``skew_node_lag`` went with the bleed tilt (R26); the clamp stays for the
+       power-down. ``idle`` row ``powerdown_current`` at ff_hot with each block's share (sign-off). VDDP and the
+       bitlines at most 0.29 and 0.14 mV at ff_hot in power-down (idle deck with the bitlines saved, design
+       run, seed 1, before the flash clear).
    * - R16
      - The read-path fault reran the costliest row at ten runs.
      - minor
@@ -156,17 +160,15 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R17
      - The T_B sweep judged a cell by its state at T_B, not by the read after the wake.
      - major
-     - Each sweep step starts in the skew bleed with every cell written, bleeds for T_B, wakes as the skew bench
-       does and probes the cells after the wake, on both passes; T_B = 158 us for 60 to 65% kept.
-     - ``make tb-sweep`` (``doc/skew_sweep.md``: 146 to 158 us, 34.0 to 69.9% kept on the present netlist, with
-       a tight-tolerance rerun of the 158 us step) and ``skew`` row ``kept_fraction`` at 158 us: 70.3 and 58.2%
-       by ``signoff sim`` of 2026-12-25 09:00, node lag 2.69 and 1.41 mV.
+     - Replaced by the tilted wake: the skew bench and the model's transistor mask read each cell 400 ns or
+       more after its tilted wake, and the model's keep rule follows each cell's offset against the split.
+     - ``skew`` row ``kept_fraction`` at tt (sign-off); ``model`` row ``model_kept_agreement`` at tt (sign-off).
    * - R18
      - The skew test's corner study looked at 85 C, where enrollment never runs.
      - major
-     - Skew design runs at ss, ff, sf and fs at 27 C and 1.2 V, the enrollment point.
-     - ``make skew-corners`` (``doc/skew_corners.md``): ff and fs work; ss and sf miss the node lag and are listed
-       as skew-corners. The model's kept set at every corner waits for the model.
+     - The model's tilted wakes run at 27 C and 1.2 V on each corner's process, the enrollment point.
+     - ``model`` at every corner on both samples (sign-off) and on draws 3 to 6 (``doc/model.md``, section 6):
+       kept_pct, the splits and kept_agree_pct at each process.
    * - R19
      - ``make sim`` ran two startup benches, about 40 minutes to a fingerprint.
      - minor
@@ -186,9 +188,9 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R22
      - Judging a cell by its state at T_B caps kept_agree_pct near 80%; waking at every step costs 17 CPU-min.
      - binding
-     - One rule that predicts the read after the wake from each cell's residual differential at T_B.
-     - ``model`` row ``model_kept_agreement`` (95.7 and 94.5% at tt) and its run time (6.0 and 6.1 CPU-min at
-       tt, ``doc/model.md``).
+     - Replaced by the tilted wake (R26, R27): the keep rule follows each cell's offset against the split, and
+       the search over codes needs no further simulation (architecture, section 8).
+     - ``model`` rows ``model_kept_agreement`` and ``model_mask_kept`` at tt (sign-off); ``doc/model.md``.
    * - R23
      - A controller-driven skew bench would run the whole enrollment, about 156 CPU-min.
      - major
@@ -198,10 +200,9 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R24
      - The model fault was planted in the bitcell schematic, which the extracted array replaces.
      - major
-     - The fault goes in a schematic block that the model's runs still simulate, such as the skew sink.
-     - ``tests/faults/skew_sink_hard_bleed.patch`` (the sink at minimum length): the model's transistor mask
-       keeps no cell and ``model_mask_kept`` fails (``signoff sim`` on a patched copy, 2026-12-25 10:38;
-       sign-off faults check).
+     - The fault goes in a schematic block that the model's runs still simulate: the tilt DAC's reference
+       mirror, twice as wide (R33).
+     - ``tests/faults/tilt_mirror_doubled.patch``, caught by ``model_mask_kept`` in the sign-off faults check.
    * - R25
      - The cell probes vanish on the extracted array, so every startup and skew run would void.
      - binding
@@ -210,3 +211,56 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
      - ``signoff sim signoff/cavrix.toml startup --corner tt`` with the array's layout key: every figure
        printed and met on the extraction (2026-12-25). The models configuration does not yet simulate the
        extraction in sign-off (listed as extracted-array-benches).
+   * - R26
+     - The bleed-based skew test keeps cells on their leakage: 29,759 and 30,411 ppm at tt, no cell kept at ss.
+     - binding
+     - The tilted wake (architecture, section 4): split pull-up rail, common tilt, the die's own code searched.
+       The bleed stays as the power-down's discharge; the skew sink, its state and the T_B sweep went
+       (``doc/failures.md``, skew test).
+     - ``masked_error_rate`` at every corner on both samples and ``kept_fraction`` at tt (sign-off); the model on
+       draws 3 to 6 at every corner (``doc/model.md``, section 6). The error row misses where drift sets it
+       (R31), listed in ``signoff/pending``.
+   * - R27
+     - A tilt common to the cells is needed.
+     - binding
+     - ``cavrix_tilt``: a 6-bit current DAC through a 146 ohm poly resistor between VVDD and VVDDR, tied after
+       the wake; the model's tilt gain k_i from a split bisection.
+     - ``benches/blocks/tilt_tb.sp`` at tt, ss_cold and ff_hot (``doc/blocks.md``, section 4); the skew bench's
+       split at the decision and its spread (row ``skew_split``); the tilt gain's spread printed by ``model``.
+   * - R28
+     - Written data survives the power-down for up to 92.7 ms.
+     - binding
+     - The flash clear at power-down entry (architecture, section 3), and the controller's count from the sweep.
+     - ``clear`` bench, row ``clear_stored_cells`` at every corner on both samples (sign-off); ``make pd-sweep``
+       (``doc/pd_sweep.md``, tt, draws 3 and 4). The wordlines' fall leaves a residue that decays through
+       leakage: at tt the count of 157 us clears every cell on draws 3 to 6, at ss_cold 9 cells keep their
+       stored value on draw 3 (design runs, README, section 4; listed in ``signoff/pending``).
+   * - R29
+     - The drawn cell leans in a pattern that the layout gives away.
+     - binding
+     - A point-symmetric cell (architecture, section 9).
+     - Not built in this landing; listed as array-systematic-offset.
+   * - R30
+     - A flash clear from VDD would fight the wordline drivers.
+     - major
+     - The clear runs while VDDP is up, through the drivers themselves (nand2_2 with the clear input), and the
+       wordlines fall before the periphery switch opens.
+     - ``benches/blocks/power_tb.sp`` at tt, ss_cold and ff_hot (``doc/blocks.md``, section 5);
+       ``powerdown_current`` at ff_hot with each block's share (sign-off).
+   * - R31
+     - The kept-share target breaks the error row under noisy reads and drift.
+     - binding
+     - N, the target and the design code from the model's weighted curve on draws 3 to 6 (8 reads a pass, 52%,
+       code 27); success at the first code or at none is a failure; the drift study (``doc/drift.md``).
+     - ``model`` prints drift_sigma_mv (2.6 to 3.0 mV on draws 3 to 6, 0.12 to 0.14 of the offset sigma against
+       0.1, listed); ``tests/test_model.py`` covers the search's failure cases.
+   * - R32
+     - kept_agree_pct compared two different rules.
+     - major
+     - The transistor mask is compared with the noiseless rule, one read a pass, with each pass's own split.
+     - ``model_kept_agreement`` at tt on both samples (sign-off).
+   * - R33
+     - A sign slip in the tilt cannot be caught.
+     - major
+     - The model fault is a size slip: the tilt DAC's reference mirror doubled.
+     - ``tests/faults/tilt_mirror_doubled.patch``, caught by ``model_mask_kept`` (sign-off faults check).

@@ -46,9 +46,19 @@ CIN_SLEEP  sleep      0      10f
 * Step governor
 *--------------------------------------------------------------------------
 * A sine on a 1 pF capacitor that touches no node of the array: about 50 ps
-* steps while VVDD rises through the cells' decision.
-BGOV gov 0 V = 0.25*(tanh((v(vvdd)-0.15*{vsupply})/0.01)-tanh((v(vvdd)-0.92*{vsupply})/0.01))
+* steps while VVDD rises from below the DAC's turn-on (about 0.1 V) through
+* the cells' decision, and about 200 ps over the tilt block's tie (VVDD above
+* 92% of the supply with the DAC on, and while the tie's gate TIEA rises), as
+* in the skew bench (benches/stimulus.py, TILTED_VVDD_WINDOW, GOVERNOR_TIE_HZ).
+* At ff_hot, draw 3, the wake tilted toward 0 stopped with "timestep too
+* small" at 464.6 ns with steps of up to 1 ns above 92%, and the wake tilted
+* toward 1 at 280.4 ns, at the DAC's turn-on, with the window starting at 15%
+* (doc/failures.md, error model).
+BGOV gov 0 V = 0.25*(tanh((v(vvdd)-0.07*{vsupply})/0.01)-tanh((v(vvdd)-0.92*{vsupply})/0.01))
 + *(1-tanh((v(sleep)-0.5*{vsupply})/0.05))*sin(1.09327e10*time)
++ + (0.125*(1+tanh((v(xtlt.en)-0.5*{vsupply})/0.05))*(1+tanh((v(vvdd)-0.92*{vsupply})/0.01))
++ + 0.25*(tanh((v(xtlt.tiea)-0.1*{vsupply})/0.02)-tanh((v(xtlt.tiea)-0.9*{vsupply})/0.02)))
++ *sin(2.73319e9*time)
 CGOV gov 0 1p
 
 *--------------------------------------------------------------------------

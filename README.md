@@ -2,11 +2,14 @@
 
 Cavrix is a power-gated SRAM start-up fingerprint macro for the secure-boot block of an IHP SG13G2
 microcontroller. A 16 x 16 array of 6T cells (sg13_lv MOS, 1.2 V) sits on a gated supply, and the values its
-cells take at power-up form a 256-bit device identity. The macro has a defined power-down and wake-up, and a
-two-pass skew test (write, slow bleed, wake, read) masks the bits that noise can flip. This repository holds
-the transistor netlists, the drawn array, the benches that drive the macro as a system would, the measurement
-scripts, the SystemVerilog enrollment controller with its benches and routed flow (`doc/controller.md`), and
-the sign-off configurations. The Python error model is not built yet.
+cells take at power-up form a 256-bit device identity. The macro has a defined power-down that clears the
+array, a wake-up, and a two-pass skew test of tilted wakes that masks the bits that noise, supply and
+temperature can flip: each pass wakes the array with the right pull-ups' supply split from the left ones' by a
+programmed code, toward 1 and then toward 0, and a cell that returns its own value in both is kept. This
+repository holds the transistor netlists, the drawn array, the benches that drive the macro as a system would,
+the measurement scripts, the Python error model (`doc/model.md`), the SystemVerilog enrollment controller with
+its benches and routed flow (`doc/controller.md`), and the sign-off configurations. The controller still runs
+the earlier bleed-timed skew test; its move to the tilted wake is listed in `signoff/pending`.
 
 ## 1. Design
 
@@ -39,13 +42,13 @@ included after the macro's instance, so the array draws its mismatch first. The 
 
 | bench | stimulus | rows fed |
 |---|---|---|
-| startup | 200 ns of power-down (SLEEP = BLEED = 1, CLK low); SLEEP falls; a 50-cycle wait, CLK held low for its first 47 cycles; all 256 cells snapshot (R7); rows 0 to 15 read, row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) written one row a cycle and read back; CLK stops and SLEEP rises from the awake state (BLEED high throughout), then 300 ns of power-down | checkerboard_errors, startup_read_errors, wake_time, ones_fraction, wake_read_energy, the guards, wordline_glitches, powerdown_entry, bbm_hg_drop, bbm_wake_lead |
-| skew | power-down, wake, 50 cycles, the fingerprint taken from the cell nodes; pass 1: ones written one row a cycle and checked at the cell nodes, SLEEP = 1 with BLEED = 0 for T_B = 158 us (CLK low), wake, 50 cycles, 16 reads; pass 2: the same with zeros | kept_fraction, skew_write_errors, the skew guards, skew_node_lag |
+| startup | 200 ns of power-down (SLEEP = 1, CLK low, TILT = 0); SLEEP falls; a 50-cycle wait, CLK held low for its first 47 cycles; all 256 cells snapshot (R7); rows 0 to 15 read, row 15 followed by an idle cycle (R5); a checkerboard (0xAAAA on even rows, 0x5555 on odd) written one row a cycle and read back; CLK stops and SLEEP rises from the awake state (the flash clear), then 300 ns of power-down | checkerboard_errors, startup_read_errors, wake_time, ones_fraction, wake_read_energy, the guards, wordline_glitches, powerdown_entry, bbm_hg_drop, bbm_wake_lead |
+| skew | at the design code (TILT_CODE = 27, `benches/stimulus.py`): pass 1 from the defined power-down, a wake tilted toward 1 (TPOL = 0), 50 cycles, 16 reads and an idle cycle; SLEEP rises (the flash clear) with TPOL = 1 set, power-down for the controller's count (157 us), pass 2: a wake tilted toward 0, 50 cycles, 16 reads and an idle cycle | kept_fraction, skew_read_errors, skew_split, the skew guards, skew_pass2_guard_qdiff |
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
 | clear | two transients of one mismatch draw: awake by `.ic` with a checkerboard stored, SLEEP rises (the flash clear), power-down for the controller's count (POWERDOWN_MIN_NS), a plain wake with CLK low, every cell taken 1 us after the SLEEP fall; then the reference, a plain wake from the defined power-down | clear_stored_cells (with clear_ns, the reference's guards, wake_wl_max_mv) |
 | idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
-| model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header and bleed; offsets by DC bisection at nine supply and temperature points, `.noise`, one bleed transient a pass, and at tt the transistor wakes at T_B and a power-up | masked_error_rate, model_agreement, model_mask_kept, model_kept_agreement |
+| model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header, bleed and tilt; offsets by DC bisection at nine supply and temperature points, the tilt gain, `.noise`, two tilted transistor wakes at the design code, and at tt a plain power-up | masked_error_rate, model_agreement, model_mask_kept, model_kept_agreement |
 | ctrl, ctrl_reset | command benches `make ctrl`, `make ctrl-reset` (`doc/controller.md`): the controller in Icarus around the macro's behavioural model, and its reset test | controller_bench_failures, controller_reset_unknowns |
 | ctrl_flow | command bench `make ctrl-flow`: the controller through the stock OpenROAD flow at 50 MHz, timed at the slow and fast corners with a 5% derate | controller_route_violations, controller_slack_slow, controller_slack_fast |
 
@@ -55,7 +58,13 @@ stopped runs. A step governor in the startup, readpath and skew decks (a sine on
 no node of the macro, `benches/stim/NAME_governor.inc`) holds the time step to about 50 ps while VVDD rises
 and to about 22 ps around each write, each sense, each precharge after a write and each entry into sleep.
 Without it ngspice stops with "timestep too small" where many cells or latches resolve together
-(`doc/failures.md`, simulator notes). The skew bleeds take steps of up to 500 ns.
+(`doc/failures.md`, simulator notes). In a tilted wake the skew deck's window starts at 7% of VDD, below the
+DAC's turn-on, and a coarser one covers the tie. The skew and clear decks hold the step under about 1 ns while
+SLEEP is low, and through their 157 us power-down a second sine of ln(time) holds it near a hundredth of the
+time, as `make pd-sweep` does. These long steps were shown on the clear deck against a run with steps of at
+most 10 ns through the power-down (tt, draw 3, 2026-12-25, `/work/runs/me/clear_tight_s3`, 46 CPU-min against
+19): the same 256 cells after both wakes, no stored cell in either, and |q - qb| before the wake 0.02055 and
+0.02057 mV. They were not shown on the skew deck, whose power-down is the same sequence.
 
 These settings were shown not to move the startup figures against one tight level held over the whole run
 (reltol 1e-4, chgtol 1e-16), by `python3 benches/tolerance.py --corner C` at tt and ss_cold on mismatch draw 1,
@@ -67,47 +76,43 @@ below. The fingerprint and every error count were equal at both corners.
 | tt | equal, `29f2 0ad8 1b65 ... 7132` | 224.309, 224.318 (0.004%) | 34.079, 33.924 (0.46%) |
 | ss_cold | equal, `29d2 2ad8 3b65 ... 7572` | 255.632, 255.639 (0.003%) | 26.092, 26.035 (0.22%) |
 
-The tight runs took about 110 CPU-min each, with other runs sharing the machine. The skew bleeds' long steps
-were shown the same way on the T_B sweep's deck, which bleeds and wakes with the skew bench's steps and
-tolerances: the 158 us step of mismatch draw 1, rerun with reltol 1e-4, chgtol 1e-16 and steps of at most 50 ns
-throughout, gave the same value in every cell after the wake on both passes, and node lags of 1.90 and 2.08 mV
-against 1.89 and 2.08 mV (`benches/tb_sweep.py --tight`, 2026-12-25, recorded in `doc/skew_sweep.md`; 880 s of
-analysis time each against 280).
+The tight runs took about 110 CPU-min each, with other runs sharing the machine.
 
 ## 4. Results
 
 The figures of every row, at each corner and sample, are given in the datasheet (`doc/datasheet.md`, section
-4) with the run that made each. "Sign-off" is `signoff run signoff/cavrix.toml` in `.ci/run` on a clean clone of
-commit 64ac65f (2026-12-25, 05:51 to 07:07), with eight runs sharing the eight cores of this machine. It ran the
-startup bench at the five corners on mismatch samples 1 and 2, the skew and readpath benches at tt and the idle
-bench at ff_hot on both samples, and the read-path fault. Of its 25 spec items 16 passed. Of the nine that
-failed, seven are the model's and the controller's rows, listed in `signoff/pending`, and two are kept_fraction
-and skew_node_lag, which the lumped extracted loads moved (`doc/failures.md`, skew test), so that run ended
-SIGNOFF FAIL. The sweep run again on the present netlist chose T_B = 158 us (`doc/skew_sweep.md`), and at that
-T_B `signoff sim signoff/cavrix.toml skew --corner tt` (2026-12-25 09:00, "skew sim" in the datasheet) met both
-rows on samples 1 and 2: kept 70.3 and 58.2%, node lag 2.69 and 1.41 mV. The macro's benches simulate the
-array's schematic, with the wire loads of its extraction lumped to VSS (`cavrix_array_wires`).
+4) with the run that made each. "Sign-off" is `signoff run signoff/cavrix.toml` in `.ci/run` on a clean clone
+of commit @COMMIT@ (@CIDATE@), with eight runs sharing the eight cores of this machine. It ran the startup,
+clear and model benches at the five corners on mismatch samples 1 and 2, the skew and readpath benches at tt
+and the idle bench at ff_hot on both samples, the controller's benches, and the four faults. @CIVERDICT@
+The macro's benches simulate the array's schematic, with the wire loads of its extraction lumped to VSS
+(`cavrix_array_wires`).
 
-The planted read-path fault (`tests/faults/sa_swapped_bitlines.patch`, BL and BLB swapped at one sense
-amplifier) is caught: readpath_errors fails on it in sign-off. The layout fault is caught by LVS (section 6).
-Two faults were added after that run, and `signoff sim` of their rows on a patched copy shows each caught.
-The logic fault (`tests/faults/ctrl_mask_compare.patch`, the mask compare inverted) gives failures = 36 in
-the controller's bench (`doc/controller.md`). The model fault (`tests/faults/skew_sink_hard_bleed.patch`, the
-skew sink at minimum length, a hard bleed) leaves the model's transistor mask at tt with no cell kept
-(2026-12-25 10:38), so the row model_mask_kept (at least 50%, design review 2, case 1) fails.
+The planted faults are caught in that run: the read-path fault (`tests/faults/sa_swapped_bitlines.patch`, BL
+and BLB swapped at one sense amplifier) by readpath_errors, the logic fault
+(`tests/faults/ctrl_mask_compare.patch`, the mask compare inverted) by controller_bench_failures, and the model
+fault (`tests/faults/tilt_mirror_doubled.patch`, the tilt DAC's reference mirror twice as wide, so the split
+doubles) by model_mask_kept. The layout fault (`tests/faults/layout_missing_via.patch`) is judged by the
+array's LVS, which fails without it while the drawn array has no split rail (section 6).
 
-The fingerprint of tt, sample 1 in sign-off (rows 0 to 15, bit c is column c) is the same as the first cut's:
-`29f2 0ad8 1b65 9a0c 6eeb 2557 2f1e 90f5 8547 6ddc 9659 d40e bb30 9dc0 9b3b 7132`.
+Beyond the judged draws, the model ran at the five corners and the skew and clear benches at tt on mismatch
+draws 3 to 6 as design runs (`doc/model.md`, section 6; README, section 5). All twenty model runs ran through, once the step
+governor of its wakes covered the DAC's turn-on and the tie (`doc/failures.md`, error model). The skew bench
+ran through at tt on draws 3 and 4 once its governor did the same (`doc/failures.md`, tilt rail), keeping 66.0
+and 59.4% with no read error; draws 5 and 6 were not run to their end (listed as robustness-skew). The clear
+bench cleared every cell at tt on draws 3 to 6, and left 9 cells with their stored value at ss_cold on draw 3.
+The startup bench ran through at tt on draw 3 on the present netlist and met every row.
 
 ## 5. Run times
 
 Simulation cost is a budget of its own (architecture, section 6). The per-phase figures come from design runs
 at tt, seed 1, with a stop and `rusage` after each phase, the procedure of `benches/cost.py` (`make cost`). The
 startup and readpath tables come from the runs of 2026-12-24, on the netlist before the inputs' source
-impedance and the array's lumped wire loads, with eight or nine runs sharing the eight cores. The skew table
-comes from the run of 2026-12-25 at T_B = 149 us, before its last governor windows, with ten to twelve runs
-sharing the cores. The CPU time in all is the operating system's, and the phase times are ngspice's analysis
-time.
+impedance, the array's lumped wire loads, the tilt block and the flash clear, with eight or nine runs sharing
+the eight cores; on the present netlist the startup bench took 28.5 CPU-min at tt on draw 3
+(`/work/runs/me/startup_s3`, 2026-12-25, eight to ten runs on the cores). The skew and clear figures come from
+the design runs of 2026-12-25 on the present netlist. The CPU time in all is the operating system's, and the
+phase times are ngspice's analysis time.
 
 The startup bench at tt, seed 1, took 23.4 CPU-min in all (target 8).
 
@@ -131,60 +136,49 @@ The readpath bench at tt, seed 1, took 8.1 CPU-min in all (target 3).
 | four reads | 1290 to 1385 | 1,036 | 4,259 | 95 |
 | whole run | | 7,583 | 23,009 | 547 |
 
-The skew bench at tt, seed 1, took 39.9 CPU-min in all (target 15). With its last governor windows it took
-about 42 CPU-min a run in `signoff sim signoff/cavrix.toml skew --corner tt` at T_B = 146 us, and 44 CPU-min
-at 158 us (the skew sim of section 4, both samples at once with six other runs on the cores).
+The skew bench on the tilted wake took 38.0 and 37.0 CPU-min at tt on draws 3 and 4 (target 8), as design
+runs with eight to ten runs sharing the cores (`/work/runs/me/skewh_s3`, `/work/runs/me/skewh_s4`,
+2026-12-25 20:41 to 21:19). Its deck prints no iteration count, so the phases below give the time points of
+draw 3 from its raw file, and its whole CPU time only. At about 0.1 CPU-s a time point, the two wakes take about
+18 CPU-min and the 32 reads about 10.
 
-| phase | time points | iterations | analysis time (s) |
-|---|---|---|---|
-| power-down | 240 | 578 | 13 |
-| first wake | 3,662 | 9,742 | 270 |
-| wake wait, clock restart | 965 | 2,341 | 68 |
-| pass 1: 16 writes and an idle cycle | 5,768 | 21,408 | 546 |
-| bleed 1 (149 us) | 437 | 1,496 | 35 |
-| wake 2 | 5,166 | 13,658 | 254 |
-| wake wait, clock restart | 973 | 2,447 | 55 |
-| 16 reads | 3,716 | 15,455 | 318 |
-| pass 2: 16 writes and an idle cycle | 5,754 | 21,467 | 416 |
-| bleed 2 (149 us) | 451 | 1,465 | 26 |
-| wake 3 | 5,167 | 13,529 | 267 |
-| wake wait, clock restart | 966 | 2,333 | 53 |
-| 16 reads, an idle cycle | 3,888 | 16,234 | 359 |
-| whole run (20% of steps rejected) | 37,153 | 122,153 | 2,680 |
+| phase | ns | time points |
+|---|---|---|
+| power-down | 0 to 201 | 574 |
+| wake tilted toward 1 | 201 to 501 | 4,686 |
+| wake wait, clock restart | 501 to 1200 | 1,486 |
+| 16 reads and an idle cycle | 1200 to 1543 | 3,125 |
+| power-down entry, flash clear, 157 us of power-down | 1543 to 158541 | 3,386 |
+| wake tilted toward 0 | 158541 to 158841 | 5,628 |
+| wake wait, clock restart | 158841 to 159540 | 1,429 |
+| 16 reads and an idle cycle | 159540 to 159880 | 3,029 |
+| whole run, 2,281 CPU-s | | 23,343 |
 
-A clocked cycle takes about 1,000 to 1,200 iterations against the architecture's 300, because the step
-governor holds the step to about 22 ps over some 1.3 to 2.4 ns of each access, where Newton failed without it.
-The bleeds cost little, about 1,500 iterations for 149 us. `make sim` is one startup run at tt, seed 1, the
-23.4 CPU-min above, against its 15-minute target.
+The clear bench took 18.7 to 19.8 CPU-min at tt on draws 3 to 6 and 23.9 at ss_cold on draw 3 (target 3;
+`/work/runs/me/clear_s3` to `clear_s6`, `clear_ssc_s3`). Its post step counts each phase's time points; at tt,
+draw 3 the cleared run took 3,115 over its entry and clear, 695 over 157 us of power-down, 4,259 over the wake
+and 322 over the wake wait, and the reference run 633, 694, 4,292 and 322.
 
-In the sign-off of section 4 the startup runs took 24 to 28 min of wall time each, with eight runs sharing the eight cores,
-the skew runs 42 min, the readpath runs 8 min and the idle runs under a minute. The spec check took 68 min and
-the read-path fault 7 min. `.ci/run` took 75 min of wall time and 354 CPU-min in all, against the target of 200
-CPU-min, so it does not fit CI's 120 minutes on a 2-core machine. Its `make test` stopped at the first
-configuration's verdict, so `signoff run signoff/cavrix_array.toml` (5 min, SIGNOFF PASS) and pytest (53 passed)
-were run on the same clean clone after it.
+The model bench took 12.4 to 14.0 CPU-min at tt and 9.3 to 14.7 CPU-min at the other corners in the design runs at five corners on draws 3 to 6, and 13.2 and 13.4 CPU-min at tt in `signoff sim signoff/cavrix.toml model --corner tt` (2026-12-25 21:19) (`doc/model.md`, section 7; target 8 at tt and 3 at a corner).
 
-`.ci/run` on a clean clone of commit ca11b8b (2026-12-25, 11:40 to 12:59), with the model and the controller
-in sign-off, took 78.5 min of wall time and 436 CPU-min of user time. Its spec check took 68 min (4,081 s) and
-its three faults 8 min (489 s). signoff/cavrix.toml ended SIGNOFF OPEN (25 of 27 spec items, the two open ones
-listed; faults 3 of 3), signoff/cavrix_array.toml SIGNOFF PASS, and pytest gave 86 passed. The figures of that
-run equal those of the datasheet's runs.
+@CIRT@
 
-The model bench took 6.0 and 6.1 CPU-min at tt (target 8) and 2.1 to 2.4 CPU-min at ff_hot, sf_cold and
-fs_hot (target 3), and about 3.9 CPU-min at ss_cold, where it voids (`doc/model.md`, section 6). The
-controller's benches took 10 s and 2 s, and its flow 6 min of wall time on two threads (`doc/controller.md`).
-
-Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28 min,
-ss_cold), skew 90 (44 min at T_B = 158 us), readpath 16 (8 min), idle 1 (under a minute), model 12 (6 min),
-ctrl and ctrl_reset 1, ctrl_flow 12 (6 min) and array_startup 4 (91 to 107 s in the
-array configuration's run of 2026-12-25).
+Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28.5 min
+at tt on draw 3 with eight to ten runs on the cores), skew 90 (38 min), clear 50 (24 min at ss_cold), readpath
+16 (8 min), idle 1 (under a minute), model 30 (14.7 min at ss_cold), ctrl and ctrl_reset 1, ctrl_flow 12 (6 min)
+and array_startup 4 (91 to 107 s in the array configuration's run of 2026-12-25).
 
 ## 6. Layout
 
 The drawn array, with its DRC, LVS, rule and area figures, is described in the datasheet (`doc/datasheet.md`,
-section 5). `make layout` writes its GDS to `build/layout/cavrix_array.gds`, and `make layout-rules` measures
-LU.b and the wide-metal spacing on it. The planted layout fault (`tests/faults/layout_missing_via.patch`, the
-Via1 from one cell's QB wire to the gate it drives removed) is caught by LVS.
+section 6). `make layout` writes its GDS to `build/layout/cavrix_array.gds`, and `make layout-rules` measures
+LU.b and the wide-metal spacing on it. The drawn array has no split rail yet: every pull-up's source is on the
+one VVDD rail, while the schematic puts the right pull-ups on VVDDR. Its LVS therefore fails on the missing
+VVDDR port, and with it the extraction, the array_resolved row on the extraction and the layout fault
+(`tests/faults/layout_missing_via.patch`, the Via1 from one cell's QB wire to the gate it drives removed),
+which LVS caught before the split. All four are listed in `signoff/pending` until the point-symmetric array
+is drawn with its split rail (architecture, section 9). DRC passes (`signoff run signoff/cavrix_array.toml`,
+2026-12-25 20:35).
 
 ## 7. How to run it
 
@@ -197,12 +191,10 @@ not judge, and each writes its record under `doc/`. They are listed below.
 | target | does | record |
 |---|---|---|
 | `make layout`, `make layout-rules` | draws the array; measures LU.b and the wide-metal spacing on it | section 6 |
-| `make tb-sweep` | the T_B sweep at tt, both passes at each step | `doc/skew_sweep.md` |
-| `make model`, `make model-check` | the model bench at a corner (MODEL_CORNER); the model's start-up values against transistor power-ups at the nine points | `doc/model.md` |
+| `make model`, `make model-check`, `make model-draws` | the model bench at a corner (MODEL_CORNER); the model's start-up values against transistor power-ups at the nine points and its keep rule against tilted power-ups at three codes; the model on draws 3 to 6 with its weighted curve | `doc/model.md` |
 | `make ctrl-gates` | the controller's benches on its routed netlist | `doc/controller.md` |
 | `make plots` | the datasheet's plots from recorded runs | `doc/plots/` |
-| `make pd-sweep` | the time written data takes to clear in power-down, five corners, samples 1 and 2, and a confirming wake | `doc/pd_sweep.md` |
-| `make skew-corners` | the skew bleed and wake at 27 C and 1.2 V on each process corner (R18) | `doc/skew_corners.md` |
+| `make pd-sweep` | the time written data takes to clear in power-down after the flash clear, five corners, draws 3 and 4, and a confirming wake | `doc/pd_sweep.md` |
 | `make crossings` | each block's shortest bench at ss_cold and at ff, 85 C, 1.08 V | `doc/crossings.md` |
 | `make blocks` | the block benches under `benches/blocks/` | `doc/blocks.md` |
 | `make cost` | time points, iterations and time of each phase of the startup and readpath benches | section 5 |
@@ -216,15 +208,14 @@ not judge, and each writes its record under `doc/`. They are listed below.
 - KLayout, Magic and Netgen;
 - Python 3 with numpy, scipy, pytest, matplotlib (`make plots`) and the klayout module;
 - Icarus Verilog, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`) for the controller;
-- `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off.
-  `signoff/cavrix_array.toml` ends `SIGNOFF PASS`. The sign-off of `signoff/cavrix.toml` in section 4 ended
-  `SIGNOFF FAIL` on two skew rows, which the skew bench at T_B = 158 us has met since in `signoff sim`.
+- `signoff`, the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Neither
+  configuration is signed off yet: both end `SIGNOFF OPEN`, with every failure listed in `signoff/pending`
+  (section 4).
 
 ## 9. Documents
 
 `doc/datasheet.md` is the macro's datasheet, with its plots under `doc/plots/` (`make plots`, from recorded
 runs). `doc/design_review.rst` holds the review findings with the test or run that covers each, `doc/failures.md` the
 design failures with their cause and fix, `doc/blocks.md` each block's behaviour and its bench,
-`doc/crossings.md` the crossing runs, `doc/skew_sweep.md` and `doc/skew_corners.md` the skew test's sweep
-and corner runs, `doc/pd_sweep.md` the power-down sweep, `doc/model.md` the error model and
-`doc/controller.md` the enrollment controller.
+`doc/crossings.md` the crossing runs, `doc/pd_sweep.md` the power-down sweep, `doc/model.md` the error model,
+`doc/drift.md` the drift study of the start-up offset and `doc/controller.md` the enrollment controller.

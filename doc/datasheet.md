@@ -6,27 +6,32 @@ Power-gated 16 x 16 SRAM start-up fingerprint macro, IHP SG13G2 (sg13_lv, 1.2 V)
 
 Cavrix is a power-gated SRAM start-up fingerprint macro for the secure-boot block of an IHP SG13G2
 microcontroller. A 16 x 16 array of 6T cells sits on a gated supply, VVDD, and the values its cells take at
-power-up form a 256-bit device identity. The macro has a defined power-down and wake-up. A two-pass skew test
-(write, slow bleed, wake, read) picks out the cells whose mismatch is large enough that noise, supply and
-temperature cannot flip them, and an enrollment controller in SystemVerilog runs it and delivers the 256-bit
-mask. A Python error model predicts the error rate of the kept bits over supply and temperature.
+power-up form a 256-bit device identity. The macro has a defined power-down, which clears the array, and a
+wake-up. A two-pass skew test of tilted wakes picks out the cells whose mismatch is large enough that noise,
+supply and temperature cannot flip them: the right pull-ups of every cell sit on a rail VVDDR, which
+`cavrix_tilt` splits from VVDD by a programmed code through the wake, and a cell that returns its own value
+against a tilt toward 1 and toward 0 is kept. An enrollment controller in SystemVerilog runs the test and
+delivers the 256-bit mask. A Python error model predicts the error rate of the kept bits over supply and
+temperature.
 
-The blocks are shown below. Only the SLEEP and BLEED logic, the header-gate pull-up, break-before-make, the
-wordline clamps and the Q isolation sit on the always-on supply VDD. The periphery runs on the gated rail
-VDDP.
+The blocks are shown below. Only the SLEEP logic, the clear sequencer, the header-gate pull-up,
+break-before-make, the tilt's code latches, the wordline clamps and the Q isolation sit on the always-on supply
+VDD. The periphery runs on the gated rail VDDP.
 
 ```
- VDD (always on) ── SLEEP/BLEED logic, header-gate pull-up, break-before-make, WL clamps, Q isolation
+ VDD (always on) ── SLEEP logic, clear sequencer, header-gate pull-up, break-before-make, WL clamps, Q isolation
    │
-   ├─ cavrix_header: bias leg (IBIAS) ─ starved inverter ─ HG ─ PMOS header ──┐
-   ├─ cavrix_bleed: strong NMOS (power-down) + slow sink mirrored from IBIAS ─┤ VVDD ─ cavrix_array 16x16 6T
-   └─ cavrix_psw: PMOS switch, clamp to VSS in sleep ─ VDDP (gated rail)      │   WL[15:0] ▲   BL/BLB[15:0] ▼▲
+   ├─ cavrix_header: bias leg (IBIAS) ─ starved inverter ─ HG ─ PMOS header ──┐ VVDD (left pull-ups, wells)
+   ├─ cavrix_bleed: strong NMOS, on in power-down ────────────────────────────┤
+   ├─ cavrix_tilt: VVDDR = VVDD -+ code x step in a tilted wake, else tied ───┤ VVDDR (right pull-up sources)
+   │                                                                          └─ cavrix_array 16x16 6T
+   └─ cavrix_psw: PMOS switch, clamp, clear sequencer ─ VDDP (gated rail)       WL[15:0] ▲   BL/BLB[15:0] ▼▲
         cavrix_timing: fall-capture flip-flops, data latches, clock gates, PRE/WEN/SAE/WLEN (on VDDP)
-        cavrix_decoder: 2+2 predecode, 16 wordline drivers, wordline clamps ──┘
-        cavrix_column x16: precharge, equaliser, write driver on both bitlines (on VDDP)
+        cavrix_decoder: 2+2 predecode, 16 wordline drivers with the clear input, wordline clamps
+        cavrix_column x16: precharge, equaliser, write driver, bitline clear to VSS (on VDDP)
         cavrix_sa x16: StrongARM + NAND latch (on VDDP) ─► isolation (on VDD) ─► Q[15:0], 0 in sleep
 
- cavrix_enroll (SystemVerilog, on the system's clock): power-down, wake, fingerprint, T_B search, mask
+ cavrix_enroll (SystemVerilog, on the system's clock): power-down, wake, fingerprint, skew passes, mask
 ```
 
 Each block's behaviour and the figures of its own bench are given in `doc/blocks.md`.
@@ -40,8 +45,8 @@ The ports of `cavrix_macro` are listed below. Every input is driven by the syste
 | VDD, VSS | supply | 1.2 V |
 | CLK | in | 50 MHz, 50% duty; may stop (held low) |
 | IBIAS | in | 1 uA nominal (2 uA at most), sunk by the macro |
-| SLEEP | in | 1: array header and periphery switch off, slow bleed on; asynchronous, changed after a CLK rise |
-| BLEED | in | with SLEEP = 1: strong bleed on and bias leg off, the power-down; ignored while SLEEP = 0 |
+| SLEEP | in | 1: power-down (header and periphery switch off, strong bleed on, flash clear on entry); asynchronous, changed after a CLK rise |
+| TILT[5:0], TPOL | in | tilt code and sign of the next wake: TPOL = 0 tilts toward 1 (VVDDR below VVDD), TPOL = 1 toward 0; latched while SLEEP is high, so a change during a wake acts at the next wake; 0 for a plain wake |
 | RE, WE | in | read or write the addressed row this cycle; both high is a write |
 | A[3:0], D[15:0] | in | row address and write data, captured at the CLK fall (setup 2 ns, hold 1 ns) |
 | Q[15:0] | out | data of the last read, valid 3 ns after the rise that ends it and held until the next read; 0 in sleep |
@@ -50,17 +55,27 @@ The ports of `cavrix_macro` are listed below. Every input is driven by the syste
 
 ### 3.1 States
 
-The macro has three states, set by SLEEP and BLEED as the table below gives.
+The macro is awake with SLEEP = 0 and in power-down with SLEEP = 1. In power-down the header and the
+periphery switch are off, the strong bleed holds VVDD at VSS, the bias leg is open, the wordlines are clamped to
+VSS, the bitlines are held at VSS, Q is at 0, and the tilt's resistor joins VVDDR to VVDD. The header and the
+strong bleed never conduct together. An access during SLEEP does nothing, because the periphery is unpowered
+and held in reset.
 
-| state | SLEEP | BLEED | header, periphery switch | VVDD | bias leg | use |
-|---|---|---|---|---|---|---|
-| awake | 0 | any | on | VDD | on | reads and writes |
-| skew bleed | 1 | 0 | off | falls at about 10 mV/us to a floor of about 25 mV | on, feeding the slow sink | the skew test |
-| power-down | 1 | 1 | off | pulled to VSS by the strong bleed | open | the defined power-down before every wake |
+Power-down entry clears the array while VDDP is still up. When SLEEP rises the header turns off, the column
+clear devices hold both bitlines at VSS with the precharge cut off, and the strong bleed pulls VVDD down. Once
+VVDD is below about half VDD and a delay has let it fall below 50 mV, every wordline rises through its own
+driver, so each storage node is pulled to VSS through its pass gate. The wordlines then fall over about 20 ns,
+and only after that does the periphery switch open and its clamp take over. The sequence ends about 126 ns
+after SLEEP rises at tt (175 ns at ss_cold, `benches/blocks/power_tb.sp`, `doc/blocks.md`, section 5). The
+wordlines' fall couples every node some tens of mV below VSS, by an amount that differs between q and qb with
+the pass gates, and that residue decays through the cells' leakage. The minimum power-down time is therefore
+set by the residue: 72 and 78 us at tt on draws 3 and 4 (`doc/pd_sweep.md`), so the controller powers down
+for 157 us. The other corners are not swept yet (section 7).
 
-In both sleep states the wordlines are clamped to VSS, Q is at 0, and a weak clamp holds VDDP and the bitlines
-at VSS, so that no bitline feeds a cell whose supply descends. The header and the strong bleed never conduct
-together. An access during SLEEP does nothing, because the periphery is unpowered and held in reset.
+A SLEEP pulse shorter than the clear aborts it. The clear stops at once, the bitlines are released only once
+the wordlines are back at VSS, VDDP stays up, and the wake that follows is a normal wake of an array that was
+not cleared (`benches/blocks/power_tb.sp`, tt and ff_hot). A system that needs the array cleared must hold
+SLEEP high for the controller's power-down count.
 
 ### 3.2 Access cycle
 
@@ -85,35 +100,30 @@ RE nor WE clocks nothing inside. The timing of a read is sketched below.
 
 When SLEEP falls, VDDP rises in 15 to 20 ns while the periphery is held in reset, and the reset is released
 once VDDP is sensed above 90% of VDD. The bias leg turns on and the starved inverter pulls the header gate HG
-down at IBIAS/C_HG, which sets the VVDD ramp (about 120 ns from 10 to 90% at 1 uA), and the cells resolve
-during the ramp. The system waits 50 cycles (1 us) before the first access, with CLK held low for the first
-47. The wake of the extracted array at tt is shown below.
+down at IBIAS/C_HG, which sets the VVDD ramp, and the cells resolve during the ramp. The system waits 50 cycles
+(1 us) before the first access, with CLK held low for the first 47.
 
-![Wake at tt](plots/wake.png)
+In a tilted wake (TILT != 0) `cavrix_tilt` drives a current of TILT times 2 uA through a 146 ohm poly resistor
+between VVDD and VVDDR, with an equal sink on the other rail, once VVDD has passed about 0.1 V. VVDDR then sits
+below VVDD (TPOL = 0) or above it (TPOL = 1) by about 0.38 mV a code at tt through the cells' decision, which
+moves every cell's start-up offset by about -1.1 times the split. The DAC stops about 0.1 V below VDD, and a
+comparator ties VVDDR to VVDD once VVDD is above 97% of VDD, so reads and writes see one supply. With TILT = 0
+the rails are tied throughout.
 
 ### 3.4 Skew test and enrollment
 
-Pass 1 writes ones to all 16 rows, one row a cycle, sleeps for T_B with BLEED = 0 and CLK stopped, wakes, waits
-50 cycles and reads the 16 rows. Pass 2 does the same with zeros. The slow sink lowers VVDD at about 10 mV/us,
-so every high node follows VVDD down to one common floor V_B, and a cell whose mismatch opposes the written
-value falls to its own value, which the wake keeps. A cell that returns the same value in both passes is kept
-(mask bit 1), whichever pass flipped it. Each enrollment starts with a power-down, then wakes and reads the
-fingerprint, and then searches T_B: both passes at each step, stopping at the shortest T_B whose total kept
-share reaches the target. The design T_B at tt is 158 us (`benches/stimulus.py`), chosen by the recorded
-sweep for 60 to 65% kept on the mean of two mismatch draws (`doc/skew_sweep.md`), as shown below.
+Pass 1 wakes from power-down with the tilt toward 1 and reads the 16 rows; pass 2 powers down, wakes with the
+tilt toward 0 and reads them again. Each pass is repeated N times in enrollment, and a cell is kept (mask bit
+1) when every read of both passes returns the same value. No data is written and no bleed is timed. The tilt
+is searched per die: from the largest code down, both passes at each code, to the first code whose kept share
+reaches the target. N = 8 and the target of 52% were chosen from the model's weighted error curve on draws 3 to
+6 (`doc/model.md`, section 5), where the search ends at codes 20 to 28. A search that reaches the target at its
+first code, or at none, ends with the failure flag. The skew bench runs both passes once at the design code 27
+(`benches/stimulus.py`, `doc/model.md`, section 3).
 
-![Kept share against T_B](plots/kept_vs_tb.png)
-
-The enrollment controller `rtl/cavrix_enroll.sv` runs this sequence on the system's 50 MHz clock, with the
-macro's CLK through the kit's clock gate, held low whenever SLEEP is high and through the first 47 cycles of each
-wake wait. T_B and the power-down are counted on a slow tick input (1 us), so the clock can stop during the
-bleed. The search steps T_B from 100 to 194 ticks in steps of 2 and stops at the first step that keeps 154
-cells (60.2%). When no step reaches it, or when the tick stops, the controller stops with its failure flag and
-the macro powered down. A one-step entry runs both passes at a given T_B, with no power-down, fingerprint or
-search. Its ports, states and parameters are given in `doc/controller.md`. The power-down that starts each
-enrollment is held for PD_TICKS ticks, still a placeholder of 10. The sweep of the minimum power-down time
-(`doc/pd_sweep.md`) finds that written data takes up to 92.7 ms to clear at ss_cold, because each stranded high
-node decays only through its own leakage, so the power-down is not yet long enough (section 7).
+The enrollment controller `rtl/cavrix_enroll.sv` still runs the earlier bleed-timed test, with a placeholder
+power-down of 10 ticks. Its move to the tilted wake, the search over codes and the swept power-down count are
+listed in section 7.
 
 ## 4. Electrical characteristics
 
@@ -189,31 +199,32 @@ off current flows through the clamp and counts in its own share.
 ## 5. Error model
 
 The error model (`model/`, `doc/model.md`) predicts the error rate of the kept bits over supply and
-temperature. It takes each cell's start-up offset V_os,i(V,T) from a DC bisection of all 256 cells together to
-0.39 mV at the nine points of 1.08, 1.2 and 1.32 V and -20, 27 and 85 C, at the supply where start-up decides,
-and the noise sigma_n(T) from `.noise` at the metastable point, checked against kT/C. A cell's enrolled value
-is s_i = sign V_os,i(1.2 V, 27 C), and its error probability at a point is p_i = Phi(-s_i V_os,i / sigma_n). The
-kept set follows from one bleed transient a pass: a cell reads after the wake as its residual differential at
-T_B plus its offset gives. The figure is the worst point's mean of p_i over the kept cells. The figures of tt
-are given below (model sim, tt, T_B = 158 us).
+temperature on the tilted-wake test that the macro runs. It takes each cell's start-up offset V_os,i(V,T) from a
+DC bisection of all 256 cells together to 0.39 mV at the nine points of 1.08, 1.2 and 1.32 V and -20, 27 and
+85 C, at the supply where start-up decides; each cell's tilt gain k_i from the same bisection with VVDDR split
+by +-10 mV; and the noise sigma_n(T) from `.noise` at the metastable point, checked against kT/C. A cell's
+enrolled value is s_i = sign V_os,i(1.2 V, 27 C). Each read of a pass at split x returns s_i with probability
+Phi(s_i (V_os,i - k_i x) / sigma_n), a cell is kept when all 8 reads of both passes agree, and its error
+probability at a point is p_i = Phi(-s_i V_os,i / sigma_n). The search of section 3.4 runs on the expected kept
+share, and the figure is the worst point's weighted mean sum(P_i p_i) / sum(P_i) at the die's searched code.
+The splits a code step come from two tilted transistor wakes of the array with its header, bleed and tilt at
+the design code.
+
+The figures of tt on the judged samples come from `signoff sim signoff/cavrix.toml model --corner tt`
+(2026-12-25 21:19 to 21:40); those of every corner are in section 4, and the design draws 3 to 6 in
+`doc/model.md`, section 6.
 
 | figure | sample 1 | sample 2 |
 |---|---|---|
-| offset sigma at 1.2 V and 27 C | 20.95 mV | 19.99 mV |
-| noise sigma at 27 C (sqrt(kT/C)) | 2.43 mV (2.25) | 2.42 mV (2.24) |
-| cells kept, the model's transistor wakes / its rule | 78.5 / 80.5% | 66.8 / 69.9% |
-| agreement of the rule's mask with the transistor mask | 95.7% | 94.5% |
-| agreement of s_i with the transistor power-up | 98.8% | 95.7% |
-| error_ppm at the worst point (1.32 V, -20 C) | 29,759 | 30,411 |
-
-The error rate misses its limit because the skew mask keeps cells of small offset: in the first cut's run at
-146 us (sample 1, `doc/model.md`, section 5) the smallest kept |V_os| is 0.59 mV, and 5% of the kept cells lie
-below 5.9 mV, against the architecture's target of the drift plus 4.5
-noise sigma (about 11 mV), so the kept cells err at about 6,700 ppm already at the enrollment point. On the
-transistors, `make model-check` (power-ups of the array at the nine points, tt, mismatch draw 1) changes the
-value of 2 of the 147 cells that the transistor mask kept at 146 us at 85 C and of 1 at -20 C, so the miss lies
-in the skew test's selection, not in the model alone. The model's signs agree with those power-ups on 93.4 to
-99.2% of the cells.
+| offset sigma at 1.2 V and 27 C (mV) | 19.48 | 18.83 |
+| noise sigma at 27 C, sqrt(kT/C) (mV) | 2.40 (2.25) | 2.40 (2.25) |
+| drift sigma over the nine points (mV) | 2.92 | 3.10 |
+| split of the two tilted wakes at code 27, toward 1 and 0 (mV) | -10.21, 9.45 | -10.26, 9.84 |
+| searched code, expected kept share (%) | 25, 52.2 | 21, 52.3 |
+| transistor mask at code 27 (%) | 61.3 | 57.8 |
+| kept_agree_pct, rule against transistor mask (%) | 97.7 | 96.1 |
+| agree_pct, s_i against a transistor power-up (%) | 97.7 | 97.3 |
+| error_ppm at the worst point | 47.4 (1.08 V, 85 C) | **229.7** (1.2 V, 85 C) |
 
 ## 6. Layout
 
@@ -230,14 +241,17 @@ checkerboard (`doc/failures.md`, drawn array), so that the population's ones sta
 ![Array corner](../layout/cavrix_array.png)
 
 The figures below come from `signoff run signoff/cavrix_array.toml` and `make layout-rules`, on the clean clone
-of commit 64ac65f (2026-12-25).
+of commit 64ac65f (2026-12-25). The drawn array has no split rail yet: every pull-up's source is on the VVDD
+rail, while the schematic has put the right pull-ups on VVDDR since the tilted wake (section 3.3). The
+configuration's run of 2026-12-25 20:35 on the present tree passes DRC and fails LVS on the missing VVDDR port,
+so the extraction, array_resolved and the layout fault are not judged (section 7).
 
 | figure | value |
 |---|---|
 | DRC (kit's KLayout deck) | 0 violations |
-| LVS (Magic and netgen) | 1,539 devices and 50 ports match |
+| LVS (Magic and netgen) | 1,539 devices and 50 ports matched at 64ac65f; fails since the schematic's split rail: no VVDDR drawn |
 | extracted wiring (C only) | 927 fF in all: bitline 14.1 fF, wordline 22.7 fF, VVDD 176 fF |
-| array_resolved (VVDD ramped over 150 ns through 200 ohm, smallest split 90 ns later) | 99.991% (worst of tt, ss_cold and ff_hot on samples 1 and 2) |
+| array_resolved (VVDD ramped over 150 ns through 200 ohm, smallest split 90 ns later) | 99.991% at 64ac65f (worst of tt, ss_cold and ff_hot on samples 1 and 2); not judged since, as the extraction stops at the missing VVDDR port |
 | LU.b (N+ outside a well within 20 um of a substrate tie) | farthest N+ 1.79 um from a tie (144 ties) |
 | wide-metal spacing (Metal1 to TopMetal2) | no violation |
 | bitcell | 3.26 x 3.10 um, 10.1 um^2 |
@@ -253,12 +267,19 @@ The macro is not drawn. From the device and standard-cell areas it is estimated 
 Every unmet or unbuilt item is listed, with its figure and run, in `signoff/pending`, which CI prints. The
 main ones are listed below.
 
-- The masked error rate misses 100 ppm by 70 to 490 times at every corner where it has a figure (section 5),
-  because the skew test keeps cells of small offset.
-- The skew test keeps no cell at ss at the enrollment point, and misses its node lag at sf
-  (`doc/skew_corners.md`).
-- The startup and skew benches take 23.4 and 44 CPU-min against 8 and 15, which keeps the extracted array out
-  of the macro's sign-off and the whole sign-off over 200 CPU-min.
-- The drawn cell leans toward one value by 0.4 to 0.6 offset sigma, against 0.1.
-- The skew bench is not yet driven by the controller, and the controller's power-down is far shorter than
-  the swept minimum (92.7 ms at ss_cold).
+- The masked error rate misses 100 ppm at some corners (section 4). On the design draws 3 to 6 it holds at tt
+  (12 to 75 ppm) and misses at ss_cold on three draws of four and at ff_hot on one, where the offsets drift
+  over supply and temperature by about 0.13 of their sigma against the 0.1 that the test assumes.
+- The split of the tilted wake misses its 10% on some dies: a code step gives 0.33 to 0.45 mV in the array on
+  draws 3 to 6, against 0.4. The cause is not isolated; the DAC's bias mirrors, which run in weak inversion,
+  are the suspect. Its spread over the array and its error at low codes also miss their budgets.
+- The flash clear leaves a residue that decays through leakage: the count of 157 us clears every cell at tt,
+  but at ss_cold 9 cells of draw 3 keep their stored value.
+- The tilt block draws 59 to 73 nA in power-down at ff_hot against its 10 nA budget; the macro's 300 nA is met.
+- The startup, clear, skew and model benches take 28.5, 19 to 24, 37 to 38 and 10 to 15 CPU-min against 8, 3,
+  8 and 8, which keeps the extracted array out of the macro's sign-off and the whole sign-off over its
+  300 CPU-min.
+- The drawn array has no split rail yet, so its LVS fails; its cell leans toward one value by 0.4 to 0.6
+  offset sigma, against 0.1. The point-symmetric cell with the split rail is the fix.
+- The enrollment controller still runs the bleed-timed test with a power-down of 10 ticks, and the skew bench
+  is not yet driven by it.

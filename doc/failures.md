@@ -178,6 +178,17 @@ on the block as it stood at the time. The run folder keeps only the last run of 
 - **At ss_cold the split fell short at VVDD = 0.2 V at code 63** (9.0 mV against 21.5 mV). Cause: the 8 uA
   reference diodes had not yet charged the DAC's gate lines (about 1.3 pF). Fix: 32 uA diodes.
 
+- **The skew bench stopped in its second wake** ("timestep too small" at a cell node, 99 ns after the SLEEP fall,
+  design runs at tt on draws 3 and 4, 2026-12-25, `/work/runs/me/skew_s3`, `/work/runs/me/skew_s4`). VVDD had
+  risen to 60 mV within 10 ns of the SLEEP fall, in the header's dead time, and stood at 116 mV, where the DAC
+  turns on, while the step governor held the step only from 15% of VDD up, so the DAC's 54 uA came on in steps
+  of about 1.5 ns. Fix: in a tilted wake the governor's 50 ps window starts at 7% of VDD, and a 200 ps window
+  covers the tie (VVDD above 92% of VDD while the DAC is on, and the rise of the tie's gate), in the skew bench
+  and in the model's wakes (`benches/stimulus.py`, TILTED_VVDD_WINDOW and GOVERNOR_TIE_HZ). A first version of
+  the tie window, on VVDD alone from 92 to 99% of VDD, stayed half on through the awake time, where VVDD sits
+  near 99% of VDD, and took the model bench at tt from 7.5 to 8.2 CPU-min (draws 3 to 6, before the window)
+  to 13.0 to 14.3 (`/work/runs/me/model_t2`, eight runs on the cores).
+
 ## Flash clear (cavrix_psw, cavrix_decoder, cavrix_column)
 
 - **The wordlines' fall leaves a residue that the cells amplify, so the clear does not shorten the power-down
@@ -223,12 +234,14 @@ on the block as it stood at the time. The run folder keeps only the last run of 
   3). Fix: a governor window of about 200 ps from 20 to 450 ns after the power-down entry. The bench also
   stopped right after each `stop when` (201.1, 601.1 and 1401.1 ns), even where nothing moved, and could not
   resume. Fix: one `run` without stops; the post step counts each phase's time points from the raw file.
-- **Open: the startup bench stops at its tolerance change** (design run tt, seed 3, 2026-12-25,
+- **The startup bench stopped at its tolerance change** (design run tt, seed 3, 2026-12-25,
   `/work/runs/clear/startup_tt`): "singular matrix" at an array pull-up's inner gate node, then "timestep too
   small" at 1135.1 ns, where the phases switch to the clocked tolerances. The landed netlist (main, 9938af7)
-  runs through that point on the same draw (`/work/runs/clear/startup_tt_main`, stopped at 1200 ns). Cause
-  not isolated: the clear bench met the same stop after each `stop when` and was mended by running without
-  stops, which the startup bench cannot do. Not fixed.
+  ran through that point on the same draw. Cause not isolated. On the merged netlist (the clear with the tilt
+  block, c62d2bb) the same design run runs through and meets every startup row: wake 277.0 ns, ones 51.2%,
+  38.7 pJ, no wrong bit, guards 0.00021 and 0.0000072 mV (`/work/runs/me/startup_s3`, 2026-12-25 19:53 to
+  20:22, 28.5 CPU-min with eight runs on the cores). Whether a later change mended it or the stop moved
+  elsewhere is not known; sign-off runs the bench at every corner on both samples.
 - Bench faults found and fixed: `column_tb.sp` still gave the bitcell five ports after the split rail added
   VVDDR, so it stopped at parse; `timing_tb.sp` and `power_tb.sp` gained the decoder's and the switch's new
   ports.
@@ -341,8 +354,18 @@ The next four notes record the first cut's tolerance fixes, which the first note
 - **A plain wake gave 95.7% ones** (model wake of the array with header, bleed and tilt, tt, draw 3, IBIAS
   1 uA). Cause: the first-cut tie of `cavrix_tilt`, a PMOS with its gate at VSS from VVDD to VVDDR, is below
   threshold while the cells decide, so VVDDR lags VVDD (0.066 V at VVDD = 0.30 V, 0.21 V at 0.40 V, within
-  5 mV from 0.5 V on) and every right pull-up starts weak. Fix: not made on this branch, whose brief leaves
-  `ip/` alone; listed for the tilt's owner, since the architecture asks code 0 and the tie to leave under
-  0.5 mV. The drift study's transistor wakes put 1 ohm in the tie's place (`python3 -m model.drift --tie
-  ideal`), which gave 51.2% ones on the same draw (`/work/runs/drift/fit_ib1u` against
-  `/work/runs/drift/fit_ib1u_ideal`, 2026-12-25).
+  5 mV from 0.5 V on) and every right pull-up starts weak. The drift study, which left `ip/` alone, put
+  1 ohm in the tie's place in its transistor wakes (`python3 -m model.drift --tie ideal`), which gave 51.2%
+  ones on the same draw (`/work/runs/drift/fit_ib1u` against `/work/runs/drift/fit_ib1u_ideal`, 2026-12-25).
+  Fix, in the tilt block's first cut (`doc/blocks.md`, section 4): with TILT = 0 and in power-down the rails
+  are tied, and in a tilted wake a comparator and a latch close the tie once VVDD is within about 3% of VDD;
+  the model's plain wakes at tt then agree with the model's signs on 97.3 to 99.6% of the cells (`doc/model.md`,
+  section 6).
+- **"Timestep too small" in the tilted wakes at ff_hot** (model bench, design runs of draw 3, 2026-12-25). The
+  wake tilted toward 0 stopped at 464.6 ns, above the step governor's window of 15 to 92% of the supply, where
+  steps of up to 1 ns ran while the tilt block's tie closed (97 to 99% of VDD, `doc/blocks.md`, section 4).
+  With a 200 ps window over the tie alone, the wake tilted toward 1 of the same draw stopped at 280.4 ns, 80 ns
+  after the SLEEP fall, where the DAC turns on at about 0.1 V (`/work/runs/me/model_t4`); the skew bench
+  stopped at the same point (tilt rail, above). Fix: the governor of `model/wake.sp` holds about 50 ps from 7%
+  of the supply and about 200 ps over the tie, as the skew bench's does; the same draw then runs through
+  (`/work/runs/me/model_t3`, 9.9 CPU-min against about 5.9 for the draws that ran through before).

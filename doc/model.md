@@ -70,10 +70,13 @@ step in the array ranges from 0.33 to 0.45 mV and the offset sigma from 20 to 23
 die keeps 52% ranges from 20 to 27 (section 5). At any one code, 8 reads a pass hold 100 ppm on one of these
 dies only where another keeps under 50%. The skew bench cannot repeat the search on transistors: a
 transistor run has no noise, and each code would cost two tilted wakes. It therefore runs at the design code
-27, the largest code that the search found on draws 3 to 6. There each of those dies keeps its fewest cells,
-so a die whose own code is lower keeps at least as many. The model prints search_code on the judged draws, so
-that the bound can be read off. The two rows still judge two sets, which is listed in `signoff/pending` as
-one-kept-set.
+27, the largest code that the search found on draws 3 to 6 with the splits of code 24 (section 5). A larger
+code keeps fewer cells, so a die whose own code is at most 27 keeps at least as many cells at its own code as
+the skew bench finds at 27, and kept_fraction is then a lower bound on the die's enrolled share. With the
+splits measured at code 27 itself the search ends at codes 28, 24, 20 and 24 on draws 3 to 6 (section 6), so
+the bound holds on three of the four draws and misses by one code on draw 3. The model prints search_code on
+the judged draws, so that the bound can be read off. The two rows still judge two sets, which is listed in
+`signoff/pending` as one-kept-set.
 
 ## 4. Mismatch alignment
 
@@ -103,12 +106,64 @@ The constants are N = 8, a 52% target and design code 27 (`benches/stimulus.py`)
 
 ## 6. Results
 
-@RESULTS@
+The model bench was run as design runs at the five corners on draws 3 to 6 (`python3 -m model.draws --corner
+C --seeds 3 4 5 6 --jobs 1 --rundir /work/runs/me/md`, 2026-12-25 21:03 to 22:00, five corners at once with
+other runs on the cores, with the step governor of `model/wake.sp` as committed). Every run ran through;
+none voided. The table gives the splits of the two tilted transistor wakes at the design code 27, the
+transistor mask's share, kept_agree_pct, agree_pct (tt only), the code where the search ends, the expected
+share there, the error rate there with its worst point, the drift sigma and the CPU time.
+
+| corner | draw | split toward 1, 0 (mV) | transistor kept (%) | kept_agree (%) | agree (%) | searched code | expected kept (%) | error (ppm) | worst point | drift sigma (mV) | CPU-min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | -9.60, 8.93 | 65.6 | 96.1 | 99.2 | 28 | 52.1 | 29.3 | 1.2 V, 85 C | 2.99 | 14.0 |
+| tt | 4 | -10.09, 9.50 | 60.2 | 96.9 | 99.6 | 24 | 53.1 | 74.0 | 1.32 V, -20 C | 2.87 | 13.2 |
+| tt | 5 | -12.04, 11.27 | 54.7 | 96.5 | 97.3 | 20 | 53.0 | 74.7 | 1.32 V, -20 C | 2.80 | 12.9 |
+| tt | 6 | -11.40, 10.59 | 59.0 | 96.5 | 98.0 | 24 | 52.0 | 12.4 | 1.2 V, 85 C | 2.72 | 12.4 |
+| ss_cold | 3 | -10.26, 9.02 | 65.2 | 97.7 | - | 26 | 52.9 | 123.1 | 1.32 V, 85 C | 2.73 | 14.7 |
+| ss_cold | 4 | -10.72, 9.62 | 60.2 | 95.7 | - | 23 | 52.3 | 229.0 | 1.2 V, 85 C | 2.60 | 13.8 |
+| ss_cold | 5 | -12.76, 11.28 | 51.6 | 95.3 | - | 19 | 52.5 | 98.2 | 1.2 V, 85 C | 2.67 | 13.0 |
+| ss_cold | 6 | -12.17, 10.61 | 57.4 | 95.3 | - | 23 | 52.7 | 3.1 | 1.08 V, 85 C | 2.55 | 13.2 |
+| ff_hot | 3 | -8.39, 8.47 | 73.0 | 89.1 | - | 30 | 52.5 | 18.5 | 1.08 V, 85 C | 3.14 | 10.2 |
+| ff_hot | 4 | -8.86, 9.06 | 69.1 | 89.8 | - | 26 | 52.2 | 133.7 | 1.08 V, 85 C | 2.90 | 9.8 |
+| ff_hot | 5 | -10.73, 10.79 | 64.1 | 88.3 | - | 21 | 52.5 | 39.5 | 1.2 V, 85 C | 2.89 | 9.3 |
+| ff_hot | 6 | -10.05, 10.10 | 68.4 | 89.5 | - | 25 | 52.6 | 6.0 | 1.08 V, 85 C | 2.75 | 9.7 |
+| sf_cold | 3 | -10.12, 9.98 | 63.7 | 91.8 | - | 24 | 53.1 | 0.1 | 1.08 V, 85 C | 0.91 | 11.5 |
+| sf_cold | 4 | -10.67, 10.63 | 59.4 | 92.6 | - | 22 | 53.6 | 0.5 | 1.2 V, 85 C | 0.96 | 9.7 |
+| sf_cold | 5 | -12.76, 12.57 | 51.2 | 93.8 | - | 17 | 52.2 | 0.8 | 1.2 V, 85 C | 0.95 | 9.8 |
+| sf_cold | 6 | -12.05, 11.81 | 56.2 | 94.5 | - | 21 | 52.4 | 0.0 | 1.2 V, 85 C | 0.85 | 10.2 |
+| fs_hot | 3 | -8.93, 7.93 | 69.5 | 74.6 | - | 38 | 52.1 | 8.2 | 1.32 V, -20 C | 3.01 | 11.1 |
+| fs_hot | 4 | -9.37, 8.43 | 66.0 | 71.9 | - | 41 | 52.5 | 1.8 | 1.32 V, -20 C | 2.56 | 9.9 |
+| fs_hot | 5 | -11.22, 9.99 | 60.9 | 74.6 | - | 31 | 52.5 | 8.9 | 1.32 V, -20 C | 2.67 | 10.0 |
+| fs_hot | 6 | -10.61, 9.41 | 66.8 | 78.5 | - | 33 | 52.6 | 52.9 | 1.08 V, 85 C | 2.70 | 10.6 |
+
+At tt the error row holds on every draw, at 12 to 75 ppm, and the rows of design review 2 hold with margin:
+the transistor mask keeps 54.7 to 65.6% (at least 50), kept_agree_pct is 96.1 to 96.9% (at least 95) and
+agree_pct 97.3 to 99.6% (at least 95). Away from tt the error row misses on three of the sixteen draws:
+at ss_cold on draws 3 and 4 (123 and 229 ppm, worst at 85 C) and at ff_hot on draw 4 (134 ppm, worst at
+1.08 V and 85 C). sf_cold, whose drift sigma is 0.85 to 0.96 mV, stays under 1 ppm. Each searched code keeps
+an expected 52.0 to 53.6%, and the transistor mask at the design code keeps 51.2 to 73.0% at every corner.
+kept_agree_pct, judged at tt only, falls to 88 to 90% at ff_hot and 72 to 79% at fs_hot: there the
+transistor mask and the noiseless rule disagree on 10 to 28% of the cells, and the cause is not isolated
+(listed as model-agree-corners). On the judged draws
+at tt, `signoff sim signoff/cavrix.toml model --corner tt` (2026-12-25 21:19 to 21:40) gave 47.4 and 229.7 ppm,
+agree_pct 97.7 and 97.3%, model_mask_kept 61.3 and 57.8% and kept_agree_pct 97.7 and 96.1% on samples 1 and 2,
+so the error row misses at tt on sample 2.
+
+The sign-off figures of draws 1 and 2 are in the datasheet (`doc/datasheet.md`, section 5) and README,
+section 4. Three earlier design runs of draw 3 with other governors are recorded in `doc/failures.md` (error
+model): with the window of 15 to 92% alone the wake toward 0 at ff_hot stopped at the tie, and with the tie
+window alone the wake toward 1 stopped at the DAC's turn-on.
 
 ## 7. Run time
 
-@RUNTIME@
+The model bench took 12.4 to 14.0 CPU-min at tt and 9.3 to 14.7 CPU-min at the other corners in the design runs of
+section 6, against the targets of 8 at tt and 3 at a corner (R21). Its phases at tt, draw 3 took 162 CPU-s for the offsets and tilt gains, 231 and 251 for the two tilted wakes, 176 for the plain power-up and 20 for the noise (14.0 CPU-min); at ss_cold the offsets took 322 CPU-s. The
+tilted wakes cost most: the step governor holds about 50 ps from 7% of the supply, below the DAC's turn-on,
+to 92%, and about 200 ps over the tie, where the runs stopped without it (`doc/failures.md`, error model);
+with the window of 15 to 92% alone the bench took 5.9 to 8.9 CPU-min. The miss is listed as run-time-model.
 
 ## 8. Not met
 
-@NOTMET@
+Listed in `signoff/pending`, with their figures: the error row at the corners where it misses on the judged
+draws (masked_error_rate), drift-sigma, one-kept-set, model-check-noise, model-agree-corners and
+run-time-model. The stretch row of 1 ppm is printed and gates nothing.
