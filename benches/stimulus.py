@@ -162,6 +162,9 @@ def startup():
     m["checker_end_ns"] = s.t
     m["checker_data"] = [checkerboard(r) for r in range(16)]
     m["powerdown_entry_ns"] = s.t + INPUT_DELAY_NS
+    # The flash clear at the entry, under the clear bench's window: a run without it stopped 32 ns after the
+    # entry ("timestep too small" at a cell node: tt, sample 2, sign-off of 2026-12-25)
+    m["clear_window_ns"] = [m["powerdown_entry_ns"] + x for x in CLEAR_WINDOW_NS]
     s.sleep(300.0)
     m["stop_ns"] = s.t
     m["accesses"] = s.accesses
@@ -318,8 +321,8 @@ TILTED_VVDD_WINDOW = (0.07, 0.92)        # a tilted wake: from below the DAC's t
 #                                          99 ns after the SLEEP fall)
 GOVERNOR_TIE_HZ = 4.35e8                 # ~200 ps in a tilted wake from VVDD at 92% of VDD while the DAC is on
 #                                          (the tilt block's EN), and while its NMOS tie's gate TIEA rises: the
-#                                          tie closes at 97 to 99% of VDD (doc/blocks.md); a window on VVDD alone
-#                                          stayed on through the awake time and doubled a wake's cost
+#                                          tie closes at 97 to 99% of VDD (doc/blocks.md); the window ends with
+#                                          the DAC, so that it does not run on through the awake time
 GOVERNOR_ACCESS_HZ = 3.9e9               # ~22 ps over the windows below
 RISE_WINDOW_NS = (0.15, 1.4)             # after the rise that ends an access: the sense amplifiers fire after
 #                                          a read, the precharge restores the written bitline after a write

@@ -82,9 +82,19 @@ The tight runs took about 110 CPU-min each, with other runs sharing the machine.
 
 The figures of every row, at each corner and sample, are given in the datasheet (`doc/datasheet.md`, section
 4) with the run that made each. "Sign-off" is `signoff run signoff/cavrix.toml` in `.ci/run` on a clean clone
-of commit @COMMIT@ (@CIDATE@), with eight runs sharing the eight cores of this machine. It ran the startup,
+of commit 7aea123 (2026-12-25, 22:04 to 23:46), with eight runs sharing the eight cores of this machine. It ran the startup,
 clear and model benches at the five corners on mismatch samples 1 and 2, the skew and readpath benches at tt
-and the idle bench at ff_hot on both samples, the controller's benches, and the four faults. @CIVERDICT@
+and the idle bench at ff_hot on both samples, the controller's benches, and the four faults. It ended
+SIGNOFF FAIL: of its 29 spec items 15 passed, and the faults check passed (3 of 3). Three of the failed items
+are listed in `signoff/pending` (masked_error_rate, skew_split and clear_stored_cells). The other eleven are
+the startup rows, which had no figure at tt on sample 2: the bench stopped with "timestep too small" 32 ns after
+its power-down entry, in the flash clear, where its step governor had no window (`doc/failures.md`, flash
+clear). The startup bench met every row at the other nine points. The next commit adds the clear bench's
+window to the startup deck, and `signoff sim signoff/cavrix.toml startup --corner tt` on it gave every startup row met on both samples: no wrong bit, wake 225.9 and 247.6 ns, ones 50.4 and 52.3%, 38.9 and 38.8 pJ (2026-12-25 23:41 to 2026-12-26 00:10).
+`.ci/run` was not run again on that commit (listed as ci-rerun), so `make test` stopped at the first
+configuration's verdict, and neither `signoff/cavrix_array.toml` nor pytest ran in that CI run; pytest was run
+on the working tree of the last commit (90 passed, 2026-12-25 23:57), and the array configuration by `signoff run signoff/cavrix_array.toml`
+(2026-12-25 20:35: DRC passes, LVS fails on the missing split rail, listed).
 The macro's benches simulate the array's schematic, with the wire loads of its extraction lumped to VSS
 (`cavrix_array_wires`).
 
@@ -161,7 +171,13 @@ and 322 over the wake wait, and the reference run 633, 694, 4,292 and 322.
 
 The model bench took 12.4 to 14.0 CPU-min at tt and 9.3 to 14.7 CPU-min at the other corners in the design runs at five corners on draws 3 to 6, and 13.2 and 13.4 CPU-min at tt in `signoff sim signoff/cavrix.toml model --corner tt` (2026-12-25 21:19) (`doc/model.md`, section 7; target 8 at tt and 3 at a corner).
 
-@CIRT@
+The CI run of section 4 took 102 min of wall time and 686 CPU-min of user time (`.ci/run` as far as the end of
+`signoff run signoff/cavrix.toml`), against CI's 90 minutes on this machine and the sign-off's 300 CPU-min.
+Its spec check took 5,407 s and its three faults 712 s. The model runs printed 7.9 to 11.9 CPU-min each. The
+runs start in the order of the benches in `signoff/cavrix.toml`, so the clear runs,
+listed last, ran at the end with few others beside them. `make sim` is one startup run at tt, seed 1, about
+23 to 28 CPU-min, against its 15-minute target. The controller's benches took 10 s and 2 s, and its flow
+6 min of wall time on two threads (`doc/controller.md`).
 
 Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28.5 min
 at tt on draw 3 with eight to ten runs on the cores), skew 90 (38 min), clear 50 (24 min at ss_cold), readpath

@@ -131,28 +131,26 @@ Each row of the specification is listed below with its limit, its figure at each
 it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), sf_cold (1.08 V, -20 C)
 and fs_hot (1.32 V, 85 C), with wcs passives at the cold corners and bcs at the hot ones. Two figures in a cell
 are mismatch samples 1 and 2. "Sign-off" is `signoff run signoff/cavrix.toml` in `.ci/run` on a clean clone of
-commit 64ac65f (2026-12-25), whose startup, readpath and idle benches are unchanged since. "Skew sim" is
-`signoff sim signoff/cavrix.toml skew --corner tt` at T_B = 158 us (2026-12-25 09:00). The source of every
-transistor figure is the array's schematic with its extracted wire loads lumped (`ip/cavrix_array_wires.spice`),
-not the extraction itself, for the run-time reason of section 7.
+commit 7aea123 (2026-12-25 22:04 to 23:46), which ended SIGNOFF FAIL (README, section 4). "None" marks a run
+that stopped and gave no figure. The source of every transistor figure is the array's schematic with its
+extracted wire loads lumped (`ip/cavrix_array_wires.spice`), not the extraction itself.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
 |---|---|---|---|---|---|---|---|
-| checkerboard_errors (bits of 256) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
-| startup_read_errors (bits of 256) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
-| wake_time (ns) | <= 1000 | 245.0, 255.6 | 285.0, 299.7 | 216.8, 224.5 | 260.8, 273.8 | 235.8, 244.5 | sign-off, startup |
-| powerdown_current (nA) | <= 300 at ff_hot | | | 44.7, 47.9 | | | sign-off, idle |
-| ones_fraction (%) | 40 to 60 at tt | 50.0, 52.3 | | | | | sign-off, startup |
-| kept_fraction (%) | >= 50 at tt | 70.3, 58.2 | | | | | skew sim |
-| wake_read_energy (pJ) | <= 100 at tt | 37.9, 37.7 | | | | | sign-off, startup |
-| masked_error_rate (ppm), worst supply and temperature | <= 100 | **29,759, 30,411** | void: no cell kept | **40,811, 49,373** | **7,334, 14,387** | **35,950, 27,442** | model sim |
-| model_agreement (%) | >= 95 at tt | 98.8, 95.7 | | | | | model sim, tt |
+| checkerboard_errors (bits of 256) | 0 | 0, none | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
+| startup_read_errors (bits of 256) | 0 | 0, none | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
+| wake_time (ns) | <= 1000 | 225.9, none | 256.8, 289.1 | 203.9, 219.4 | 236.2, 263.8 | 221.1, 238.5 | sign-off, startup |
+| powerdown_current (nA) | <= 300 at ff_hot | | | 120.6, 121.0 | | | sign-off, idle |
+| ones_fraction (%) | 40 to 60 at tt | 50.4, none | | | | | sign-off, startup |
+| kept_fraction (%) | >= 50 at tt | 60.9, 57.8 | | | | | sign-off, skew |
+| wake_read_energy (pJ) | <= 100 at tt | 38.9, none | | | | | sign-off, startup |
+| masked_error_rate (ppm), worst supply and temperature | <= 100 | 47.4, **229.7** | 25.1, **117.5** | 17.5, **184.7** | 0.74, 2.5 | **275.3**, none (void) | sign-off, model |
+| model_agreement (%) | >= 95 at tt | 97.7, 97.3 | | | | | sign-off, model |
 
-The model's rows come from the model bench (section 5) on the array's schematic: "model sim" is `signoff sim
-signoff/cavrix.toml model --corner C` with the design T_B of 158 us, at tt on 2026-12-25 10:30 and at the other
-corners from 10:46 to 11:00 (run folders kept in `build/model158`). At a corner other than tt the model
-searches its own T_B, 62 and 63 us at ff_hot, 168 and 176 us at sf_cold and 97 and 98 us at fs_hot. At ss_cold
-the skew bleed turns no cell, so the run voids (R3). The error rate is missed at every corner (section 7).
+The startup bench at tt on sample 2 stopped in its flash clear; with the governor window added since,
+`signoff sim signoff/cavrix.toml startup --corner tt` gave every startup row met on both samples: no wrong bit, wake 225.9 and 247.6 ns, ones 50.4 and 52.3%, 38.9 and 38.8 pJ (2026-12-25 23:41 to 2026-12-26 00:10). The model at fs_hot on sample 2
+voided with "singular matrix" in its wake tilted toward 1 (`doc/failures.md`, error model). The error rate
+misses at four of the ten points (section 7).
 
 On the extracted array, `signoff sim signoff/cavrix.toml startup --corner tt` with the array's layout key met
 every startup row (2026-12-25, before the lumped loads were added to the schematic runs): wake 220.2 and 224.3
@@ -162,7 +160,7 @@ is shown below.
 ![Fingerprint map](plots/fingerprint.png)
 
 The enrollment controller's rows are judged once, as no process corner bears on the RTL runs and the flow
-times its own slow and fast corners. They are listed below ("ctrl sim" is `signoff sim signoff/cavrix.toml`
+times its own slow and fast corners. The sign-off above gave the same figures as the earlier runs below ("ctrl sim" is `signoff sim signoff/cavrix.toml`
 of the ctrl, ctrl_reset and ctrl_flow benches, 2026-12-25 10:04 to 10:11).
 
 | row | limit | figure | run |
@@ -173,28 +171,31 @@ of the ctrl, ctrl_reset and ctrl_flow benches, 2026-12-25 10:04 to 10:11).
 | controller_slack_slow | >= 0 ns, 5% derate | 0.272 ns (hold; setup 6.925 ns) | as above, sg13g2_stdcell slow, 1.08 V, 125 C |
 | controller_slack_fast | >= 0 ns, 5% derate | 0.117 ns (hold; setup 7.527 ns) | as above, sg13g2_stdcell fast, 1.32 V, -40 C |
 
-The project's own rows guard the cases that the design reviews found. They are listed below with the worst run.
+The project's own rows guard the cases that the design reviews found. They are listed below with the worst
+figure of the sign-off above.
 
 | row | limit | worst figure | run |
 |---|---|---|---|
-| startup_guard_vvdd, startup_guard_qdiff (R6) | < 1 mV before the wake | 0.0044 mV, 0.042 mV (ff_hot 2) | sign-off, startup, ten runs |
-| wordline_glitches (R5) | 0 | 0 in each run | as above |
-| powerdown_entry (review 2, case 3) | VVDD below 20 mV within 200 ns | 22.0 ns (ss_cold 2) | as above |
-| bbm_hg_drop | HG within 100 mV of VDD as the strong bleed turns on | 9.86 mV (fs_hot 1) | as above |
-| bbm_wake_lead | strong bleed off before HG falls 0.1 V | 15.3 ns ahead (ff_hot 1) | as above |
+| startup_guard_vvdd, startup_guard_qdiff (R6) | < 1 mV before the wake | 0.0119 mV, 0.0052 mV (ff_hot 1) | sign-off, startup, nine runs |
+| wordline_glitches (R5) | 0 | 0 in each of nine runs | as above |
+| powerdown_entry (review 2, case 3) | VVDD below 20 mV within 200 ns | 23.9 ns (ss_cold 1) | as above |
+| bbm_hg_drop | HG within 100 mV of VDD as the strong bleed turns on | 9.12 mV (fs_hot 2) | as above |
+| bbm_wake_lead | strong bleed off before HG falls 0.1 V | 10.9 ns ahead (ff_hot 1) | as above |
 | readpath_errors (R16) | 0 bits of 64 | 0, 0 at tt | sign-off, readpath |
-| skew_write_errors (R4) | 0 bits | 0, 0 at tt | skew sim |
-| skew_guard_vvdd, skew_guard_qdiff (R6) | < 1 mV | 7.0e-05 mV, 2.5e-05 mV (tt 2) | skew sim |
-| skew_node_lag (R2, R15) | <= 5 mV | 2.69, 1.41 mV at tt | skew sim |
-| model_mask_kept (review 2, case 1) | >= 50% | 78.5, 66.8% at tt | model sim |
-| model_kept_agreement (R22) | >= 95% | **95.7, 94.5%** at tt | model sim |
+| skew_read_errors | 0 bits | 0, 0 at tt | sign-off, skew |
+| skew_split (R27) | <= 10% | **11.8**, 7.7% at tt | sign-off, skew |
+| skew_guard_vvdd, skew_guard_qdiff, skew_pass2_guard_qdiff (R6, R28) | < 1 mV | 0.00023, 0.0000091, 0.074 mV | sign-off, skew |
+| model_mask_kept (review 2, case 1) | >= 50% | 61.3, 57.8% at tt | sign-off, model |
+| model_kept_agreement (R32) | >= 95% | 97.7, 96.1% at tt | sign-off, model |
+| clear_stored_cells (R28) | 0 cells | 0 at tt, ff_hot and fs_hot; **4, 6** at sf_cold; none, **7** at ss_cold | sign-off, clear |
 
-The energy at tt, sample 1 (37.9 pJ) is split by block as follows: timing 13.5, columns 9.4, sense amplifiers
-4.7, header and array 4.1, decoder 1.8, IBIAS 1.7, periphery switch 1.6 and Q isolation 1.1 pJ. The timing
-block is over the architecture's line for decode and clocks (about 6 pJ), and the whole is under the 50 pJ
-target. The power-down current at ff_hot, sample 1 (44.7 nA) is split as follows: periphery switch and its logic 18.9, bleed 8.4,
-header 8.3, Q isolation 6.7, periphery 1.2 and IBIAS 1.1 nA. With VDDP clamped to VSS in sleep, the switch's
-off current flows through the clamp and counts in its own share.
+The energy at tt, sample 1 (38.9 pJ, sign-off) is split by block as follows: timing 13.5, columns 10.0, sense
+amplifiers 4.7, header and array 4.4, decoder 1.9, periphery switch 1.7, IBIAS 1.6 and Q isolation 1.1 pJ.
+The timing block is over the architecture's line for decode and clocks (about 6 pJ), and the whole is under
+the 50 pJ target. The power-down current at ff_hot, sample 1 (120.6 nA, sign-off) is split as follows: tilt
+71.2, periphery switch and its logic 28.0, Q isolation 8.3, header 7.0, bleed 4.1, IBIAS 1.3 and periphery
+0.7 nA. The tilt block is far over its 10 nA budget (section 7). With VDDP clamped to VSS in sleep, the
+switch's off current flows through the clamp and counts in its own share.
 
 ## 5. Error model
 

@@ -184,10 +184,10 @@ on the block as it stood at the time. The run folder keeps only the last run of 
   turns on, while the step governor held the step only from 15% of VDD up, so the DAC's 54 uA came on in steps
   of about 1.5 ns. Fix: in a tilted wake the governor's 50 ps window starts at 7% of VDD, and a 200 ps window
   covers the tie (VVDD above 92% of VDD while the DAC is on, and the rise of the tie's gate), in the skew bench
-  and in the model's wakes (`benches/stimulus.py`, TILTED_VVDD_WINDOW and GOVERNOR_TIE_HZ). A first version of
-  the tie window, on VVDD alone from 92 to 99% of VDD, stayed half on through the awake time, where VVDD sits
-  near 99% of VDD, and took the model bench at tt from 7.5 to 8.2 CPU-min (draws 3 to 6, before the window)
-  to 13.0 to 14.3 (`/work/runs/me/model_t2`, eight runs on the cores).
+  and in the model's wakes (`benches/stimulus.py`, TILTED_VVDD_WINDOW and GOVERNOR_TIE_HZ). The skew bench then
+  runs through on both draws (`/work/runs/me/skewh_s3`, `skewh_s4`). The wider window costs: the model bench
+  at tt took 7.5 to 8.2 CPU-min on draws 3 to 6 with the window of 15 to 92% alone, and takes 12.4 to 14.0
+  with the committed one (`doc/model.md`, section 7).
 
 ## Flash clear (cavrix_psw, cavrix_decoder, cavrix_column)
 
@@ -242,6 +242,16 @@ on the block as it stood at the time. The run folder keeps only the last run of 
   38.7 pJ, no wrong bit, guards 0.00021 and 0.0000072 mV (`/work/runs/me/startup_s3`, 2026-12-25 19:53 to
   20:22, 28.5 CPU-min with eight runs on the cores). Whether a later change mended it or the stop moved
   elsewhere is not known; sign-off runs the bench at every corner on both samples.
+- **The startup bench stopped at the flash clear in sign-off** (`.ci/run` on a clean clone of 7aea123,
+  2026-12-25, tt, sample 2): "timestep too small" at a cell node at 2233.1 ns, 32 ns after the power-down
+  entry, where the wordlines rise. The startup deck's governor had no window over the clear, which the clear
+  bench needed for the same stop (above). Fix: the clear bench's 200 ps window over the clear in the startup
+  deck too (`benches/stimulus.py`, startup's clear_window_ns); checked by `signoff sim signoff/cavrix.toml
+  startup --corner tt` (README, section 4); the whole sign-off was not run again.
+- **Open: the clear bench stopped in its wake at ss_cold** (same sign-off, sample 1): "timestep too small" at
+  a cell node at 157.032 us, about 30 ns after the SLEEP fall of the wake after the clear, so the row has no
+  figure there. Not mended yet; the skew bench's window over the first 30 ns after a SLEEP fall
+  (WAKE_WINDOW_NS) is the candidate.
 - Bench faults found and fixed: `column_tb.sp` still gave the bitcell five ports after the split rail added
   VVDDR, so it stopped at parse; `timing_tb.sp` and `power_tb.sp` gained the decoder's and the switch's new
   ports.
@@ -361,6 +371,8 @@ The next four notes record the first cut's tolerance fixes, which the first note
   are tied, and in a tilted wake a comparator and a latch close the tie once VVDD is within about 3% of VDD;
   the model's plain wakes at tt then agree with the model's signs on 97.3 to 99.6% of the cells (`doc/model.md`,
   section 6).
+- **Open: the model voided at fs_hot on sample 2** (same sign-off): "singular matrix" in the wake tilted toward
+  1, so masked_error_rate has no figure there. Cause not isolated; not mended.
 - **"Timestep too small" in the tilted wakes at ff_hot** (model bench, design runs of draw 3, 2026-12-25). The
   wake tilted toward 0 stopped at 464.6 ns, above the step governor's window of 15 to 92% of the supply, where
   steps of up to 1 ns ran while the tilt block's tie closed (97 to 99% of VDD, `doc/blocks.md`, section 4).
