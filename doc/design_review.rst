@@ -31,20 +31,23 @@ figure, a check or the sign-off's cover is wrong, and *minor* for cost and docum
    * - R2
      - A hard bleed strands each high node at its own level, so the tilt carries pull-up mismatch.
      - binding
-     - Slow skew sink mirrored from IBIAS with a VVDD decap, so high nodes follow VVDD to one floor.
-     - ``skew`` bench, rows ``skew_node_lag`` and ``kept_fraction`` (sign-off); ``benches/blocks/power_skew_tb.sp``.
+     - First a slow skew sink; since replaced by the tilted wake (R26, R27), where no node is stranded: the
+       tilt is a split of the right pull-ups' supply, common to the cells.
+     - ``skew`` row ``kept_fraction`` and ``skew_split`` (sign-off); the split's spread over the array is
+       printed and listed as tilt-split-common.
    * - R3
      - One fixed T_B keeps nearly all cells at ff and almost none at ss.
      - binding
-     - T_B searched per die by the controller, with the same rule in the model.
-     - ``ctrl`` row ``controller_bench_failures`` (the search's stop, its failure flag and its bounded stop
-       without ticks, ``doc/controller.md``); the model not built (listed).
+     - The tilt code searched per die on the expected kept share, in the model; the controller still searches
+       T_B (listed as review2-case2).
+     - ``model`` at every corner: the searched code and its share (sign-off); ``tests/test_model.py`` covers a
+       search that succeeds at its first code or at none, which fails.
    * - R4
      - A bulk write of all rows fails at sf_cold and inflates the kept share.
      - binding
      - Rows written one a cycle; the write driver holds the other bitline at VDDP.
-     - ``startup`` row ``checkerboard_errors`` at every corner; ``skew`` row ``skew_write_errors``;
-       ``readpath`` row ``readpath_errors`` (sign-off).
+     - ``startup`` row ``checkerboard_errors`` at every corner; ``readpath`` row ``readpath_errors``
+       (sign-off). The tilted-wake skew test writes nothing.
    * - R5
      - Input latches open in the high phase cut the previous read; a new address glitches a wordline.
      - binding
