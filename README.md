@@ -9,7 +9,8 @@ programmed code, toward 1 and then toward 0, and a cell that returns its own val
 repository holds the transistor netlists, the drawn array, the benches that drive the macro as a system would,
 the measurement scripts, the Python error model (`doc/model.md`), the SystemVerilog enrollment controller with
 its benches and routed flow (`doc/controller.md`), and the sign-off configurations. The controller still runs
-the earlier bleed-timed skew test; its move to the tilted wake is listed in `signoff/pending`.
+the earlier bleed-timed skew test and gives no valid mask with this macro (datasheet, section 3.4); its move to
+the tilted wake is listed in `signoff/pending`.
 
 ## 1. Design
 
@@ -46,7 +47,7 @@ included after the macro's instance, so the array draws its mismatch first. The 
 | skew | at the design code (TILT_CODE = 27, `benches/stimulus.py`): pass 1 from the defined power-down, a wake tilted toward 1 (TPOL = 0), 50 cycles, 16 reads and an idle cycle; SLEEP rises (the flash clear) with TPOL = 1 set, power-down for the controller's count (157 us), pass 2: a wake tilted toward 0, 50 cycles, 16 reads and an idle cycle | kept_fraction, skew_read_errors, skew_split, the skew guards, skew_pass2_guard_qdiff |
 | readpath | power-down and wake as above; rows 1, 6, 11 and 14 written with 0x0F0F, 0xF0F0, 0x3CA5 and 0xC35A, read back as 14, 1, 11, 6, then an idle cycle | readpath_errors (with the smallest bitline split at the sense) |
 | clear | two transients of one mismatch draw: awake by `.ic` with a checkerboard stored, SLEEP rises (the flash clear), power-down for the controller's count (POWERDOWN_MIN_NS), a plain wake with CLK low, every cell taken 1 us after the SLEEP fall; then the reference, a plain wake from the defined power-down | clear_stored_cells (with clear_ns, the reference's guards, wake_wl_max_mv) |
-| idle | power-down from t = 0 with CLK low for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
+| idle | power-down from t = 0 with CLK low and TILT = TPOL = 0 for 2.6 us; the current of the VDD and IBIAS pins averaged over the last 200 ns | powerdown_current, with each block's share |
 | array_startup | the array alone (`signoff/cavrix_array.toml`): VVDD ramped over 150 ns through 200 ohm, every cell probed 90 ns later | array_resolved |
 | model | command bench `python3 -m model.bench` (`doc/model.md`): the array with its wire loads, header, bleed and tilt; offsets by DC bisection at nine supply and temperature points, the tilt gain, `.noise`, two tilted transistor wakes at the design code, and at tt a plain power-up | masked_error_rate, model_agreement, model_mask_kept, model_kept_agreement |
 | ctrl, ctrl_reset | command benches `make ctrl`, `make ctrl-reset` (`doc/controller.md`): the controller in Icarus around the macro's behavioural model, and its reset test | controller_bench_failures, controller_reset_unknowns |

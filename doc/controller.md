@@ -11,6 +11,13 @@ whichever pass turned it. The search stops at the first step whose kept count re
 shortest T_B on the grid, and delivers the mask, the fingerprint, the chosen T_B and the kept count. When no
 step up to the last reaches the target, it stops with `fail` set. Every run ends with the macro powered down.
 
+This is the earlier bleed-timed test, and the controller gives no valid mask with the present macro. The macro
+has no BLEED input and the controller drives no TILT or TPOL, so each of its passes is a plain wake after a
+power-down with its flash clear. Once that power-down outlasts the residue's decay (datasheet, section 3.1),
+both passes return the cells' power-up values, nearly every cell is kept and `fail` stays low: the mask masks
+almost nothing, and nothing flags it. The tilted wake's search over codes (datasheet, section 3.4) is not built
+here yet.
+
 The one-step entry (`step_start`) runs both passes at the T_B given on `step_tb`, with no power-down,
 fingerprint or search. It wakes the macro from its idle power-down, and delivers the mask and the kept count of
 that T_B. The fingerprint output keeps its last value. A `step_tb` of 0 stops at once with `fail` set.
@@ -42,7 +49,8 @@ reset by `rst_n`.
 | start | in | a rising edge starts a whole enrollment from idle |
 | step_start, step_tb[11:0] | in | a rising edge starts the one-step entry at step_tb ticks |
 | m_clk | out | CLK of the macro, the gated clk |
-| m_sleep, m_bleed, m_re, m_we, m_a[3:0], m_d[15:0] | out | SLEEP, BLEED, RE, WE, A and D of the macro, changed just after a clk rise |
+| m_sleep, m_re, m_we, m_a[3:0], m_d[15:0] | out | SLEEP, RE, WE, A and D of the macro, changed just after a clk rise |
+| m_bleed | out | BLEED of the earlier macro, changed just after a clk rise; the present macro has no such input |
 | m_q[15:0] | in | Q of the macro, sampled two clk rises after the rise that starts the read |
 | busy | out | a run is under way |
 | done | out | the last run has ended, and its results are held |
@@ -86,6 +94,8 @@ A lost tick in PD_ALIGN, PD_WAIT, ALIGN or BLEED ends the run in IDLE with `fail
 ## 5. Verification
 
 `make ctrl` runs `tb/cavrix_enroll_tb.sv` in Icarus around a behavioural macro (`tb/cavrix_macro_model.sv`).
+It models the earlier macro, with a BLEED input and no tilt, so the bench does not show the controller working
+with the present macro (section 1).
 Each model cell has a start-up value and a flip floor for each written value. After a skew bleed longer than
 its floor for the value it holds, a cell reads its start-up value. After a power-down of at least 5 us, every
 cell reads its start-up value, and after a shorter one it keeps its data. The model counts as a violation a CLK

@@ -10,9 +10,9 @@ power-up form a 256-bit device identity. The macro has a defined power-down, whi
 wake-up. A two-pass skew test of tilted wakes picks out the cells whose mismatch is large enough that noise,
 supply and temperature cannot flip them: the right pull-ups of every cell sit on a rail VVDDR, which
 `cavrix_tilt` splits from VVDD by a programmed code through the wake, and a cell that returns its own value
-against a tilt toward 1 and toward 0 is kept. An enrollment controller in SystemVerilog runs the test and
-delivers the 256-bit mask. A Python error model predicts the error rate of the kept bits over supply and
-temperature.
+against a tilt toward 1 and toward 0 is kept. An enrollment controller in SystemVerilog is to run the test and
+deliver the 256-bit mask; the present one runs the earlier bleed-timed test and gives no valid mask with this
+macro (section 3.4). A Python error model predicts the error rate of the kept bits over supply and temperature.
 
 The blocks are shown below. Only the SLEEP logic, the clear sequencer, the header-gate pull-up,
 break-before-make, the tilt's code latches, the wordline clamps and the Q isolation sit on the always-on supply
@@ -122,8 +122,11 @@ first code, or at none, ends with the failure flag. The skew bench runs both pas
 (`benches/stimulus.py`, `doc/model.md`, section 3).
 
 The enrollment controller `rtl/cavrix_enroll.sv` still runs the earlier bleed-timed test, with a placeholder
-power-down of 10 ticks. Its move to the tilted wake, the search over codes and the swept power-down count are
-listed in section 7.
+power-down of 10 ticks. The macro has no BLEED input and the controller drives no TILT or TPOL, so with this
+macro each of its passes is a plain wake after a power-down with its flash clear. Once that power-down outlasts
+the residue's decay (section 3.1), both passes return the cells' power-up values, nearly every cell is kept and
+`fail` stays low: the mask masks almost nothing, and nothing flags it. Its move to the tilted wake, the search
+over codes and the swept power-down count are listed in section 7.
 
 ## 4. Electrical characteristics
 
@@ -140,7 +143,7 @@ extracted wire loads lumped (`ip/cavrix_array_wires.spice`), not the extraction 
 | checkerboard_errors (bits of 256) | 0 | 0, none | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
 | startup_read_errors (bits of 256) | 0 | 0, none | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sign-off, startup |
 | wake_time (ns) | <= 1000 | 225.9, none | 256.8, 289.1 | 203.9, 219.4 | 236.2, 263.8 | 221.1, 238.5 | sign-off, startup |
-| powerdown_current (nA) | <= 300 at ff_hot | | | 120.6, 121.0 | | | sign-off, idle |
+| powerdown_current (nA) | <= 300 at ff_hot | | | 120.6, 121.0 (TILT = 0) | | | sign-off, idle |
 | ones_fraction (%) | 40 to 60 at tt | 50.4, none | | | | | sign-off, startup |
 | kept_fraction (%) | >= 50 at tt | 60.9, 57.8 | | | | | sign-off, skew |
 | wake_read_energy (pJ) | <= 100 at tt | 38.9, none | | | | | sign-off, startup |
@@ -165,7 +168,7 @@ of the ctrl, ctrl_reset and ctrl_flow benches, 2026-12-25 10:04 to 10:11).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| controller_bench_failures | 0 | 0 | ctrl sim, Icarus bench around the macro's behavioural model |
+| controller_bench_failures | 0 | 0 | ctrl sim, Icarus bench around a behavioural model of the earlier macro, with BLEED |
 | controller_reset_unknowns | 0 | 0 of 561 output bits | ctrl sim, Icarus reset test |
 | controller_route_violations | 0 | 0 (3,910 cells, 631 flip-flops) | ctrl sim, stock OpenROAD flow at 50 MHz |
 | controller_slack_slow | >= 0 ns, 5% derate | 0.272 ns (hold; setup 6.925 ns) | as above, sg13g2_stdcell slow, 1.08 V, 125 C |
@@ -192,10 +195,12 @@ figure of the sign-off above.
 The energy at tt, sample 1 (38.9 pJ, sign-off) is split by block as follows: timing 13.5, columns 10.0, sense
 amplifiers 4.7, header and array 4.4, decoder 1.9, periphery switch 1.7, IBIAS 1.6 and Q isolation 1.1 pJ.
 The timing block is over the architecture's line for decode and clocks (about 6 pJ), and the whole is under
-the 50 pJ target. The power-down current at ff_hot, sample 1 (120.6 nA, sign-off) is split as follows: tilt
-71.2, periphery switch and its logic 28.0, Q isolation 8.3, header 7.0, bleed 4.1, IBIAS 1.3 and periphery
-0.7 nA. The tilt block is far over its 10 nA budget (section 7). With VDDP clamped to VSS in sleep, the
-switch's off current flows through the clamp and counts in its own share.
+the 50 pJ target. The power-down current at ff_hot, sample 1 (120.6 nA, sign-off) comes from the idle bench,
+which holds TILT and TPOL at 0. At TILT = 0 it is split as follows: tilt 71.2, periphery switch and its logic
+28.0, Q isolation 8.3, header 7.0, bleed 4.1, IBIAS 1.3 and periphery 0.7 nA. The tilt block is far over its
+10 nA budget (section 7). A system that sets the next wake's code holds it on TILT through the power-down
+(section 2), and a code held there raises the tilt block's share; that case has not been simulated. With
+VDDP clamped to VSS in sleep, the switch's off current flows through the clamp and counts in its own share.
 
 ## 5. Error model
 
@@ -276,7 +281,8 @@ main ones are listed below.
   are the suspect. Its spread over the array and its error at low codes also miss their budgets.
 - The flash clear leaves a residue that decays through leakage: the count of 157 us clears every cell at tt,
   but at ss_cold 9 cells of draw 3 keep their stored value.
-- The tilt block draws 59 to 73 nA in power-down at ff_hot against its 10 nA budget; the macro's 300 nA is met.
+- The tilt block draws 59 to 73 nA in power-down at ff_hot with TILT = 0, against its 10 nA budget; the macro's
+  300 nA is met.
 - The startup, clear, skew and model benches take 28.5, 19 to 24, 37 to 38 and 10 to 15 CPU-min against 8, 3,
   8 and 8, which keeps the extracted array out of the macro's sign-off and the whole sign-off over its
   300 CPU-min.
