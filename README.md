@@ -180,10 +180,12 @@ listed last, ran at the end with few others beside them. `make sim` is one start
 23 to 28 CPU-min, against its 15-minute target. The controller's benches took 10 s and 2 s, and its flow
 6 min of wall time on two threads (`doc/controller.md`).
 
-Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run above: startup 60 (28.5 min
-at tt on draw 3 with eight to ten runs on the cores), skew 90 (38 min), clear 50 (24 min at ss_cold), readpath
-16 (8 min), idle 1 (under a minute), model 30 (14.7 min at ss_cold), ctrl and ctrl_reset 1, ctrl_flow 12 (6 min)
-and array_startup 4 (91 to 107 s in the array configuration's run of 2026-12-25).
+Each bench's `minutes` in `signoff/` is a time-out at about twice its slowest run in `.ci/run` on a clean clone of
+3f2a82b (2026-12-28, from 04:17), in which the runs took 1.3 to 1.8 times their times above: startup 90 (36.1 to
+45.5 min), skew 110 (52.4 and 53.3 min), clear 60 (23.0 to 30.1 min), readpath 34 (14.7 min on sample 2; sample 1
+ran past the 16 min that was its time-out then), idle 1 (31 and 32 s), model 40 (12.6 to 19.6 min), ctrl and
+ctrl_reset 1 (under 20 s), ctrl_flow 24 (11.3 min) and array_startup 4 (91 to 107 s in the array configuration's
+run of 2026-12-25).
 
 ## 6. Layout
 
