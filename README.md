@@ -93,7 +93,9 @@ its power-down entry, in the flash clear, where its step governor had no window 
 clear). The startup bench met every row at the other nine points. The next commit adds the clear bench's
 window to the startup deck, and `signoff sim signoff/cavrix.toml startup --corner tt` on it gave every startup row met on both samples: no wrong bit, wake 225.9 and 247.6 ns, ones 50.4 and 52.3%, 38.9 and 38.8 pJ (2026-12-25 23:41 to 2026-12-26 00:10).
 `make test` stopped at that configuration's verdict, so neither `signoff/cavrix_array.toml` nor pytest ran in
-that CI run. `.ci/run` on a clean clone of 3f2a82b, which holds that window (2026-12-28 04:17 to 06:45, 147.9 min
+that CI run; pytest was run on the working tree of that commit (90 passed, 2026-12-25 23:57), and the array
+configuration by `signoff run signoff/cavrix_array.toml` (2026-12-25 20:35: DRC passes, LVS fails on the missing
+split rail, listed). `.ci/run` on a clean clone of 3f2a82b, which holds that window (2026-12-28 04:17 to 06:45, 147.9 min
 of wall time, 1,013 CPU-min of user time), ran every startup point through. Its ranges of wake_time (203.9 to
 289.1 ns), powerdown_current, ones_fraction, kept_fraction, wake_read_energy and model_agreement are those of the
 datasheet's section 4, tt on sample 2 included. Its spec check passed 25 of 29 items in 8,007 s: the three
